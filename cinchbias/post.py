@@ -1,0 +1,250 @@
+# ----------------------------------------------------------------------------
+# post.py   sign-off figures from the bench tables
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from cinchbias import measure
+from cinchbias.measure import MeasureError
+
+
+# ----------------------------------------------------------------------------
+# Constants
+# ----------------------------------------------------------------------------
+
+SINKS   = [f"sink{index}" for index in range(4)]
+SOURCES = [f"source{index}" for index in range(4)]
+OUTPUTS = SINKS + SOURCES
+GATES   = ["vbn", "vcn", "vbp", "vcp"]
+
+NOMINAL         = {0: 20e-6, 1: 100e-6}     # A per output, by RANGE
+STARTUP_NOMINAL = 100e-6                    # A, startup bench runs in RANGE=1
+
+CHAIN_WINDOW    = 5e-6                      # s
+RIPPLE_WINDOW   = 100e-9                    # s
+STARTUP_WINDOW  = 1e-6                      # s
+SETTLE_BAND     = 0.01
+
+HEADROOM        = 0.4                       # V
+V_REFERENCE     = 0.6                       # V
+VDD_NOMINAL     = 1.2                       # V
+VDD_LOW         = 1.08                      # V
+VDD_HIGH        = 1.32                      # V
+
+
+# ----------------------------------------------------------------------------
+# Run folder and parameters
+# ----------------------------------------------------------------------------
+
+class SetupError(MeasureError):
+    pass
+
+
+class Run:
+
+    def __init__(self, options):
+        self.options = options
+        folder = options.dir or os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise SetupError("no run folder, set SIGNOFF_DIR or give --dir")
+        self.folder = Path(folder)
+        if not self.folder.is_dir():
+            raise SetupError(f"{self.folder}: no such directory")
+        self.path = self.folder / f"{options.bench}.dat"
+
+    def parameter(self, name):
+        value = getattr(self.options, name)
+        if value is None:
+            value = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if value is None or not value.strip():
+            raise SetupError(f"parameter {name} missing, "
+                             f"set SIGNOFF_{name.upper()} or give --{name}")
+        try:
+            number = float(value)
+        except ValueError:
+            number = math.nan
+        if not math.isfinite(number):
+            raise SetupError(f"parameter {name} = '{value}' is not a number")
+        return number
+
+    def nominal(self):
+        value = self.parameter("range")
+        if value not in NOMINAL:
+            raise SetupError(f"parameter range = {value:g}, expected 0 or 1")
+        return NOMINAL[int(value)]
+
+    def columns(self, *names):
+        table = measure.read_table(self.path)
+        return {name: measure.column(table, name, self.path) for name in names}
+
+
+def last(t, span):
+    return t[-1] - span, t[-1]
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def chain(run):
+    nominal = run.nominal()
+    nodes = [f"v{name}" for name in OUTPUTS]
+    data = run.columns("time", "vdd", "isupply", *OUTPUTS, *nodes)
+    t, vdd = data["time"], data["vdd"]
+    t0, t1 = last(t, CHAIN_WINDOW)
+
+    # output currents
+    norms = [measure.window_mean(t, data[name], t0, t1) / nominal for name in OUTPUTS]
+    figures = [("iout_norm", norm) for norm in norms]
+    figures.append(("iout_error_pct", measure.deviation_pct(norms, 1.0)))
+
+    # supply
+    inside = measure.window(t, t0, t1)
+    sources = [data[name][inside] for name in SOURCES]
+    figures.append(("quiescent_uw", measure.quiescent_uw(
+        vdd[inside], data["isupply"][inside], sources, t=t[inside])))
+
+    # headroom
+    headroom = {name: measure.window_mean(t, data[f"v{name}"], t0, t1) for name in SINKS}
+    headroom.update({name: measure.window_mean(t, vdd - data[f"v{name}"], t0, t1)
+                     for name in SOURCES})
+    figures += [(f"headroom_{name}", value) for name, value in headroom.items()]
+    figures.append(("headroom_min", min(headroom.values())))
+    return figures
+
+
+def ratio(run):
+    data = run.columns("range", *OUTPUTS)
+
+    def row(value):
+        found = np.flatnonzero(np.isclose(data["range"], value))
+        if len(found) != 1:
+            raise MeasureError(f"{len(found)} rows with range = {value}, "
+                               f"expected 1")
+        return found[0]
+
+    low, high = row(0), row(1)
+    figures = []
+    for name in OUTPUTS:
+        if data[name][low] == 0:
+            raise MeasureError(f"{name} is zero at range 0")
+        figures.append(("ratio", data[name][high] / data[name][low]))
+    return figures
+
+
+def compliance(run):
+    data = run.columns("vsink", "vsource", "vdd", *OUTPUTS, "vx_sink0", "vx_source0")
+    vdd = float(np.mean(data["vdd"]))
+    vsink, vsource = data["vsink"], data["vsource"]
+
+    figures = [("sink_pct", measure.compliance_pct(
+        vsink, data[name], V_REFERENCE, HEADROOM, vdd)) for name in SINKS]
+    figures += [("source_pct", measure.compliance_pct(
+        vsource, data[name], V_REFERENCE, 0.0, vdd - HEADROOM)) for name in SOURCES]
+
+    # cascode nodes at the headroom limit
+    figures.append(("vx_sink0", measure.value_at(vsink, data["vx_sink0"], HEADROOM)))
+    figures.append(("vx_source0", vdd - measure.value_at(
+        vsource, data["vx_source0"], vdd - HEADROOM)))
+    return figures
+
+
+def supply(run):
+    data = run.columns("vdd", *OUTPUTS)
+    measure.require_span(data["vdd"], VDD_LOW, VDD_HIGH, what="vdd sweep")
+    return [("line_pct", measure.line_pct(data["vdd"], data[name], VDD_NOMINAL))
+            for name in OUTPUTS]
+
+
+def ripple(run):
+    data = run.columns("time", *OUTPUTS, *GATES, "vsource0")
+    t = data["time"]
+    t0, t1 = last(t, RIPPLE_WINDOW)
+
+    figures = [("ripple_pct", measure.ripple_pct(t, data[name], t0, t1))
+               for name in OUTPUTS]
+    figures += [(f"gate_ripple_mv_{name}", 1e3 * measure.peak_to_peak(t, data[name], t0, t1))
+                for name in GATES]
+    figures.append(("node_ripple_mv_source0",
+                    1e3 * measure.peak_to_peak(t, data["vsource0"], t0, t1)))
+    return figures
+
+
+def startup(run):
+    ramp = run.parameter("ramp")
+    if ramp < 0:
+        raise SetupError(f"parameter ramp = {ramp:g} is negative")
+    data = run.columns("time", "vref", *OUTPUTS)
+    t = data["time"]
+    t0, t1 = last(t, STARTUP_WINDOW)
+
+    settle = measure.settle_time(t, data["vref"], ramp, band=SETTLE_BAND)
+    figures = [("settle_us", 1e6 * settle)]
+    figures += [("iout_norm", measure.window_mean(t, data[name], t0, t1) / STARTUP_NOMINAL)
+                for name in OUTPUTS]
+    return figures
+
+
+def mismatch(run):
+    data = run.columns(*OUTPUTS)
+    rows = len(data["sink0"])
+    if rows != 1:
+        raise MeasureError(f"{rows} rows, expected 1")
+
+    figures = []
+    for group in (SINKS, SOURCES):
+        deviations = measure.group_deviation_pct([data[name][0] for name in group])
+        figures += [(f"{name}_dev_pct", value) for name, value in zip(group, deviations)]
+    return figures
+
+
+BENCHES = {
+    "chain":      chain,
+    "ratio":      ratio,
+    "compliance": compliance,
+    "supply":     supply,
+    "ripple":     ripple,
+    "startup":    startup,
+    "mismatch":   mismatch,
+}
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m cinchbias.post",
+        description="Print the sign-off figures of one bench.")
+    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("--dir", help="run folder (default SIGNOFF_DIR)")
+    parser.add_argument("--range", help="0 or 1 (default SIGNOFF_RANGE)")
+    parser.add_argument("--ramp", help="supply ramp in s (default SIGNOFF_RAMP)")
+    options = parser.parse_args(argv)
+
+    # Every figure is computed before the first is printed, so a failed bench prints none
+    run = None
+    try:
+        run = Run(options)
+        figures = BENCHES[options.bench](run)
+    except MeasureError as error:
+        message = str(error)
+        if not isinstance(error, SetupError) and not message.startswith(str(run.path)):
+            message = f"{run.path}: {message}"
+        print(f"cinchbias.post {options.bench}: {message}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

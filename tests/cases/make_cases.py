@@ -1,0 +1,251 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# make_cases.py   writes the bench tables used by the tests
+# ----------------------------------------------------------------------------
+
+# The tables are written in the wrdata layout of ngspice (wr_singlescale,
+# wr_vecnames). The figures the tests expect were worked out by hand from the
+# numbers below, and must be updated with them. An output folder can be given
+# as the only argument, otherwise the files are written next to this script.
+
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+
+SINKS   = [f"sink{index}" for index in range(4)]
+SOURCES = [f"source{index}" for index in range(4)]
+OUTPUTS = SINKS + SOURCES
+
+
+def table(names, rows):
+    lines = ["".join(f" {name:<15}" for name in names)]
+    lines += ["".join(f"{value: .8e} " for value in row) for row in rows]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# chain
+# ----------------------------------------------------------------------------
+
+def chain(range_, norms, nodes):
+    nominal = {0: 20e-6, 1: 100e-6}[range_]
+    names = ["time", "vdd", "isupply", *OUTPUTS, *[f"v{name}" for name in OUTPUTS]]
+    rows = []
+    for step in range(11):
+        # settled from 4 us on, startup values before
+        scale = 1.0 if step >= 4 else 0.5
+        vdd = 1.2 if step >= 4 else 0.3 * step
+        currents = [scale * nominal * norm for norm in norms]
+        isupply = sum(currents[4:]) + scale * 50e-6
+        rows.append([step * 1e-6, vdd, isupply, *currents, *[scale * node for node in nodes]])
+    return table(names, rows)
+
+
+# iout worst last (source3), headroom worst first (sink0)
+CHAIN_LAST = chain(
+    0,
+    [1.004, 0.997, 1.002, 0.999, 1.001, 0.998, 1.003, 0.975],
+    [0.27, 0.31, 0.35, 0.33, 0.85, 0.90, 0.87, 0.88])
+
+# iout worst first (sink0), headroom worst last (source3)
+CHAIN_FIRST = chain(
+    1,
+    [1.030, 0.997, 1.002, 0.999, 1.001, 0.998, 1.003, 0.980],
+    [0.31, 0.28, 0.35, 0.33, 0.85, 0.90, 0.87, 0.94])
+
+
+# ----------------------------------------------------------------------------
+# ratio
+# ----------------------------------------------------------------------------
+
+RATIOS = [5.0, 5.1, 4.9, 5.05, 4.95, 5.2, 4.8, 5.0]
+
+
+def ratio(ranges):
+    low = [20e-6 * (1 + 0.01 * index) for index in range(8)]
+    high = [current * factor for current, factor in zip(low, RATIOS)]
+    rows = [[value, *(high if value else low)] for value in ranges]
+    return table(["range", *OUTPUTS], rows)
+
+
+# ----------------------------------------------------------------------------
+# compliance
+# ----------------------------------------------------------------------------
+
+def sink_current(v, slope_high, slope_low):
+    # linear about 0.6 V, collapsing below 0.35 V
+    knee = max(v, 0.35)
+    slope = slope_high if knee >= 0.6 else slope_low
+    current = 20e-6 * (1 + slope * (knee - 0.6))
+    return current * min(v / 0.35, 1.0)
+
+
+def source_current(v, slope_low, slope_high):
+    # linear about 0.6 V, collapsing above 0.85 V
+    knee = min(v, 0.85)
+    slope = slope_low if knee <= 0.6 else slope_high
+    current = 20e-6 * (1 + slope * (knee - 0.6))
+    return current * min((1.2 - v) / 0.35, 1.0)
+
+
+SINK_SLOPES   = [(0.02, 0.02), (0.0, 0.1), (0.005, 0.005), (0.0, 0.0)]
+SOURCE_SLOPES = [(-0.02, -0.02), (0.0, 0.1), (-0.005, -0.005), (0.0, 0.0)]
+
+
+def compliance(points):
+    names = ["vsink", "vsource", "vdd", *OUTPUTS, "vx_sink0", "vx_source0"]
+    rows = []
+    for step in range(points):
+        v = 0.05 * step
+        sinks = [sink_current(v, *slopes) for slopes in SINK_SLOPES]
+        sources = [source_current(v, *slopes) for slopes in SOURCE_SLOPES]
+        rows.append([v, v, 1.2, *sinks, *sources, 0.5 * v, 0.5 + 0.5 * v])
+    return table(names, rows)
+
+
+# ----------------------------------------------------------------------------
+# supply
+# ----------------------------------------------------------------------------
+
+# slopes below and above 1.2 V, per output
+LINE_SLOPES = [(0.2, 0.05), (0.05, 0.1), (0.1, 0.1), (0.0, 0.0),
+               (0.01, 0.02), (0.2, 0.0), (-0.1, -0.1), (0.0, 0.3)]
+
+
+def supply(first, last):
+    rows = []
+    for step in range(first, last + 1):
+        vdd = 1.2 + 0.02 * step
+        currents = [20e-6 * (1 + (low if step < 0 else high) * (vdd - 1.2))
+                    for low, high in LINE_SLOPES]
+        rows.append([vdd, *currents])
+    return table(["vdd", *OUTPUTS], rows)
+
+
+# ----------------------------------------------------------------------------
+# ripple
+# ----------------------------------------------------------------------------
+
+# one period of four 5 ns steps, unequal high and low parts, zero mean
+PATTERN = [3, -1, -1, -1]
+
+AMPLITUDES = [0.05e-6 * (index + 1) for index in range(4)] + \
+             [0.025e-6 * (index + 1) for index in range(4)]
+GATES = {"vbn": (0.45, 0.5e-3), "vcn": (0.8, 0.25e-3),
+         "vbp": (-0.5, 1e-3), "vcp": (-0.85, 0.125e-3)}
+
+
+def ripple():
+    names = ["time", *OUTPUTS, *GATES, "vsource0"]
+    rows = []
+    for step in range(10, 41):
+        # large swing before the last 100 ns to expose a wrong window
+        phase = PATTERN[step % 4] if step >= 20 else 10 * (-1) ** step
+        currents = [20e-6 + phase * amplitude for amplitude in AMPLITUDES]
+        gates = [level + phase * amplitude for level, amplitude in GATES.values()]
+        rows.append([step * 5e-9, *currents, *gates, 0.6 + phase * 2e-3])
+    return table(names, rows)
+
+
+# ----------------------------------------------------------------------------
+# startup
+# ----------------------------------------------------------------------------
+
+# vref by 0.5 us step up to 3.5 us, 0.5 V after
+VREF = [0.0, 0.2, 0.498, 0.55, 0.52, 0.508, 0.503, 0.501]
+STARTUP_NORMS = [1.01, 0.99, 1.02, 0.98, 1.005, 0.995, 1.015, 0.985]
+
+
+def startup():
+    rows = []
+    for step in range(21):
+        vref = VREF[step] if step < len(VREF) else 0.5
+        # settled values from 8.5 us, off by 3 % before to expose a wrong window
+        scale = min(step / 6, 1.0) * (1.0 if step >= 17 else 0.97)
+        currents = [scale * 100e-6 * norm for norm in STARTUP_NORMS]
+        rows.append([step * 0.5e-6, vref, *currents])
+    return table(["time", "vref", *OUTPUTS], rows)
+
+
+# ----------------------------------------------------------------------------
+# mismatch
+# ----------------------------------------------------------------------------
+
+MISMATCH_SINKS   = [1.01, 0.99, 1.02, 0.98]     # x 20 uA
+MISMATCH_SOURCES = [1.00, 1.03, 0.97, 1.00]     # x 21 uA
+
+
+def mismatch(rows):
+    currents = [20e-6 * value for value in MISMATCH_SINKS] + \
+               [21e-6 * value for value in MISMATCH_SOURCES]
+    return table(["index", *OUTPUTS], [[index, *currents] for index in range(rows)])
+
+
+# ----------------------------------------------------------------------------
+# tables for read_table
+# ----------------------------------------------------------------------------
+
+TABLES = {
+    "good.dat":      " time            v(a)            sink0          \n"
+                     " 0.00000000e+00  0.00000000e+00  nan            \n"
+                     " 1.00000000e-12 -1.00000000e-03  1.99800200e-06 \n"
+                     "\n",
+    "empty.dat":     "",
+    "header.dat":    " time            v(a)          \n",
+    "duplicate.dat": " time            v(a)            v(a)           \n"
+                     " 0.00000000e+00  1.00000000e+00  2.00000000e+00 \n",
+    "numbers.dat":   " 0.00000000e+00  1.00000000e+00 \n"
+                     " 1.00000000e+00  2.00000000e+00 \n",
+    "short.dat":     " time            v(a)          \n"
+                     " 0.00000000e+00  1.00000000e+00 \n"
+                     " 1.00000000e+00 \n",
+    "long.dat":      " time            v(a)          \n"
+                     " 0.00000000e+00  1.00000000e+00 \n"
+                     " 1.00000000e+00  2.00000000e+00  3.00000000e+00 \n",
+    "garbled.dat":   " time            v(a)          \n"
+                     " 0.00000000e+00  1.00000000e+00 \n"
+                     " 1.00000000e+00  2.0000e+00x   \n",
+}
+
+
+# ----------------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------------
+
+def files():
+    garbled_ripple = ripple().splitlines(keepends=True)
+    garbled_ripple[3] = garbled_ripple[3].replace("e-05", "e-O5", 1)
+    duplicate_startup = startup().replace("vref ", "sink0", 1)
+    no_vdd = CHAIN_LAST.replace(" vdd            ", " vdd_pin        ", 1)
+
+    found = {
+        "chain/chain.dat":             CHAIN_LAST,
+        "chain_first/chain.dat":       CHAIN_FIRST,
+        "ratio/ratio.dat":             ratio([1, 0]),
+        "compliance/compliance.dat":   compliance(25),
+        "supply/supply.dat":           supply(-6, 6),
+        "ripple/ripple.dat":           ripple(),
+        "startup/startup.dat":         startup(),
+        "mismatch/mismatch.dat":       mismatch(1),
+        "broken/chain.dat":            no_vdd,
+        "broken/ratio.dat":            ratio([0]),
+        "broken/compliance.dat":       compliance(21),
+        "broken/supply.dat":           supply(-5, 5),
+        "broken/ripple.dat":           "".join(garbled_ripple),
+        "broken/startup.dat":          duplicate_startup,
+        "broken/mismatch.dat":         mismatch(2),
+    }
+    found.update({f"table/{name}": text for name, text in TABLES.items()})
+    return found
+
+
+def main(folder=HERE):
+    for name, text in files().items():
+        path = Path(folder) / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+
+
+if __name__ == "__main__":
+    main(Path(sys.argv[1]) if len(sys.argv) > 1 else HERE)

@@ -1,0 +1,265 @@
+# ----------------------------------------------------------------------------
+# test_measure.py   known-answer tests of the waveform measurements
+# ----------------------------------------------------------------------------
+
+# The tables under cases/table are written by cases/make_cases.py.
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from cinchbias import measure                       # noqa: E402
+from cinchbias.measure import MeasureError          # noqa: E402
+
+TABLES = ROOT / "tests" / "cases" / "table"
+approx = pytest.approx
+
+
+# ----------------------------------------------------------------------------
+# read_table and column
+# ----------------------------------------------------------------------------
+
+def test_read_table_good():
+    table = measure.read_table(TABLES / "good.dat")
+    assert list(table) == ["time", "v(a)", "sink0"]
+    assert table["time"] == approx([0.0, 1e-12])
+    assert table["v(a)"] == approx([0.0, -1e-3])
+    assert np.isnan(table["sink0"][0])
+    assert table["sink0"][1] == approx(1.998002e-6)
+
+
+@pytest.mark.parametrize("name, where, words", [
+    ("missing.dat",   "missing.dat:",    "no such file"),
+    ("empty.dat",     "empty.dat:",      "empty"),
+    ("header.dat",    "header.dat:",     "no data"),
+    ("duplicate.dat", "duplicate.dat:1", "'v(a)' appears more than once"),
+    ("numbers.dat",   "numbers.dat:1",   "header expected"),
+    ("short.dat",     "short.dat:3",     "1 fields, the header names 2"),
+    ("long.dat",      "long.dat:3",      "3 fields, the header names 2"),
+    ("garbled.dat",   "garbled.dat:3",   "'2.0000e+00x' is not a number"),
+])
+def test_read_table_errors(name, where, words):
+    with pytest.raises(MeasureError) as caught:
+        measure.read_table(TABLES / name)
+    assert where in str(caught.value)
+    assert words in str(caught.value)
+
+
+def test_measure_error_is_value_error():
+    assert issubclass(MeasureError, ValueError)
+
+
+def test_column():
+    path = TABLES / "good.dat"
+    table = measure.read_table(path)
+    assert measure.column(table, "v(a)", path) is table["v(a)"]
+    with pytest.raises(MeasureError, match=r"good\.dat: no column 'vdd'"):
+        measure.column(table, "vdd", path)
+
+
+# ----------------------------------------------------------------------------
+# Time windows
+# ----------------------------------------------------------------------------
+
+def test_window_mean_weights_by_time():
+    # y = t on uneven steps: time mean 0.5, sample mean 0.32
+    t = np.array([0.0, 0.1, 0.2, 0.3, 1.0])
+    assert measure.window_mean(t, t, 0.0, 1.0) == approx(0.5)
+
+
+def test_window_mean_uses_window_only():
+    t = np.arange(11.0)
+    y = np.where(t >= 4, 2.0 + 0.1 * (t - 7), -5.0)
+    assert measure.window_mean(t, y, 5.0, 9.0) == approx(2.0)
+    assert measure.window_mean(t, y, 8.0, 10.0) == approx(2.2)
+
+
+@pytest.mark.parametrize("t0, t1, words", [
+    (-1.0, 5.0, "does not cover"),
+    (5.0, 11.0, "does not cover"),
+    (5.0, 5.5, "fewer than 2 points"),
+    (6.0, 5.0, "empty"),
+])
+def test_window_errors(t0, t1, words):
+    t = np.arange(11.0)
+    with pytest.raises(MeasureError, match=words):
+        measure.window_mean(t, t, t0, t1)
+    with pytest.raises(MeasureError, match=words):
+        measure.peak_to_peak(t, t, t0, t1)
+
+
+def test_peak_to_peak_unequal_parts():
+    # +3 high, -1 low about 10 inside the window, larger swing before it
+    t = np.arange(21.0)
+    y = np.where(t >= 10, 10.0 + np.array([3, -1, -1, -1] * 6)[:21], 100.0 * (-1) ** t)
+    assert measure.peak_to_peak(t, y, 10.0, 20.0) == approx(4.0)
+
+
+def test_ripple_pct():
+    t = np.arange(21.0)
+    y = np.where(t >= 10, 20.0 + np.array([3, -1, -1, -1] * 6)[:21] * 0.1, 0.0)
+    assert measure.ripple_pct(t, y, 12.0, 20.0) == approx(2.0)
+    with pytest.raises(MeasureError, match="zero mean"):
+        measure.ripple_pct(t, np.zeros(21), 10.0, 20.0)
+
+
+# ----------------------------------------------------------------------------
+# settle_time
+# ----------------------------------------------------------------------------
+
+# overshoot, through the band on the way up, out again, settles at 0.5
+SETTLE_T = np.arange(21) * 0.5
+SETTLE_Y = np.array([0.0, 0.2, 0.498, 0.55, 0.52, 0.508, 0.503, 0.501] + [0.5] * 13)
+
+
+def test_settle_time_from_start():
+    # leaves the upper band edge 0.505 at 2.8, counted from 1.0
+    assert measure.settle_time(SETTLE_T, SETTLE_Y, 1.0) == approx(1.8)
+    assert measure.settle_time(SETTLE_T, SETTLE_Y, 0.0) == approx(2.8)
+
+
+def test_settle_time_band_and_final():
+    # band 5 %: leaves 0.525 at 1.5 + 0.5 * 25 / 30
+    assert measure.settle_time(SETTLE_T, SETTLE_Y, 1.0, band=0.05) == approx(0.5 + 0.5 * 25 / 30)
+    # final 0.501 given: leaves 0.50601 between 2.5 and 3.0
+    expected = 2.5 + 0.5 * (0.508 - 0.50601) / (0.508 - 0.503)
+    assert measure.settle_time(SETTLE_T, SETTLE_Y, 0.0, final=0.501) == approx(expected)
+
+
+def test_settle_time_from_below():
+    # rises into the lower edge 0.99 at 2.8
+    t = np.arange(8.0)
+    y = np.array([0.0, 0.9, 0.97, 0.995, 1.0, 1.0, 1.0, 1.0])
+    assert measure.settle_time(t, y, 0.0) == approx(2.8)
+
+
+def test_settle_time_start_between_samples():
+    t = np.arange(8.0)
+    y = np.array([0.0, 0.9, 0.97, 0.995, 1.0, 1.0, 1.0, 1.0])
+    assert measure.settle_time(t, y, 2.5) == approx(0.3)
+
+
+def test_settle_time_floored_at_zero():
+    assert measure.settle_time(SETTLE_T, SETTLE_Y, 4.0) == 0.0
+    assert measure.settle_time(SETTLE_T, SETTLE_Y, 2.9) == 0.0
+
+
+def test_settle_time_never_in_band():
+    t = np.arange(11.0)
+    assert measure.settle_time(t, t, 2.0, final=100.0) == approx(8.0)
+
+
+def test_settle_time_start_outside():
+    with pytest.raises(MeasureError, match="outside the record"):
+        measure.settle_time(SETTLE_T, SETTLE_Y, 11.0)
+
+
+# ----------------------------------------------------------------------------
+# Sweeps
+# ----------------------------------------------------------------------------
+
+def test_value_at():
+    x = np.array([0.0, 1.0, 2.0])
+    y = np.array([10.0, 20.0, 40.0])
+    assert measure.value_at(x, y, 1.5) == approx(30.0)
+    assert measure.value_at(x[::-1], y[::-1], 0.25) == approx(12.5)
+    with pytest.raises(MeasureError, match="does not cover 2.5"):
+        measure.value_at(x, y, 2.5)
+    with pytest.raises(MeasureError, match="does not cover -0.1"):
+        measure.value_at(x, y, -0.1)
+
+
+@pytest.mark.parametrize("currents, worst", [
+    ([0.97, 1.01, 1.0], 3.0),
+    ([1.0, 1.01, 0.97], 3.0),
+    ([1.04, 0.99, 1.0], 4.0),
+    ([1.0, 0.99, 1.04], 4.0),
+])
+def test_deviation_pct_worst_in_either_order(currents, worst):
+    assert measure.deviation_pct(currents, 1.0) == approx(worst)
+
+
+def test_deviation_pct_scale():
+    # 2.1 against 2.0 is 5 %, not 1 - 2.0 / 2.1
+    assert measure.deviation_pct([2.1], 2.0) == approx(5.0)
+    assert measure.deviation_pct(1.9, 2.0) == approx(5.0)
+    with pytest.raises(MeasureError, match="zero reference"):
+        measure.deviation_pct([1.0], 0.0)
+
+
+def compliance_sweep(low_slope, high_slope):
+    # i = 1 + slope * (v - 0.6), collapsed outside 0.3 to 1.0
+    v = np.linspace(0.0, 1.2, 25)
+    slope = np.where(v < 0.6, low_slope, high_slope)
+    i = 1 + slope * (v - 0.6)
+    i[(v < 0.3) | (v > 1.0)] = 0.1
+    return v, i
+
+
+def test_compliance_pct_worst_at_either_end():
+    # worst at 0.4 (2 %), then at 0.9 (3 %)
+    v, i = compliance_sweep(0.1, 0.01)
+    assert measure.compliance_pct(v, i, 0.6, 0.4, 0.9) == approx(2.0)
+    v, i = compliance_sweep(0.01, 0.1)
+    assert measure.compliance_pct(v, i, 0.6, 0.4, 0.9) == approx(3.0)
+    assert measure.compliance_pct(v[::-1], i[::-1], 0.6, 0.4, 0.9) == approx(3.0)
+
+
+def test_compliance_pct_interpolates_ends_and_reference():
+    # span ends and reference off the 50 mV grid
+    v, i = compliance_sweep(0.1, 0.1)
+    assert measure.compliance_pct(v, i, 0.625, 0.42, 0.87) == \
+        approx(100 * abs((1 + 0.1 * 0.27) / (1 + 0.1 * 0.025) - 1))
+
+
+@pytest.mark.parametrize("v_ref, v_lo, v_hi", [
+    (0.6, -0.1, 1.0),
+    (0.6, 0.4, 1.3),
+    (1.5, 0.4, 1.0),
+])
+def test_compliance_pct_coverage(v_ref, v_lo, v_hi):
+    v, i = compliance_sweep(0.1, 0.1)
+    with pytest.raises(MeasureError, match="does not cover"):
+        measure.compliance_pct(v, i, v_ref, v_lo, v_hi)
+
+
+def test_line_pct():
+    # -2.4 % at 1.08 V, +0.6 % at 1.32 V, normalised at 1.2 V
+    vdd = np.linspace(1.08, 1.32, 13)
+    i = 20e-6 * (1 + np.where(vdd < 1.2, 0.2, 0.05) * (vdd - 1.2))
+    assert measure.line_pct(vdd, i) == approx(3.0)
+    assert measure.line_pct(vdd[::-1], -i[::-1]) == approx(3.0)
+    with pytest.raises(MeasureError, match="does not cover 1.4"):
+        measure.line_pct(vdd, i, vdd_nominal=1.4)
+
+
+# ----------------------------------------------------------------------------
+# Groups and supply
+# ----------------------------------------------------------------------------
+
+def test_group_deviation_pct_signed():
+    assert measure.group_deviation_pct([1.0, 2.0, 3.0]) == approx([-50.0, 0.0, 50.0])
+    assert measure.group_deviation_pct([3.0, 2.0, 1.0]) == approx([50.0, 0.0, -50.0])
+
+
+def test_quiescent_uw():
+    # 50 uA left after 80 uA of sources, at 1.2 V
+    sources = [np.full(3, 20e-6)] * 4
+    assert measure.quiescent_uw(np.full(3, 1.2), np.full(3, 130e-6), sources) == approx(60.0)
+
+    # sample mean of 90 and 156 uW
+    assert measure.quiescent_uw([1.0, 1.2], [100e-6, 150e-6], [[10e-6, 20e-6]]) == approx(123.0)
+
+
+def test_quiescent_uw_time_weighted():
+    # 90 uW for 3 s of 4, 156 uW for 1 s, steps held
+    t = [0.0, 3.0, 3.0, 4.0]
+    vdd = [1.0, 1.0, 1.2, 1.2]
+    supply = [100e-6, 100e-6, 150e-6, 150e-6]
+    sources = [[10e-6, 10e-6, 20e-6, 20e-6]]
+    assert measure.quiescent_uw(vdd, supply, sources, t=t) == approx(106.5)

@@ -1,0 +1,211 @@
+# ----------------------------------------------------------------------------
+# test_post.py   bench figures through the post command line
+# ----------------------------------------------------------------------------
+
+# The bench tables under cases are written by cases/make_cases.py, and the
+# expected figures below are worked out by hand from the numbers in it.
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
+
+SINKS   = [f"sink{index}" for index in range(4)]
+SOURCES = [f"source{index}" for index in range(4)]
+
+
+def post(bench, case=None, *options, **parameters):
+    environment = {name: value for name, value in os.environ.items()
+                   if not name.startswith("SIGNOFF_")}
+    if case is not None:
+        environment["SIGNOFF_DIR"] = str(CASES / case)
+    environment.update({f"SIGNOFF_{name.upper()}": value for name, value in parameters.items()})
+    return subprocess.run([sys.executable, "-m", "cinchbias.post", bench, *options],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    found = []
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        assert match, f"not a figure line: {line!r}"
+        found.append((match[1], float(match[2])))
+    return found
+
+
+def values(found, name):
+    return [value for key, value in found if key == name]
+
+
+def failure(result):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    return result.stderr
+
+
+# ----------------------------------------------------------------------------
+# chain
+# ----------------------------------------------------------------------------
+
+def test_chain_worst_last():
+    found = figures(post("chain", "chain", range="0"))
+    assert values(found, "iout_norm") == pytest.approx(
+        [1.004, 0.997, 1.002, 0.999, 1.001, 0.998, 1.003, 0.975])
+    assert values(found, "iout_error_pct") == pytest.approx([2.5])
+    assert values(found, "quiescent_uw") == pytest.approx([60.0])
+    headroom = [0.27, 0.31, 0.35, 0.33, 0.35, 0.30, 0.33, 0.32]
+    for name, value in zip(SINKS + SOURCES, headroom):
+        assert values(found, f"headroom_{name}") == pytest.approx([value])
+    assert values(found, "headroom_min") == pytest.approx([0.27])
+    assert len(found) == 19
+
+
+def test_chain_worst_first():
+    # range 1 given on the command line wins over the environment
+    found = figures(post("chain", "chain_first", "--range", "1", range="0"))
+    assert values(found, "iout_norm") == pytest.approx(
+        [1.030, 0.997, 1.002, 0.999, 1.001, 0.998, 1.003, 0.980])
+    assert values(found, "iout_error_pct") == pytest.approx([3.0])
+    assert values(found, "quiescent_uw") == pytest.approx([60.0])
+    assert values(found, "headroom_sink1") == pytest.approx([0.28])
+    assert values(found, "headroom_source3") == pytest.approx([0.26])
+    assert values(found, "headroom_min") == pytest.approx([0.26])
+
+
+def test_chain_wrong_range():
+    found = figures(post("chain", "chain_first", range="0"))
+    assert values(found, "iout_norm")[0] == pytest.approx(5 * 1.03)
+
+
+# ----------------------------------------------------------------------------
+# ratio, compliance, supply
+# ----------------------------------------------------------------------------
+
+def test_ratio_rows_in_any_order():
+    # the table lists range 1 before range 0
+    found = figures(post("ratio", "ratio"))
+    assert [name for name, _ in found] == ["ratio"] * 8
+    assert values(found, "ratio") == pytest.approx([5.0, 5.1, 4.9, 5.05, 4.95, 5.2, 4.8, 5.0])
+
+
+def test_compliance():
+    found = figures(post("compliance", "compliance"))
+    assert values(found, "sink_pct") == pytest.approx([1.2, 2.0, 0.3, 0.0], abs=1e-9)
+    assert values(found, "source_pct") == pytest.approx([1.2, 2.0, 0.3, 0.0], abs=1e-9)
+    assert values(found, "vx_sink0") == pytest.approx([0.2])
+    assert values(found, "vx_source0") == pytest.approx([0.3])
+
+
+def test_supply():
+    found = figures(post("supply", "supply"))
+    assert values(found, "line_pct") == pytest.approx(
+        [3.0, 1.8, 2.4, 0.0, 0.36, 2.4, 2.4, 3.6], abs=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# ripple, startup, mismatch
+# ----------------------------------------------------------------------------
+
+def test_ripple():
+    found = figures(post("ripple", "ripple"))
+    assert values(found, "ripple_pct") == pytest.approx([1, 2, 3, 4, 0.5, 1, 1.5, 2])
+    assert values(found, "gate_ripple_mv_vbn") == pytest.approx([2.0])
+    assert values(found, "gate_ripple_mv_vcn") == pytest.approx([1.0])
+    assert values(found, "gate_ripple_mv_vbp") == pytest.approx([4.0])
+    assert values(found, "gate_ripple_mv_vcp") == pytest.approx([0.5])
+    assert values(found, "node_ripple_mv_source0") == pytest.approx([8.0])
+
+
+def test_startup():
+    found = figures(post("startup", "startup", ramp="1e-06"))
+    assert values(found, "settle_us") == pytest.approx([1.8])
+    assert values(found, "iout_norm") == pytest.approx(
+        [1.01, 0.99, 1.02, 0.98, 1.005, 0.995, 1.015, 0.985])
+
+
+def test_startup_constant_supply():
+    found = figures(post("startup", "startup", "--ramp", "0"))
+    assert values(found, "settle_us") == pytest.approx([2.8])
+
+
+def test_mismatch_groups_apart():
+    found = figures(post("mismatch", "mismatch"))
+    expected = [1.0, -1.0, 2.0, -2.0, 0.0, 3.0, -3.0, 0.0]
+    assert [name for name, _ in found] == [f"{name}_dev_pct" for name in SINKS + SOURCES]
+    assert [value for _, value in found] == pytest.approx(expected, abs=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Failures
+# ----------------------------------------------------------------------------
+
+def test_missing_file():
+    assert "mismatch/chain.dat: no such file" in failure(post("chain", "mismatch", range="0"))
+
+
+def test_missing_directory():
+    message = failure(post("ratio", None, "--dir", str(CASES / "absent")))
+    assert "absent: no such directory" in message
+    assert "SIGNOFF_DIR" in failure(post("ratio"))
+
+
+def test_missing_column():
+    assert "broken/chain.dat: no column 'vdd'" in failure(post("chain", "broken", range="0"))
+
+
+def test_garbled_row():
+    assert "broken/ripple.dat:4: '2.05000000e-O5' is not a number" in \
+        failure(post("ripple", "broken"))
+
+
+def test_duplicate_column():
+    assert "broken/startup.dat:1: column 'sink0' appears more than once" in \
+        failure(post("startup", "broken", ramp="1e-06"))
+
+
+@pytest.mark.parametrize("bench, case, parameter", [
+    ("chain", "chain", "SIGNOFF_RANGE"),
+    ("startup", "startup", "SIGNOFF_RAMP"),
+])
+def test_missing_parameter(bench, case, parameter):
+    message = failure(post(bench, case))
+    assert "missing" in message and parameter in message
+
+
+@pytest.mark.parametrize("bench, case, options, words", [
+    ("chain", "chain", ["--range", "2"], "expected 0 or 1"),
+    ("chain", "chain", ["--range", "low"], "not a number"),
+    ("startup", "startup", ["--ramp=-1e-6"], "negative"),
+])
+def test_bad_parameter(bench, case, options, words):
+    assert words in failure(post(bench, case, *options))
+
+
+@pytest.mark.parametrize("bench, words", [
+    ("ratio", "0 rows with range = 1"),
+    ("mismatch", "2 rows, expected 1"),
+    ("compliance", "does not cover 0.4 to 1.2"),
+    ("supply", "does not cover 1.08 to 1.32"),
+])
+def test_short_tables(bench, words):
+    message = failure(post(bench, "broken"))
+    assert f"broken/{bench}.dat" in message and words in message
+
+
+# ----------------------------------------------------------------------------
+# Case files
+# ----------------------------------------------------------------------------
+
+def test_cases_match_their_script(tmp_path):
+    subprocess.run([sys.executable, str(CASES / "make_cases.py"), str(tmp_path)], check=True)
+    for written in tmp_path.rglob("*.dat"):
+        kept = CASES / written.relative_to(tmp_path)
+        assert kept.read_text() == written.read_text(), kept
