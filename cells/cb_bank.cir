@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * cb_bank.cir   range-select unit mirror bank
 * ----------------------------------------------------------------------------
-.subckt cb_bank VDD VSS RANGE PREF NREF DBN VCNR DBP VCPR VBNR VBPR
+.subckt cb_bank VDD VSS RANGE PREF NREF DBN VCNR VBNR VBPR VCPR
 *.ipin RANGE
 *.ipin PREF
 *.ipin NREF
@@ -15,16 +15,16 @@ XMI4  RANGEP  RANGEB  VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u ng=1  m=1
 
 * cascode bias for the NMOS units
 * one 2 uA unit into a long diode
-XMPB   NCAS   PREF    VDD   VDD  sg13_lv_pmos  w=16u   l=4u    ng=2  m=1
+XMPB   NCAS   PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=2  m=1
 XMNB   NCAS   NCAS    VSS   VSS  sg13_lv_nmos  w=1u    l=10u   ng=1  m=1
 
 * PMOS units into the NMOS master
 * 2 uA each, copies of the reference PMOS
-XMPA0  PA0    PREF    VDD   VDD  sg13_lv_pmos  w=16u   l=4u    ng=2  m=1
-XMPA1  PA1    PREF    VDD   VDD  sg13_lv_pmos  w=16u   l=4u    ng=2  m=1
-XMPA2  PA2    PREF    VDD   VDD  sg13_lv_pmos  w=16u   l=4u    ng=2  m=1
-XMPA3  PA3    PREF    VDD   VDD  sg13_lv_pmos  w=16u   l=4u    ng=2  m=1
-XMPA4  PA4    PREF    VDD   VDD  sg13_lv_pmos  w=16u   l=4u    ng=2  m=1
+XMPA0  PA0    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=2  m=1
+XMPA1  PA1    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=2  m=1
+XMPA2  PA2    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=2  m=1
+XMPA3  PA3    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=2  m=1
+XMPA4  PA4    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=2  m=1
 * always on, matches the switched units
 XSPA0  DBN    VSS     PA0   VDD  sg13_lv_pmos  w=4u    l=0.13u ng=1  m=1
 XSPA1  DBN    RANGEB  PA1   VDD  sg13_lv_pmos  w=4u    l=0.13u ng=1  m=1
@@ -33,20 +33,17 @@ XSPA3  DBN    RANGEB  PA3   VDD  sg13_lv_pmos  w=4u    l=0.13u ng=1  m=1
 XSPA4  DBN    RANGEB  PA4   VDD  sg13_lv_pmos  w=4u    l=0.13u ng=1  m=1
 
 * PMOS units into the NMOS replica
-XMPB0  PB0    PREF    VDD   VDD  sg13_lv_pmos  w=16u   l=4u    ng=2  m=1
-XMPB1  PB1    PREF    VDD   VDD  sg13_lv_pmos  w=16u   l=4u    ng=2  m=1
-XMPB2  PB2    PREF    VDD   VDD  sg13_lv_pmos  w=16u   l=4u    ng=2  m=1
-XMPB3  PB3    PREF    VDD   VDD  sg13_lv_pmos  w=16u   l=4u    ng=2  m=1
-XMPB4  PB4    PREF    VDD   VDD  sg13_lv_pmos  w=16u   l=4u    ng=2  m=1
+XMPB0  PB0    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=2  m=1
+XMPB1  PB1    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=2  m=1
+XMPB2  PB2    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=2  m=1
+XMPB3  PB3    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=2  m=1
+XMPB4  PB4    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=2  m=1
 XSPB0  VCNR   VSS     PB0   VDD  sg13_lv_pmos  w=4u    l=0.13u ng=1  m=1
 XSPB1  VCNR   RANGEB  PB1   VDD  sg13_lv_pmos  w=4u    l=0.13u ng=1  m=1
 XSPB2  VCNR   RANGEB  PB2   VDD  sg13_lv_pmos  w=4u    l=0.13u ng=1  m=1
 XSPB3  VCNR   RANGEB  PB3   VDD  sg13_lv_pmos  w=4u    l=0.13u ng=1  m=1
 XSPB4  VCNR   RANGEB  PB4   VDD  sg13_lv_pmos  w=4u    l=0.13u ng=1  m=1
 
-* PMOS follower bias
-* one fixed unit in both ranges
-XMPC0  VBPR   PREF    VDD   VDD  sg13_lv_pmos  w=16u   l=4u    ng=2  m=1
 
 * NMOS units out of the PMOS master
 * 2 uA each, copies of the reference NMOS, cascoded against DIBL
@@ -60,11 +57,11 @@ XCNA1  NAC1   NCAS    NA1   VSS  sg13_lv_nmos  w=4u    l=1u    ng=1  m=1
 XCNA2  NAC2   NCAS    NA2   VSS  sg13_lv_nmos  w=4u    l=1u    ng=1  m=1
 XCNA3  NAC3   NCAS    NA3   VSS  sg13_lv_nmos  w=4u    l=1u    ng=1  m=1
 XCNA4  NAC4   NCAS    NA4   VSS  sg13_lv_nmos  w=4u    l=1u    ng=1  m=1
-XSNA0  DBP    VDD     NAC0  VSS  sg13_lv_nmos  w=2u    l=0.13u ng=1  m=1
-XSNA1  DBP    RANGEP  NAC1  VSS  sg13_lv_nmos  w=2u    l=0.13u ng=1  m=1
-XSNA2  DBP    RANGEP  NAC2  VSS  sg13_lv_nmos  w=2u    l=0.13u ng=1  m=1
-XSNA3  DBP    RANGEP  NAC3  VSS  sg13_lv_nmos  w=2u    l=0.13u ng=1  m=1
-XSNA4  DBP    RANGEP  NAC4  VSS  sg13_lv_nmos  w=2u    l=0.13u ng=1  m=1
+XSNA0  VBPR   VDD     NAC0  VSS  sg13_lv_nmos  w=2u    l=0.13u ng=1  m=1
+XSNA1  VBPR   RANGEP  NAC1  VSS  sg13_lv_nmos  w=2u    l=0.13u ng=1  m=1
+XSNA2  VBPR   RANGEP  NAC2  VSS  sg13_lv_nmos  w=2u    l=0.13u ng=1  m=1
+XSNA3  VBPR   RANGEP  NAC3  VSS  sg13_lv_nmos  w=2u    l=0.13u ng=1  m=1
+XSNA4  VBPR   RANGEP  NAC4  VSS  sg13_lv_nmos  w=2u    l=0.13u ng=1  m=1
 
 * NMOS units out of the PMOS replica
 XMNB0  NB0    NREF    VSS   VSS  sg13_lv_nmos  w=8u    l=2u    ng=1  m=1

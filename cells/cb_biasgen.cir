@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * cb_biasgen.cir   wide-swing cascode bias, master and replica
 * ----------------------------------------------------------------------------
-.subckt cb_biasgen VDD VSS RANGE DBN VCNR DBP VCPR VBNR VBPR
+.subckt cb_biasgen VDD VSS RANGE DBN VCNR VBNR VBPR VCPR
 *.ipin RANGE
 
 * range inverter for the PMOS replica switch
@@ -24,9 +24,9 @@ XMNR2 VCNR    VCNR   SN    VSS  sg13_lv_nmos  w=1u    l=1u    ng=1  m=1
 XSN   SN      RANGE  VSS   VSS  sg13_lv_nmos  w=4u    l=0.13u ng=1  m=1
 
 * PMOS master
-XMPC  DBP     VCPR   XPM   VDD  sg13_lv_pmos  w=25u   l=0.3u  ng=1  m=1
+* PMOS Vth leaves room for the plain wide-swing master
+XMPC  VBPR    VCPR   XPM   VDD  sg13_lv_pmos  w=25u   l=0.3u  ng=1  m=1
 XMPB  XPM     VBPR   VDD   VDD  sg13_lv_pmos  w=25u   l=0.5u  ng=1  m=1
-XMPF  VSS     DBP    VBPR  VDD  sg13_lv_pmos  w=10u   l=1u    ng=1  m=1
 
 * PMOS replica
 XMPR  VCPR    VCPR   VDD   VDD  sg13_lv_pmos  w=0.5u  l=1u    ng=1  m=1

@@ -21,9 +21,9 @@ XCBP  VBP   VDD        cap_cmim  w=52u   l=52u  m=1
 XCCP  VCP   VDD        cap_cmim  w=37u   l=37u  m=1
 
 * source pins to VSS
-* 0.5 pF against the drain coupling to VDD
-XCS0  SOURCE0  VSS     cap_cmim  w=18u   l=18u  m=1
-XCS1  SOURCE1  VSS     cap_cmim  w=18u   l=18u  m=1
-XCS2  SOURCE2  VSS     cap_cmim  w=18u   l=18u  m=1
-XCS3  SOURCE3  VSS     cap_cmim  w=18u   l=18u  m=1
+* 2 pF, the cascode drain couples about 0.2 pF to VDD
+XCS0  SOURCE0  VSS     cap_cmim  w=36u   l=36u  m=1
+XCS1  SOURCE1  VSS     cap_cmim  w=36u   l=36u  m=1
+XCS2  SOURCE2  VSS     cap_cmim  w=36u   l=36u  m=1
+XCS3  SOURCE3  VSS     cap_cmim  w=36u   l=36u  m=1
 .ends

@@ -7,9 +7,9 @@
 
 * PMOS mirror
 * five 2 uA units, long for low lambda
-XMP1  NREF  PREF  VDD   VDD  sg13_lv_pmos  w=80u   l=4u   ng=10  m=1
+XMP1  NREF  PREF  VDD   VDD  sg13_lv_pmos  w=160u  l=8u   ng=10  m=1
 * five 2 uA units, diode
-XMP2  PREF  PREF  VDD   VDD  sg13_lv_pmos  w=80u   l=4u   ng=10  m=1
+XMP2  PREF  PREF  VDD   VDD  sg13_lv_pmos  w=160u  l=8u   ng=10  m=1
 
 * NMOS pair
 * 0.5 uA/sq, moderate inversion
@@ -17,7 +17,7 @@ XMN1  N1    NREF  VSS   VSS  sg13_lv_nmos  w=40u   l=2u   ng=5   m=1
 * K = 8, weak inversion
 XMN2  N2    NREF  RS    VSS  sg13_lv_nmos  w=320u  l=2u   ng=40  m=1
 * n UT ln 8 over 10 uA
-XR1   RS    VSS   VSS        rppd          w=1u    l=26u  b=0    m=1
+XR1   RS    VSS   VSS        rppd          w=1u    l=29u  b=0    m=1
 
 * cascodes
 * hold N1 and N2 off the supply, NMOS DIBL is large
@@ -26,7 +26,7 @@ XMN4  PREF  NCAS  N2    VSS  sg13_lv_nmos  w=160u  l=1u   ng=16  m=1
 
 * cascode bias
 * one 2 uA unit
-XMP5  NCAS  PREF  VDD   VDD  sg13_lv_pmos  w=16u   l=4u   ng=2   m=1
+XMP5  NCAS  PREF  VDD   VDD  sg13_lv_pmos  w=32u   l=8u   ng=2   m=1
 * long diode, NCAS about NREF plus one Vgs
 XMN5  NCAS  NCAS  VSS   VSS  sg13_lv_nmos  w=1u    l=10u  ng=1   m=1
 

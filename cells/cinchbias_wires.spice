@@ -6,7 +6,7 @@
 * neighbours on both sides. The array gate lines run its full 150 um width,
 * the block-to-block nets about 40 to 60 um, and the outputs 100 um to the
 * pins. No coupling between nets is modelled.
-.subckt cinchbias_wires VDD VSS PREF NREF DBN VCNR DBP VCPR VBNR VBPR VBN VCN VBP VCP
+.subckt cinchbias_wires VDD VSS PREF NREF DBN VCNR VCPR VBNR VBPR VBN VCN VBP VCP
 + SINK0 SINK1 SINK2 SINK3 SOURCE0 SOURCE1 SOURCE2 SOURCE3
 
 * reference to bank, 60 um
@@ -16,7 +16,6 @@ CNREF   NREF     VSS  12f
 * bank to generator, 40 um
 CDBN    DBN      VSS  8f
 CVCNR   VCNR     VSS  8f
-CDBP    DBP      VSS  8f
 CVCPR   VCPR     VSS  8f
 
 * generator to filter, 40 um

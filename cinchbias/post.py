@@ -234,6 +234,9 @@ def main(argv=None):
     try:
         run = Run(options)
         figures = BENCHES[options.bench](run)
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasureError(f"figure {name} is {value}")
     except MeasureError as error:
         message = str(error)
         if not isinstance(error, SetupError) and not message.startswith(str(run.path)):

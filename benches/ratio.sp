@@ -1,0 +1,44 @@
+* cinchbias ratio bench
+* ----------------------------------------------------------------------------
+* ratio.sp   high to low range current at 0.6 V
+* ----------------------------------------------------------------------------
+.include cells/cinchbias.spice
+.include cells/cinchbias_wires.spice
+
+* supply and range
+Vdd     VDD    0      {vdd}
+Vsel    SEL    0      0
+Erange  RIN    0      SEL  0  {vdd}
+Rrange  RIN    RANGE  1k
+
+xdut VDD 0 RANGE SINK0 SINK1 SINK2 SINK3 SOURCE0 SOURCE1 SOURCE2 SOURCE3 cinchbias
+
+* outputs held at 0.6 V
+Vhold  HOLD  0  0.6
+Vms0   SINK0    HOLD  0
+Vms1   SINK1    HOLD  0
+Vms2   SINK2    HOLD  0
+Vms3   SINK3    HOLD  0
+Vmq0   SOURCE0  HOLD  0
+Vmq1   SOURCE1  HOLD  0
+Vmq2   SOURCE2  HOLD  0
+Vmq3   SOURCE3  HOLD  0
+
+.control
+dc Vsel 0 1 1
+
+let range   = v(SEL)
+let sink0   = -i(Vms0)
+let sink1   = -i(Vms1)
+let sink2   = -i(Vms2)
+let sink3   = -i(Vms3)
+let source0 = i(Vmq0)
+let source1 = i(Vmq1)
+let source2 = i(Vmq2)
+let source3 = i(Vmq3)
+
+set wr_singlescale
+set wr_vecnames
+wrdata ratio.dat range sink0 sink1 sink2 sink3 source0 source1 source2 source3
+.endc
+.end
