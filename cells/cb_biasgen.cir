@@ -31,5 +31,5 @@ XMPB  XPM     VBPR   VDD   VDD  sg13_lv_pmos  w=25u   l=0.5u  ng=1  m=1
 * PMOS replica
 XMPR  VCPR    VCPR   VDD   VDD  sg13_lv_pmos  w=0.5u  l=1u    ng=1  m=1
 XMPR2 VCPR    VCPR   SP    VDD  sg13_lv_pmos  w=1u    l=1u    ng=1  m=1
-XSP   SP      RANGEB VDD   VDD  sg13_lv_pmos  w=8u    l=0.13u ng=1  m=1
+XSP   SP      RANGEB VDD   VDD  sg13_lv_pmos  w=8u    l=0.5u  ng=1  m=1
 .ends

@@ -214,7 +214,7 @@ C {devices/lab_pin.sym} 1150 960 0 0 {name=l46 sig_type=std_logic lab=VCPR}
 C {devices/lab_pin.sym} 1220 900 0 0 {name=l47 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} 1300 960 0 1 {name=l48 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 960 0 0 {name=SP
-l=0.13u
+l=0.5u
 w=8u
 ng=1
 m=1

@@ -13,21 +13,20 @@ XMP2  PREF  PREF  VDD   VDD  sg13_lv_pmos  w=160u  l=8u   ng=10  m=1
 
 * NMOS pair
 * 0.5 uA/sq, moderate inversion
-XMN1  N1    NREF  VSS   VSS  sg13_lv_nmos  w=40u   l=2u   ng=5   m=1
+XMN1  NREF  NREF  VSS   VSS  sg13_lv_nmos  w=40u   l=2u   ng=5   m=1
 * K = 8, weak inversion
 XMN2  N2    NREF  RS    VSS  sg13_lv_nmos  w=320u  l=2u   ng=40  m=1
 * n UT ln 8 over 10 uA
-XR1   RS    VSS   VSS        rppd          w=1u    l=29u  b=0    m=1
+XR1   RS    VSS   VSS        rppd          w=1u    l=27.7u  b=0    m=1
 
-* cascodes
-* hold N1 and N2 off the supply, NMOS DIBL is large
-XMN3  NREF  NCAS  N1    VSS  sg13_lv_nmos  w=20u   l=1u   ng=2   m=1
+* cascode
+* Hold N2 off the supply, because the lv NMOS has a large DIBL.
 XMN4  PREF  NCAS  N2    VSS  sg13_lv_nmos  w=160u  l=1u   ng=16  m=1
 
 * cascode bias
 * one 2 uA unit
 XMP5  NCAS  PREF  VDD   VDD  sg13_lv_pmos  w=32u   l=8u   ng=2   m=1
-* long diode, NCAS about NREF plus one Vgs
+* long diode, N2 near NREF
 XMN5  NCAS  NCAS  VSS   VSS  sg13_lv_nmos  w=1u    l=10u  ng=1   m=1
 
 * start-up

@@ -1,0 +1,150 @@
+=========================
+cinchbias architecture
+=========================
+
+1 Design
+========
+
+cinchbias is a bias-current distribution macro for SG13G2 receive lanes. A
+constant-gm reference sets a 10 uA unit current. A bank of 2 uA unit mirrors
+copies it one or five times into a wide-swing cascode bias generator, whose
+replica branches place each cascode gate near Vth + 2Vov. The four bias lines
+pass through cap_cmim filters, each returned to the rail of its own devices, and
+drive four cascoded NMOS sinks and four cascoded PMOS sources. RANGE selects
+20 uA or 100 uA per output.
+
+.. code-block:: text
+
+                          RANGE
+                            |
+   +------------+ PREF +---------+ DBN VCNR  +------------+
+   |cb_reference|----->| cb_bank |---------->| cb_biasgen |
+   | beta-mult. | NREF | 1x / 5x | VBNR VBPR |  masters,  |
+   +------------+      +---------+ VCPR      |  replicas  |
+                                             +-----+------+
+                                                   | VBNR VCNR VBPR VCPR
+                                             +-----v------+
+                                             | cb_filter  |  N lines to VSS, P lines to VDD
+                                             +-----+------+
+                                                   | VBN VCN VBP VCP
+                                             +-----v------+
+                                             |  cb_array  |--> SINK0..3
+                                             | 4 N + 4 P  |--> SOURCE0..3
+                                             +------------+
+
+The generator's master branches carry 2 uA or 10 uA, and every output is a 10:1
+copy of its master branch, so the replicas run at the output's own current
+density in both ranges and no switch sits in an output path.
+
+The NMOS master differs from the textbook wide-swing mirror. The lv NMOS
+threshold falls to about 0.1 V at ff and 125 C, so a master whose bottom gate is
+tied to its cascode drain leaves the master cascode in triode, and the output
+then copies a different VX. An NMOS source follower (MNF) therefore drives the
+bottom gate line VBNR from the master drain DBN, one Vgs lower, and a fixed
+2 uA bank unit biases it. The master cascode then keeps 0.25 V or more at every
+corner, and the master and output VX agree whether or not the bottom device is
+saturated. The PMOS threshold is high enough for the plain master, whose bottom
+gate VBPR is its cascode drain.
+
+2 Ports
+=======
+
+The macro has one supply, one digital input and eight outputs.
+
+=========== ========= ====================================================
+Port        Direction Description
+=========== ========= ====================================================
+VDD         supply    1.2 V, 1.08 to 1.32 V, shared with switching logic
+VSS         ground    substrate and NMOS sources
+RANGE       input     static CMOS level, 1 selects 100 uA, 0 selects 20 uA
+SINK0..3    output    current into the pin, compliance 0.4 V to VDD
+SOURCE0..3  output    current out of the pin, compliance 0 V to VDD - 0.4 V
+=========== ========= ====================================================
+
+3 Blocks
+========
+
+Each leaf is an xschem schematic of sg13_lv devices, typed out by
+tools/cir2sch.py from a hand-written subcircuit of the same name. The top
+level, cinchbias, is hand-written SPICE with a separate file of estimated wire
+loads. The budgets below are at tt in the 100 uA range.
+
+============ ================================================================ ==========================================
+Cell         Function                                                         Ports
+============ ================================================================ ==========================================
+cb_reference beta multiplier, K = 8, rppd in the wide device's source,        VDD VSS PREF NREF
+             NMOS cascodes on both sides, start-up branch; 2 x 10 uA, 2 uA
+             cascode bias, start-up below 1 uA once on
+cb_bank      2 uA PMOS units into DBN and VCNR, cascoded 2 uA NMOS units out   VDD VSS RANGE PREF NREF DBN VCNR VBNR
+             of VBPR and VCPR, five per branch with four switched by RANGE;   VBPR VCPR
+             one fixed NMOS unit biasing the follower; own 2 uA cascode bias;
+             range buffer of two inverters
+cb_biasgen   NMOS master (cascode, bottom device, follower MNF), PMOS master  VDD VSS RANGE DBN VCNR VBNR VBPR VCPR
+             (bottom gate at cascode drain), NMOS and PMOS replica diodes
+             with a second leg switched in by RANGE; 4 x 10 uA or 4 x 2 uA
+cb_filter    20 kohm rppd in each line, 4 pF on VBN and VBP, 2 pF on VCN and  VDD VSS VBNR VCNR VBPR VCPR VBN VCN VBP
+             VCP, N lines to VSS, P lines to VDD, 2 pF from each SOURCE pin   VCP SOURCE0..3
+             to VSS
+cb_array     four sinks and four sources, each a bottom device and a          VDD VSS VBN VCN VBP VCP SINK0..3
+             cascode, ten fingers each, every output its own instances        SOURCE0..3
+============ ================================================================ ==========================================
+
+The replica diodes set VX near 4 UT plus 40 mV. Because one fixed replica
+width gives too much VX in the 100 uA range at 125 C, each replica has a second
+leg that RANGE switches in, inside cb_biasgen and away from any output path.
+
+4 Sizes and budgets
+===================
+
+The output devices were sized for output resistance as much as for headroom.
+The lv NMOS has a strong DIBL in weak inversion, so its intrinsic gain is only
+about 40 at L = 1 um and 60 at L = 4 um.
+
+========================= ========================= ==========================
+Device (per output)       Sink                      Source
+========================= ========================= ==========================
+bottom                    200u / 4u, 10 fingers     250u / 0.5u, 10 fingers
+cascode                   400u / 2u, 10 fingers     250u / 0.3u, 10 fingers
+master finger             20u / 4u and 40u / 2u     25u / 0.5u and 25u / 0.3u
+========================= ========================= ==========================
+
+The quiescent current is about 65 uA at tt in the 100 uA range (78 uW against
+the 150 uW limit). Mismatch is budgeted at 0.7% sigma per output, met with gate
+areas of 800 um2 (NMOS) and 125 um2 (PMOS). The ripple budget is split between
+the gate lines, whose filters are returned to their own rails, and the source
+drains, which couple about 0.2 pF to VDD and are held by 2 pF each.
+
+5 Corners and benches
+=====================
+
+CI runs the four corners below. Crossings outside them are run once outside CI
+before the corners are closed.
+
+========= ======= ======= ====== ===============
+Corner    Process VDD     Temp   res, cap, hbt
+========= ======= ======= ====== ===============
+tt        tt      1.20 V  27 C   typ
+ss_cold   ss      1.08 V  -40 C  wcs
+ss_hot    ss      1.08 V  125 C  wcs
+ff_hot    ff      1.32 V  125 C  bcs
+========= ======= ======= ====== ===============
+
+Every bench is a plain ngspice deck that includes the top level. Loads are rppd
+resistors of 3 kohm and 15 kohm, which drop 0.3 V at tt. Sink loads return to a
+quiet copy of the supply and source loads to VSS. RANGE is driven through
+1 kohm, and the supply enters through 10 ohm in the ripple and start-up benches.
+
+============= =================================================== ==========================================
+Bench         Conditions                                          Figures
+============= =================================================== ==========================================
+chain         1 us supply ramp, 21 us run, rppd loads             iout_norm, iout_error_pct, quiescent_uw,
+                                                                  headroom of each output
+ratio         outputs at 0.6 V, both ranges in one DC sweep       ratio of each output
+compliance    sinks 0.4 V to VDD, sources 0 V to VDD - 0.4 V      sink_pct, source_pct, vx_sink0, vx_source0
+supply        outputs at 0.6 V, VDD 1.08 V to 1.32 V              line_pct
+ripple        50 mV square, 100 MHz, 100 ps edges, 500 ns         ripple_pct, gate-line and output ripple
+startup       0 to VDD ramp of 1 us and 100 us, 30 us after       settle_us, iout_norm
+startup_zero  VDD steady, PREF at VDD and NREF at VSS at release  settle_us, iout_norm
+mismatch      outputs at 0.6 V, 40 seeded samples                 dev_pct of each output against its group
+rout          1 kHz AC on the source holding each output          rout_mohm
+============= =================================================== ==========================================
