@@ -54,7 +54,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist
-	@cat signoff/pending
+	@echo "open items (signoff/pending):"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status

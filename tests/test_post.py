@@ -209,3 +209,16 @@ def test_cases_match_their_script(tmp_path):
     for written in tmp_path.rglob("*.dat"):
         kept = CASES / written.relative_to(tmp_path)
         assert kept.read_text() == written.read_text(), kept
+
+
+# ----------------------------------------------------------------------------
+# figures that are not numbers
+# ----------------------------------------------------------------------------
+
+def test_nan_figure_fails(tmp_path):
+    header = "range " + " ".join(SINKS + SOURCES)
+    rows = ["0 " + " ".join(["2e-05"] * 8), "1 nan " + " ".join(["1e-04"] * 7)]
+    (tmp_path / "ratio.dat").write_text("\n".join([header, *rows]) + "\n")
+    result = post("ratio", None, "--dir", str(tmp_path))
+    assert "sink0" not in result.stdout
+    assert "figure ratio is nan" in failure(result)

@@ -1,0 +1,83 @@
+==========================
+cinchbias design notes
+==========================
+
+Each note below is a design failure met while the first circuit was built, with
+its cause and fix. The runs named are `signoff sim` runs of one bench at one
+corner, or hand-written decks of a single block, all on the schematic.
+
+1 NMOS master cascode in triode at ff_hot
+=========================================
+
+The textbook wide-swing master, with the bottom gate tied to the cascode drain,
+left the NMOS master cascode with 6 mV to 20 mV of Vds at ff and 125 C in the
+20 uA range, because the lv NMOS bottom gate sits at only 0.05 V to 0.15 V there.
+The master then copied a different VX, and its output was up to 11% high. An
+NMOS source follower (MNF) now lifts the master drain DBN one Vgs above the
+bottom gate line, and a fixed 2 uA bank unit biases it. The master cascode keeps
+0.23 V or more at every corner.
+
+2 PMOS follower starved the NMOS bank units
+===========================================
+
+The same follower on the PMOS side put the PMOS master drain within 0.05 V of
+VSS at ss_cold and 1.08 V, which left no headroom for the cascoded NMOS units
+that sink the master current. The source outputs fell to 40% of nominal. The
+PMOS threshold is high enough for the plain master, so the follower was removed
+there and the bottom gate line VBPR is the master cascode drain again.
+
+3 Output resistance of the lv NMOS
+==================================
+
+A single lv NMOS at 100 uA in weak inversion moved 40% in current from 0.6 V
+to 1.2 V of drain voltage at L = 1 um and still 24% at L = 4 um, because of
+DIBL. Cascoded sinks with L = 1 um and 0.5 um missed compliance_sink at 1.5%.
+The sink bottom devices are now 4 um long and their cascodes 2 um, which gives
+0.45% to 0.67% over the corners. For the same reason every NMOS whose drain
+follows VDD is cascoded (the reference wide device and the bank units).
+
+4 Reference diode cascode in triode at ff_hot
+=============================================
+
+The reference diode MN1 first had a cascode whose gate came from a long diode.
+At ff_hot the diode's gate voltage NREF was only 0.16 V, so the cascode sat in
+triode and held MN1 at 0.14 V of drain voltage while the bank units ran at
+0.43 V. The NMOS units then carried 18% more than their share, and the source
+outputs were 19% above the sinks. MN1 is now a plain diode, and the bank
+cascodes take their gate from a stack of a unit diode under a cascode diode,
+which holds every unit at exactly NREF.
+
+5 Range ratio at ff_hot from switch leakage
+===========================================
+
+The range ratio of the sinks was 4.77 at ff_hot. The four PMOS range switches
+that are off in the 20 uA range leaked about 30 nA each at minimum length into
+a 3.4 uA master branch. Lengthening them to 0.5 um cut this to 5 nA, but the
+same change on the NMOS switches raised their leakage from 13 nA to 84 nA,
+because the lv NMOS threshold is higher at minimum length. The PMOS switches
+are now 0.5 um long and each NMOS switch is two minimum-length devices in
+series (3 nA). The worst ratio is 4.949.
+
+6 Source pins ripple
+====================
+
+With 0.5 pF on each SOURCE pin, the 100 MHz aggressor gave 3.6% to 4.8% of
+output ripple at tt. The source cascodes are 250 um wide, and their drains
+couple about 0.2 pF to VDD through the n-well junction and Cgd, several times
+the earlier estimate. Each SOURCE pin now has 2 pF to VSS, and the worst ripple
+is 1.61% at ss_cold.
+
+7 Supply sensitivity
+====================
+
+The first cut moved 2.05% over 1.08 V to 1.32 V at ss_cold in the 100 uA range,
+mostly through the channel-length modulation of the 4 um PMOS units of the
+reference and bank, whose drains sit at fixed voltages above VSS. The PMOS
+mirror devices are now 8 um long, and the worst figure is 1.82%.
+
+8 Bench vector hid a node
+=========================
+
+In the chain bench, the headroom of every output read as a current, because a
+vector named sink0 was defined before v(SINK0) was read, and ngspice names are
+not case-sensitive. The node voltages are now read first.

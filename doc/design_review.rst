@@ -1,0 +1,36 @@
+============================
+cinchbias design review
+============================
+
+The plan was reviewed against the specification before design work, and again
+after the architecture changed. The table gives each fault that a reviewer
+showed with a failing case, its severity, the fix or the reason for none, and
+the test or run that covers it. DR1 to DR8 come from the first review, R1 from
+a second reading of the plan, and C1 onwards from the review of the changed
+architecture.
+
+============ ============================================================ ========= ============================================================ ============================================================
+Case         Failing case                                                 Severity  Fix or reason for none                                       Test or run
+============ ============================================================ ========= ============================================================ ============================================================
+DR1          A strong-inversion beta multiplier spans 0.48 to 2.26 times  blocker   The reference pair runs in weak to moderate inversion        chain and startup at every corner (function_corners 0.635
+             nominal over the corners, outside the 0.5 to 2.0 window                (K = 8, MN1 at 0.5 uA/sq)                                    to 1.746); the crossings are still to be run (pending)
+DR2          Loads sized for 0.6 V at tt push the outputs out of          blocker   Loads of 3 kohm and 15 kohm drop 0.3 V at tt, and the chain  chain at ss_hot and ff_hot in both ranges, headroom_min
+             compliance at ss_hot and ff_hot                                        bench prints every output's headroom; the other benches
+                                                                                    hold the outputs at 0.6 V
+DR3          One fixed replica ratio gives too much VX in the 100 uA      blocker   Each replica has a second leg switched in by RANGE inside    compliance at every corner in both ranges, vx_sink0 and
+             range at 125 C                                                         cb_biasgen                                                   vx_source0 printed
+DR4          Bottom devices of 50 um2 and 20 um2 miss the 1% mismatch     serious   Gate areas of 800 um2 (NMOS) and 125 um2 (PMOS)              mismatch, 40 samples at tt (sigma 0.17% to 0.32%); the
+             rows near gm/Id 25                                                                                                                  300-sample run is not made yet
+DR5          The source drains couple the supply edges into the outputs   serious   2 pF from each SOURCE pin to VSS (0.5 pF was too little),    ripple at every corner in both ranges, with gate-line and
+                                                                                    4 pF on each bottom-gate line, lines filtered to own rails   output-node ripple printed
+DR6          The model's I0 taken from the array equals the chain's own   serious   I0 is to come from the master-branch current of the          not built yet; the model and its fault are pending
+             current, so its agreement row cannot fail                              reference, bank and generator run
+DR7          Subtracting the load power instead of the source currents    minor     Quiescent power is VDD times the supply current less the     chain at tt; tests/test_post.py and test_measure.py check
+             fails the power row                                                    four source currents, with the sink loads on their own       the measure on unequal currents
+                                                                                    supply
+DR8          An AC current into an output held by an ideal source flows   minor     The AC drive is the holding source itself, one output at a   rout at every corner
+             into that source                                                       time, and its current is read
+R1           A supply ramp can start the loop through displacement        serious   Own bench startup_zero releases the loop from PREF at VDD    startup_zero at every corner; fault startup_wrong_node must
+             current alone, so the start-up rows can pass with a dead               and NREF at VSS with VDD steady, held to the start-up        fail startup_zero_alive
+             start-up branch                                                        limits
+============ ============================================================ ========= ============================================================ ============================================================
