@@ -14,6 +14,8 @@ device} 1360 210 0 0 0.3 0.3 {}
 T {Follower lifts DBN one Vgs above
 VBNR, so the master cascode stays
 saturated hot.} 2040 210 0 0 0.3 0.3 {}
+T {1 pF makes DBN the dominant pole,
+phase margin above 70 deg} 2720 210 0 0 0.3 0.3 {}
 T {NMOS replica
 sets VX near 4 UT plus 40 mV} 680 450 0 0 0.3 0.3 {}
 T {added in the 100 uA range} 1360 450 0 0 0.3 0.3 {}
@@ -41,6 +43,8 @@ N 1900 180 1900 210 {lab=VDD}
 N 1830 240 1860 240 {lab=DBN}
 N 1900 270 1900 300 {lab=VBNR}
 N 1900 240 1980 240 {lab=VSS}
+N 2560 180 2560 210 {lab=DBN}
+N 2560 270 2560 300 {lab=VSS}
 N 540 420 540 450 {lab=VCNR}
 N 470 480 500 480 {lab=VCNR}
 N 540 510 540 540 {lab=VSS}
@@ -136,6 +140,14 @@ C {devices/lab_pin.sym} 1900 180 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1830 240 0 0 {name=l18 sig_type=std_logic lab=DBN}
 C {devices/lab_pin.sym} 1900 300 0 0 {name=l19 sig_type=std_logic lab=VBNR}
 C {devices/lab_pin.sym} 1980 240 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2560 240 0 0 {name=CD
+w=26u
+l=26u
+m=1
+model=cap_cmim
+spiceprefix=X}
+C {devices/lab_pin.sym} 2560 180 0 0 {name=l21 sig_type=std_logic lab=DBN}
+C {devices/lab_pin.sym} 2560 300 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 480 0 0 {name=MNR
 l=1u
 w=2u
@@ -143,10 +155,10 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 540 420 0 0 {name=l21 sig_type=std_logic lab=VCNR}
-C {devices/lab_pin.sym} 470 480 0 0 {name=l22 sig_type=std_logic lab=VCNR}
-C {devices/lab_pin.sym} 540 540 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 620 480 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 540 420 0 0 {name=l23 sig_type=std_logic lab=VCNR}
+C {devices/lab_pin.sym} 470 480 0 0 {name=l24 sig_type=std_logic lab=VCNR}
+C {devices/lab_pin.sym} 540 540 0 0 {name=l25 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 480 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 480 0 0 {name=MNR2
 l=1u
 w=1u
@@ -154,10 +166,10 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 420 0 0 {name=l25 sig_type=std_logic lab=VCNR}
-C {devices/lab_pin.sym} 1150 480 0 0 {name=l26 sig_type=std_logic lab=VCNR}
-C {devices/lab_pin.sym} 1220 540 0 0 {name=l27 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 1300 480 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 420 0 0 {name=l27 sig_type=std_logic lab=VCNR}
+C {devices/lab_pin.sym} 1150 480 0 0 {name=l28 sig_type=std_logic lab=VCNR}
+C {devices/lab_pin.sym} 1220 540 0 0 {name=l29 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 1300 480 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 480 0 0 {name=SN
 l=0.13u
 w=4u
@@ -165,10 +177,10 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 420 0 0 {name=l29 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 1830 480 0 0 {name=l30 sig_type=std_logic lab=RANGE}
-C {devices/lab_pin.sym} 1900 540 0 0 {name=l31 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1980 480 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1900 420 0 0 {name=l31 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 1830 480 0 0 {name=l32 sig_type=std_logic lab=RANGE}
+C {devices/lab_pin.sym} 1900 540 0 0 {name=l33 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1980 480 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 720 0 0 {name=MPC
 l=0.3u
 w=25u
@@ -176,10 +188,10 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 540 780 0 0 {name=l33 sig_type=std_logic lab=VBPR}
-C {devices/lab_pin.sym} 470 720 0 0 {name=l34 sig_type=std_logic lab=VCPR}
-C {devices/lab_pin.sym} 540 660 0 0 {name=l35 sig_type=std_logic lab=XPM}
-C {devices/lab_pin.sym} 620 720 0 1 {name=l36 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 540 780 0 0 {name=l35 sig_type=std_logic lab=VBPR}
+C {devices/lab_pin.sym} 470 720 0 0 {name=l36 sig_type=std_logic lab=VCPR}
+C {devices/lab_pin.sym} 540 660 0 0 {name=l37 sig_type=std_logic lab=XPM}
+C {devices/lab_pin.sym} 620 720 0 1 {name=l38 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 720 0 0 {name=MPB
 l=0.5u
 w=25u
@@ -187,10 +199,10 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 780 0 0 {name=l37 sig_type=std_logic lab=XPM}
-C {devices/lab_pin.sym} 1150 720 0 0 {name=l38 sig_type=std_logic lab=VBPR}
-C {devices/lab_pin.sym} 1220 660 0 0 {name=l39 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1300 720 0 1 {name=l40 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 780 0 0 {name=l39 sig_type=std_logic lab=XPM}
+C {devices/lab_pin.sym} 1150 720 0 0 {name=l40 sig_type=std_logic lab=VBPR}
+C {devices/lab_pin.sym} 1220 660 0 0 {name=l41 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1300 720 0 1 {name=l42 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 960 0 0 {name=MPR
 l=1u
 w=0.5u
@@ -198,10 +210,10 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 540 1020 0 0 {name=l41 sig_type=std_logic lab=VCPR}
-C {devices/lab_pin.sym} 470 960 0 0 {name=l42 sig_type=std_logic lab=VCPR}
-C {devices/lab_pin.sym} 540 900 0 0 {name=l43 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 620 960 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 540 1020 0 0 {name=l43 sig_type=std_logic lab=VCPR}
+C {devices/lab_pin.sym} 470 960 0 0 {name=l44 sig_type=std_logic lab=VCPR}
+C {devices/lab_pin.sym} 540 900 0 0 {name=l45 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 960 0 1 {name=l46 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 960 0 0 {name=MPR2
 l=1u
 w=1u
@@ -209,10 +221,10 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1020 0 0 {name=l45 sig_type=std_logic lab=VCPR}
-C {devices/lab_pin.sym} 1150 960 0 0 {name=l46 sig_type=std_logic lab=VCPR}
-C {devices/lab_pin.sym} 1220 900 0 0 {name=l47 sig_type=std_logic lab=SP}
-C {devices/lab_pin.sym} 1300 960 0 1 {name=l48 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 1020 0 0 {name=l47 sig_type=std_logic lab=VCPR}
+C {devices/lab_pin.sym} 1150 960 0 0 {name=l48 sig_type=std_logic lab=VCPR}
+C {devices/lab_pin.sym} 1220 900 0 0 {name=l49 sig_type=std_logic lab=SP}
+C {devices/lab_pin.sym} 1300 960 0 1 {name=l50 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 960 0 0 {name=SP
 l=0.5u
 w=8u
@@ -220,7 +232,7 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 1020 0 0 {name=l49 sig_type=std_logic lab=SP}
-C {devices/lab_pin.sym} 1830 960 0 0 {name=l50 sig_type=std_logic lab=RANGEB}
-C {devices/lab_pin.sym} 1900 900 0 0 {name=l51 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1980 960 0 1 {name=l52 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1900 1020 0 0 {name=l51 sig_type=std_logic lab=SP}
+C {devices/lab_pin.sym} 1830 960 0 0 {name=l52 sig_type=std_logic lab=RANGEB}
+C {devices/lab_pin.sym} 1900 900 0 0 {name=l53 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1980 960 0 1 {name=l54 sig_type=std_logic lab=VDD}

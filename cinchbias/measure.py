@@ -176,6 +176,24 @@ def settle_time(t, y, t_start, band=0.01, final=None):
     return float(max(t_settled - t_start, 0.0))
 
 
+def overshoot_pct(t, y, t_step):
+    t, y = _pair(t, y)
+    before = window(t, t[0], t_step)
+    after = t > t_step
+    if np.count_nonzero(after) < 2:
+        raise MeasureError(f"step at {t_step:g} leaves fewer than 2 points after it")
+    initial = _time_mean(t[before], y[before])
+    tail = t >= t[-1] - 0.1 * (t[-1] - t_step)
+    final = _time_mean(t[tail], y[tail])
+    change = final - initial
+    if change == 0:
+        raise MeasureError("the step moves nothing, overshoot undefined")
+
+    # furthest excursion past the final value, in the direction of the step
+    beyond = (y[after] - final) / change
+    return float(max(100 * np.max(beyond), 0.0))
+
+
 # ----------------------------------------------------------------------------
 # Sweeps
 # ----------------------------------------------------------------------------

@@ -30,6 +30,7 @@ CHAIN_WINDOW    = 5e-6                      # s
 RIPPLE_WINDOW   = 100e-9                    # s
 STARTUP_WINDOW  = 1e-6                      # s
 SETTLE_BAND     = 0.01
+STEP_TIME       = 2e-6                      # s
 
 HEADROOM        = 0.4                       # V
 V_REFERENCE     = 0.6                       # V
@@ -191,6 +192,11 @@ def startup(run):
     return figures
 
 
+def step(run):
+    data = run.columns("time", "vbnr")
+    return [("overshoot_pct", measure.overshoot_pct(data["time"], data["vbnr"], STEP_TIME))]
+
+
 def mismatch(run):
     data = run.columns(*OUTPUTS)
     rows = len(data["sink0"])
@@ -212,6 +218,7 @@ BENCHES = {
     "ripple":     ripple,
     "startup":    startup,
     "mismatch":   mismatch,
+    "step":       step,
 }
 
 

@@ -263,3 +263,35 @@ def test_quiescent_uw_time_weighted():
     supply = [100e-6, 100e-6, 150e-6, 150e-6]
     sources = [[10e-6, 10e-6, 20e-6, 20e-6]]
     assert measure.quiescent_uw(vdd, supply, sources, t=t) == approx(106.5)
+
+
+# ----------------------------------------------------------------------------
+# step overshoot
+# ----------------------------------------------------------------------------
+
+def second_order(t, t_step, initial, change, zeta, omega):
+    tau = np.clip(t - t_step, 0, None)
+    root = np.sqrt(1 - zeta ** 2)
+    envelope = np.exp(-zeta * omega * tau) / root
+    response = 1 - envelope * np.sin(omega * root * tau + np.arccos(zeta))
+    return initial + change * np.where(t > t_step, response, 0.0)
+
+
+@pytest.mark.parametrize("change", [0.02, -0.02])
+def test_overshoot_of_known_second_order(change):
+    # zeta 0.4 overshoots by exp(-pi zeta / sqrt(1 - zeta^2)) = 25.4%
+    t = np.linspace(0, 10e-6, 20001)
+    y = second_order(t, 2e-6, 0.3, change, 0.4, 2 * np.pi * 2e6)
+    assert measure.overshoot_pct(t, y, 2e-6) == pytest.approx(25.38, abs=0.1)
+
+
+def test_overshoot_of_damped_step_is_zero():
+    t = np.linspace(0, 10e-6, 2001)
+    y = 0.3 + 0.02 * np.where(t > 2e-6, 1 - np.exp(-(t - 2e-6) / 0.2e-6), 0.0)
+    assert measure.overshoot_pct(t, y, 2e-6) == 0.0
+
+
+def test_overshoot_needs_a_step():
+    t = np.linspace(0, 10e-6, 101)
+    with pytest.raises(measure.MeasureError, match="moves nothing"):
+        measure.overshoot_pct(t, np.full_like(t, 0.3), 2e-6)

@@ -222,3 +222,22 @@ def test_nan_figure_fails(tmp_path):
     result = post("ratio", None, "--dir", str(tmp_path))
     assert "sink0" not in result.stdout
     assert "figure ratio is nan" in failure(result)
+
+
+# ----------------------------------------------------------------------------
+# step
+# ----------------------------------------------------------------------------
+
+def test_step_overshoot(tmp_path):
+    # a rise of 20 mV at 2 us that peaks 5 mV over its final value: 25%
+    times = [0, 1e-6, 2e-6, 2.5e-6, 3e-6, 4e-6, 5e-6, 6e-6]
+    levels = [0.3, 0.3, 0.3, 0.325, 0.32, 0.32, 0.32, 0.32]
+    rows = [f"{t:.6e} {v:.6e}" for t, v in zip(times, levels)]
+    (tmp_path / "step.dat").write_text("\n".join(["time vbnr", *rows]) + "\n")
+    found = figures(post("step", None, "--dir", str(tmp_path)))
+    assert values(found, "overshoot_pct") == pytest.approx([25.0], abs=1e-6)
+
+
+def test_step_missing_column(tmp_path):
+    (tmp_path / "step.dat").write_text("time vbn\n0 0.3\n1e-6 0.3\n")
+    assert "vbnr" in failure(post("step", None, "--dir", str(tmp_path)))
