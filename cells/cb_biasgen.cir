@@ -15,8 +15,8 @@ XMNC  DBN     VCNR   XNM   VSS  sg13_lv_nmos  w=40u   l=2u    ng=1  m=1
 XMNB  XNM     VBNR   VSS   VSS  sg13_lv_nmos  w=20u   l=4u    ng=1  m=1
 * Follower lifts DBN one Vgs above VBNR, so the master cascode stays saturated hot.
 XMNF  VDD     DBN    VBNR  VSS  sg13_lv_nmos  w=1u    l=2u    ng=1  m=1
-* 1 pF makes DBN the dominant pole, phase margin above 70 deg
-XCD   DBN     VSS                cap_cmim      w=26u   l=26u   m=1
+* 0.5 pF makes DBN the dominant pole, phase margin above 60 deg
+XCD   DBN     VSS                cap_cmim      w=18u   l=18u   m=1
 
 * NMOS replica
 * sets VX near 4 UT plus 40 mV

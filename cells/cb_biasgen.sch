@@ -14,8 +14,8 @@ device} 1360 210 0 0 0.3 0.3 {}
 T {Follower lifts DBN one Vgs above
 VBNR, so the master cascode stays
 saturated hot.} 2040 210 0 0 0.3 0.3 {}
-T {1 pF makes DBN the dominant pole,
-phase margin above 70 deg} 2720 210 0 0 0.3 0.3 {}
+T {0.5 pF makes DBN the dominant pole,
+phase margin above 60 deg} 2720 210 0 0 0.3 0.3 {}
 T {NMOS replica
 sets VX near 4 UT plus 40 mV} 680 450 0 0 0.3 0.3 {}
 T {added in the 100 uA range} 1360 450 0 0 0.3 0.3 {}
@@ -141,8 +141,8 @@ C {devices/lab_pin.sym} 1830 240 0 0 {name=l18 sig_type=std_logic lab=DBN}
 C {devices/lab_pin.sym} 1900 300 0 0 {name=l19 sig_type=std_logic lab=VBNR}
 C {devices/lab_pin.sym} 1980 240 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2560 240 0 0 {name=CD
-w=26u
-l=26u
+w=18u
+l=18u
 m=1
 model=cap_cmim
 spiceprefix=X}

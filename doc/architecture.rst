@@ -41,9 +41,10 @@ threshold falls to about 0.1 V at ff and 125 C, so a master whose bottom gate is
 tied to its cascode drain leaves the master cascode in triode, and the output
 then copies a different VX. An NMOS source follower (MNF) therefore drives the
 bottom gate line VBNR from the master drain DBN, one Vgs lower, and a fixed
-2 uA bank unit biases it. The master cascode then keeps 0.25 V or more at every
+2 uA bank unit biases it. The master cascode then keeps 0.22 V or more at every
 corner, and the master and output VX agree whether or not the bottom device is
-saturated. The PMOS threshold is high enough for the plain master, whose bottom
+saturated. A 0.5 pF capacitor on DBN makes it the loop's dominant pole. The
+PMOS threshold is high enough for the plain master, whose bottom
 gate VBPR is its cascode drain.
 
 2 Ports
@@ -73,9 +74,9 @@ loads. The budgets below are at tt in the 100 uA range.
 Cell         Function                                                         Ports
 ============ ================================================================ ==========================================
 cb_reference beta multiplier, K = 8, rppd in the wide device's source,        VDD VSS PREF NREF
-             NMOS cascodes on both sides, start-up branch; 2 x 10 uA, 2 uA
+             NMOS cascode on the wide side, start-up branch; 2 x 10 uA, 2 uA
              cascode bias, start-up below 1 uA once on
-cb_bank      2 uA PMOS units into DBN and VCNR, cascoded 2 uA NMOS units out   VDD VSS RANGE PREF NREF DBN VCNR VBNR
+cb_bank      2 uA PMOS units into DBN and VCNR, cascoded 2 uA NMOS units out  VDD VSS RANGE PREF NREF DBN VCNR VBNR
              of VBPR and VCPR, five per branch with four switched by RANGE;   VBPR VCPR
              one fixed NMOS unit biasing the follower; own 2 uA cascode bias;
              range buffer of two inverters
@@ -145,6 +146,7 @@ supply        outputs at 0.6 V, VDD 1.08 V to 1.32 V              line_pct
 ripple        50 mV square, 100 MHz, 100 ps edges, 500 ns         ripple_pct, gate-line and output ripple
 startup       0 to VDD ramp of 1 us and 100 us, 30 us after       settle_us, iout_norm
 startup_zero  VDD steady, PREF at VDD and NREF at VSS at release  settle_us, iout_norm
+step          2% current step into DBN at 2 us, leaves wired      overshoot_pct of VBNR (row master_loop)
 mismatch      outputs at 0.6 V, 40 seeded samples                 dev_pct of each output against its group
 rout          1 kHz AC on the source holding each output          rout_mohm
 ============= =================================================== ==========================================

@@ -81,3 +81,16 @@ mirror devices are now 8 um long, and the worst figure is 1.82%.
 In the chain bench, the headroom of every output read as a current, because a
 vector named sink0 was defined before v(SINK0) was read, and ngspice names are
 not case-sensitive. The node voltages are now read first.
+
+9 NMOS master loop stability
+============================
+
+The follower master is a feedback loop from DBN through MNF to the bottom gate
+line and back through the master bottom device. A loop-gain run, with the
+loop broken at the follower gate in a scratch copy of cb_biasgen, gave only
+33 deg to 44 deg of phase margin over the four corners, because DBN carried
+only tens of fF against the follower's output node. A 0.5 pF cap_cmim from
+DBN to VSS makes DBN the dominant pole and gives 62 deg to 75 deg. A larger
+capacitor raised the overshoot of the bottom gate line in the 20 uA range
+(12% with 2 pF at ss_cold), because the loop then settles slower than the
+bias filter. The step bench holds the overshoot to 10% at every corner.

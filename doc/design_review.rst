@@ -33,4 +33,14 @@ DR8          An AC current into an output held by an ideal source flows   minor 
 R1           A supply ramp can start the loop through displacement        serious   Own bench startup_zero releases the loop from PREF at VDD    startup_zero at every corner; fault startup_wrong_node must
              current alone, so the start-up rows can pass with a dead               and NREF at VSS with VDD steady, held to the start-up        fail startup_zero_alive
              start-up branch                                                        limits
+C1           The follower master loop has little phase margin: a          blocker   0.5 pF cap_cmim from DBN to VSS; 62 deg to 75 deg in a       step at every corner in both ranges (row master_loop,
+             loop-gain run of this circuit gave 33 deg to 44 deg, the                loop-gain run of this circuit                                overshoot at most 10%, 31% without the capacitor)
+             reviewer's sketch with larger wire loads 3 deg at tt
+C2           The follower's Vgs leaves the plain PMOS units feeding DBN   serious   PMOS mirror devices lengthened to 8 um; the supply row is    supply at every corner (worst 1.82% at ss_cold, 100 uA);
+             0.28 V at ss_cold and 1.08 V, so they carry most of the                 met, with 0.18% of margin, and wider cascoded units are      the crossings are pending
+             supply sensitivity                                                      still open as the way to more margin
+C3           Sink compliance has little margin at ff_hot, and the output  serious   Sink cascodes are 2 um long (0.67% worst); the stretch       compliance at every corner; rout (stretch, 0.47 MOhm at
+             resistance is far from the 3 MOhm stretch goal                          output resistance is not reached and is printed as missed    ff_hot)
+C4           The cascoded follower bias unit is crushed in the 20 uA      minor     None: the unit current only sets the follower's Vgs, and     ratio and step at ff_hot (ratio 4.949, overshoot 5.3%)
+             range at ff_hot, where VBNR is near 0.1 V                               the master cascode still keeps 0.23 V there
 ============ ============================================================ ========= ============================================================ ============================================================

@@ -36,7 +36,8 @@ leaf cells, hand-written top level and estimated wire loads), in the run
 `signoff run signoff/cinchbias.toml` made by `make check`, whose report is
 build/signoff/cinchbias/report.json. The corners are tt (1.2 V, 27 C), ss_cold
 (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C). The last
-two rows are the project's own, for a start from rest at steady VDD.
+three rows are the project's own, for a start from rest at steady VDD and for
+the stability of the NMOS master loop.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -51,12 +52,13 @@ two rows are the project's own, for a start from rest at steady VDD.
 | startup, settling after the ramp | at most 5 us | 1.28 us | 1.94 us (ff_hot, 1 us ramp) | met, schematic |
 | startup_alive | at least 0.5 | 1.004 | 0.634 (ss_cold) | met, schematic |
 | power, 100 uA range | at most 150 uW | 80.0 uW | tt only | met, schematic |
-| mismatch, sinks, sigma of 40 | at most 1 % | 0.17 to 0.20 % | tt only | met, schematic |
-| mismatch, sources, sigma of 40 | at most 1 % | 0.27 to 0.32 % | tt only | met, schematic |
+| mismatch, sinks, sigma of 40 | at most 1 % | 0.16 to 0.19 % | tt only | met, schematic |
+| mismatch, sources, sigma of 40 | at most 1 % | 0.26 to 0.30 % | tt only | met, schematic |
 | rout_stretch | at least 3 MOhm | 0.87 MOhm | 0.47 MOhm (ff_hot) | missed, stretch |
 | model_agreement | at most 2 % | not built | not built | pending |
-| startup_zero, settling from rest | at most 5 us | 1.80 us | 2.09 us (ss_cold) | met, schematic |
+| startup_zero, settling from rest | at most 5 us | 1.80 us | 2.10 us (ss_cold) | met, schematic |
 | startup_zero_alive | at least 0.5 | 1.004 | 0.634 (ss_cold) | met, schematic |
+| master_loop, VBNR overshoot after a 2% step | at most 10 % | 6.0 % | 8.3 % (ff_hot, 100 uA) | met, schematic |
 
 The array is not drawn yet, so no figure comes from an extracted layout, and
 the Verilog-A model is not written yet. Both are listed in signoff/pending,
@@ -77,7 +79,8 @@ make check    # pytest, then signoff run on every configuration in signoff/
 
 `.ci/run` installs make, numpy and pytest, prints signoff/pending and calls
 `make check`. On 8 cores the whole `signoff run`, with its two planted faults,
-took 99 s of wall time, and its longest bench, ripple, took 60 to 68 s a run.
+took 66 s of wall time, and its longest bench, ripple, took 30 to 33 s a run
+with the other benches sharing the cores.
 
 ## 3 Files
 
