@@ -37,12 +37,14 @@ copy of its master branch, so the replicas run at the output's own current
 density in both ranges and no switch sits in an output path.
 
 The NMOS master differs from the textbook wide-swing mirror. The lv NMOS
-threshold falls to about 0.1 V at ff and 125 C, so a master whose bottom gate is
+threshold falls to about 0.1 V at ff and 125 C (single-device ngspice deck
+outside the repository, schematic models), so a master whose bottom gate is
 tied to its cascode drain leaves the master cascode in triode, and the output
 then copies a different VX. An NMOS source follower (MNF) therefore drives the
 bottom gate line VBNR from the master drain DBN, one Vgs lower, and a fixed
 2 uA bank unit biases it. The master cascode then keeps 0.22 V or more at every
-corner, and the master and output VX agree whether or not the bottom device is
+corner (operating point of the schematic chain at the four corners, held at
+0.6 V), and the master and output VX agree whether or not the bottom device is
 saturated. A 0.5 pF capacitor on DBN makes it the loop's dominant pole. The
 PMOS threshold is high enough for the plain master, whose bottom
 gate VBPR is its cascode drain.
@@ -99,7 +101,8 @@ leg that RANGE switches in, inside cb_biasgen and away from any output path.
 
 The output devices were sized for output resistance as much as for headroom.
 The lv NMOS has a strong DIBL in weak inversion, so its intrinsic gain is only
-about 40 at L = 1 um and 60 at L = 4 um.
+about 40 at L = 1 um and 60 at L = 4 um (single-device ngspice deck at tt,
+100 uA, outside the repository).
 
 ========================= ========================= ==========================
 Device (per output)       Sink                      Source
@@ -109,11 +112,14 @@ cascode                   400u / 2u, 10 fingers     250u / 0.3u, 10 fingers
 master finger             20u / 4u and 40u / 2u     25u / 0.5u and 25u / 0.3u
 ========================= ========================= ==========================
 
-The quiescent current is about 65 uA at tt in the 100 uA range (78 uW against
-the 150 uW limit). Mismatch is budgeted at 0.7% sigma per output, met with gate
-areas of 800 um2 (NMOS) and 125 um2 (PMOS). The ripple budget is split between
-the gate lines, whose filters are returned to their own rails, and the source
-drains, which couple about 0.2 pF to VDD and are held by 2 pF each.
+The quiescent power at tt in the 100 uA range is 80 uW against the 150 uW
+limit, and the mismatch sigma is 0.16% to 0.30% against a budget of 0.7%, with
+gate areas of 800 um2 (NMOS) and 125 um2 (PMOS). Both figures come from the
+chain and mismatch benches of `signoff run signoff/cinchbias.toml`, on the
+schematic. The ripple budget is split between the gate lines, whose filters are
+returned to their own rails, and the source drains, which couple about 0.2 pF
+to VDD. That coupling is an estimate from the output-node ripple of the ripple
+bench at tt with 0.5 pF on each pin, so each pin is held by 2 pF.
 
 5 Corners and benches
 =====================

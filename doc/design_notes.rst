@@ -3,8 +3,11 @@ cinchbias design notes
 ==========================
 
 Each note below is a design failure met while the first circuit was built, with
-its cause and fix. The runs named are `signoff sim` runs of one bench at one
-corner, or hand-written decks of a single block, all on the schematic.
+its cause and fix. Every figure is from the schematic. A figure of a bench row
+comes from `signoff sim signoff/cinchbias.toml BENCH --corner CORNER` at the
+corner the note gives, or from the whole `signoff run`. A figure of a single
+device, a single block or a broken loop comes from an ngspice deck kept outside
+the repository, as the note says.
 
 1 NMOS master cascode in triode at ff_hot
 =========================================
@@ -94,3 +97,19 @@ DBN to VSS makes DBN the dominant pole and gives 62 deg to 75 deg. A larger
 capacitor raised the overshoot of the bottom gate line in the 20 uA range
 (12% with 2 pF at ss_cold), because the loop then settles slower than the
 bias filter. The step bench holds the overshoot to 10% at every corner.
+
+10 Bench parameter overridden
+=============================
+
+The first chain deck set its own `.param range = 1`, which came after the
+parameter that the sign-off tool writes and replaced it, so both ranges would
+have run at 100 uA. The decks now take range and vdd only from the tool, and
+the compliance bench passes VDD - 0.4 V to its sweep through `.csparam`.
+
+11 AC drive not applied in the rout bench
+=========================================
+
+Changing each holding source's AC magnitude with `alter` in a loop left every
+AC current at zero, and the bench stopped on a division by zero. Each source's
+AC magnitude is now an expression of a parameter, drive, which the loop steps
+with `alterparam` and `reset`.

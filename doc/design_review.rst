@@ -7,7 +7,10 @@ after the architecture changed. The table gives each fault that a reviewer
 showed with a failing case, its severity, the fix or the reason for none, and
 the test or run that covers it. DR1 to DR8 come from the first review, R1 from
 a second reading of the plan, and C1 onwards from the review of the changed
-architecture.
+architecture. Figures in the last column come from `signoff run
+signoff/cinchbias.toml` on the schematic netlists. The phase margins of C1 come
+from an AC loop-gain deck of the schematic chain, with the loop broken at the
+follower gate in a copy of cb_biasgen outside the repository.
 
 ============ ============================================================ ========= ============================================================ ============================================================
 Case         Failing case                                                 Severity  Fix or reason for none                                       Test or run
@@ -19,7 +22,7 @@ DR2          Loads sized for 0.6 V at tt push the outputs out of          blocke
                                                                                     hold the outputs at 0.6 V
 DR3          One fixed replica ratio gives too much VX in the 100 uA      blocker   Each replica has a second leg switched in by RANGE inside    compliance at every corner in both ranges, vx_sink0 and
              range at 125 C                                                         cb_biasgen                                                   vx_source0 printed
-DR4          Bottom devices of 50 um2 and 20 um2 miss the 1% mismatch     serious   Gate areas of 800 um2 (NMOS) and 125 um2 (PMOS)              mismatch, 40 samples at tt (sigma 0.17% to 0.32%); the
+DR4          Bottom devices of 50 um2 and 20 um2 miss the 1% mismatch     serious   Gate areas of 800 um2 (NMOS) and 125 um2 (PMOS)              mismatch, 40 samples at tt (sigma 0.16% to 0.30%); the
              rows near gm/Id 25                                                                                                                  300-sample run is not made yet
 DR5          The source drains couple the supply edges into the outputs   serious   2 pF from each SOURCE pin to VSS (0.5 pF was too little),    ripple at every corner in both ranges, with gate-line and
                                                                                     4 pF on each bottom-gate line, lines filtered to own rails   output-node ripple printed
