@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# Makefile   netlists, typical chain, tests and sign-off
+# Makefile   netlists, layout, typical chain, tests and sign-off
 # ----------------------------------------------------------------------------
 
 PDK_ROOT ?= /opt/pdk
@@ -7,34 +7,55 @@ PYTHON   ?= python3
 
 CELLS    := cb_reference cb_bank cb_biasgen cb_filter cb_array
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PICTURES := $(CELLS:%=doc/%.png)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # xschem needs a ~/.xschem of its own, so it gets a home inside build/.
 XSCHEM_HOME := $(abspath build/home)
-XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x \
+XSCHEM      := HOME=$(XSCHEM_HOME) xschem -q -x \
                --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
                --tcl 'set top_subckt 1' --tcl 'set undo_type memory'
+MAGIC       := magic -dnull -noconsole \
+               -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+CROSSINGS := ss_cold_high,ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs
+ONE_OFF   := array ratio step startup_zero
 
 export PDK_ROOT
 
-.PHONY: all netlist schematics chain check test signoff clean
+.PHONY: all netlist layout pictures chain check test signoff crossings mismatch clean
 
 all: chain
 
 # ----------------------------------------------------------------------------
-# Netlists
+# Netlists and layout
 # ----------------------------------------------------------------------------
 
 netlist: $(NETLISTS)
 
 build/xschem/%.spice: cells/%.sch
 	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
-	$(XSCHEM) -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	$(XSCHEM) -n -s -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
 
-# The schematics are typed out from the hand-written subcircuits.
-schematics:
-	$(PYTHON) tools/cir2sch.py $(CELLS:%=cells/%.cir)
+layout: build/layout/cb_array.gds
+
+build/layout/cb_array.gds: layout/cb_array.tcl
+	@mkdir -p build/layout
+	$(MAGIC) $< > build/layout/cb_array.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/cb_array.log"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Schematic pictures for the datasheet
+# ----------------------------------------------------------------------------
+
+pictures: $(PICTURES)
+
+doc/%.png: cells/%.sch
+	@mkdir -p build/svg $(XSCHEM_HOME)/.xschem
+	$(XSCHEM) --tcl 'set dark_colorscheme 0' --svg --plotfile build/svg/$*.svg $< > build/svg/$*.log 2>&1
+	convert -density 120 -font DejaVu-Sans build/svg/$*.svg -trim +repage \
+	        -bordercolor white -border 12 -depth 8 $@
 
 # ----------------------------------------------------------------------------
 # Typical chain
@@ -53,11 +74,33 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
 	  signoff run $$config || status=1; \
+	  echo "$$config: $$(( $$(date +%s) - start )) s wall"; \
 	done; exit $$status
+
+# ----------------------------------------------------------------------------
+# One-off runs, recorded in doc/
+# ----------------------------------------------------------------------------
+
+# shortest bench of each block at the crossings outside the sign-off corners
+crossings: netlist layout
+	@mkdir -p build/crossings
+	@for bench in $(ONE_OFF); do \
+	  signoff sim signoff/crossings/crossings.toml $$bench --corner $(CROSSINGS) \
+	    | tee build/crossings/$$bench.txt; \
+	  cp build/signoff/crossings.sim.$$bench/spec/values.csv build/crossings/$$bench.csv; \
+	done
+
+# 300 fixed-seed samples on the extracted array
+mismatch: netlist layout
+	@mkdir -p build/mismatch
+	signoff sim signoff/cinchbias.toml mismatch --samples 300 --corner tt,ss_cold \
+	  | tee build/mismatch/mismatch.txt
+	cp build/signoff/cinchbias.sim.mismatch/spec/values.csv build/mismatch/values.csv
 
 clean:
 	rm -rf build

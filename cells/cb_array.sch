@@ -93,9 +93,9 @@ C {devices/iopin.sym} 0 440 0 0 {name=p12 lab=SOURCE1 sim_pinnumber=12}
 C {devices/iopin.sym} 0 480 0 0 {name=p13 lab=SOURCE2 sim_pinnumber=13}
 C {devices/iopin.sym} 0 520 0 0 {name=p14 lab=SOURCE3 sim_pinnumber=14}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MB0
-l=4u
-w=200u
-ng=10
+l=3u
+w=400u
+ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -104,9 +104,9 @@ C {devices/lab_pin.sym} 470 0 0 0 {name=l2 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 540 60 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 0 0 0 {name=MB1
-l=4u
-w=200u
-ng=10
+l=3u
+w=400u
+ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -115,9 +115,9 @@ C {devices/lab_pin.sym} 1110 0 0 0 {name=l6 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1180 60 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1260 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MB2
-l=4u
-w=200u
-ng=10
+l=3u
+w=400u
+ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -126,9 +126,9 @@ C {devices/lab_pin.sym} 1750 0 0 0 {name=l10 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1820 60 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1900 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2440 0 0 0 {name=MB3
-l=4u
-w=200u
-ng=10
+l=3u
+w=400u
+ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -137,9 +137,9 @@ C {devices/lab_pin.sym} 2390 0 0 0 {name=l14 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 2460 60 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2540 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 240 0 0 {name=MC0
-l=2u
-w=400u
-ng=10
+l=3u
+w=200u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -148,9 +148,9 @@ C {devices/lab_pin.sym} 470 240 0 0 {name=l18 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 540 300 0 0 {name=l19 sig_type=std_logic lab=XS0}
 C {devices/lab_pin.sym} 620 240 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 240 0 0 {name=MC1
-l=2u
-w=400u
-ng=10
+l=3u
+w=200u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -159,9 +159,9 @@ C {devices/lab_pin.sym} 1110 240 0 0 {name=l22 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l23 sig_type=std_logic lab=XS1}
 C {devices/lab_pin.sym} 1260 240 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 240 0 0 {name=MC2
-l=2u
-w=400u
-ng=10
+l=3u
+w=200u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -170,9 +170,9 @@ C {devices/lab_pin.sym} 1750 240 0 0 {name=l26 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 1820 300 0 0 {name=l27 sig_type=std_logic lab=XS2}
 C {devices/lab_pin.sym} 1900 240 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2440 240 0 0 {name=MC3
-l=2u
-w=400u
-ng=10
+l=3u
+w=200u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -182,8 +182,8 @@ C {devices/lab_pin.sym} 2460 300 0 0 {name=l31 sig_type=std_logic lab=XS3}
 C {devices/lab_pin.sym} 2540 240 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 480 0 0 {name=MP0
 l=0.5u
-w=250u
-ng=10
+w=300u
+ng=30
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -193,8 +193,8 @@ C {devices/lab_pin.sym} 540 420 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 480 0 1 {name=l36 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 480 0 0 {name=MP1
 l=0.5u
-w=250u
-ng=10
+w=300u
+ng=30
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -204,8 +204,8 @@ C {devices/lab_pin.sym} 1180 420 0 0 {name=l39 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1260 480 0 1 {name=l40 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 480 0 0 {name=MP2
 l=0.5u
-w=250u
-ng=10
+w=300u
+ng=30
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -215,8 +215,8 @@ C {devices/lab_pin.sym} 1820 420 0 0 {name=l43 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1900 480 0 1 {name=l44 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2440 480 0 0 {name=MP3
 l=0.5u
-w=250u
-ng=10
+w=300u
+ng=30
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -226,8 +226,8 @@ C {devices/lab_pin.sym} 2460 420 0 0 {name=l47 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2540 480 0 1 {name=l48 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 720 0 0 {name=MQ0
 l=0.3u
-w=250u
-ng=10
+w=300u
+ng=30
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -237,8 +237,8 @@ C {devices/lab_pin.sym} 540 660 0 0 {name=l51 sig_type=std_logic lab=XP0}
 C {devices/lab_pin.sym} 620 720 0 1 {name=l52 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 720 0 0 {name=MQ1
 l=0.3u
-w=250u
-ng=10
+w=300u
+ng=30
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -248,8 +248,8 @@ C {devices/lab_pin.sym} 1180 660 0 0 {name=l55 sig_type=std_logic lab=XP1}
 C {devices/lab_pin.sym} 1260 720 0 1 {name=l56 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 720 0 0 {name=MQ2
 l=0.3u
-w=250u
-ng=10
+w=300u
+ng=30
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -259,8 +259,8 @@ C {devices/lab_pin.sym} 1820 660 0 0 {name=l59 sig_type=std_logic lab=XP2}
 C {devices/lab_pin.sym} 1900 720 0 1 {name=l60 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2440 720 0 0 {name=MQ3
 l=0.3u
-w=250u
-ng=10
+w=300u
+ng=30
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}

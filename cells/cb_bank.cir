@@ -16,17 +16,17 @@ XMI4  RANGEP  RANGEB  VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u ng=1  m=1
 * cascode bias for the NMOS units
 * A diode copy of the unit cascode stacked on a diode copy of the unit holds
 * every unit at Vds = NREF, the reference diode's own drain voltage.
-XMPB   NCAS   PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=2  m=1
+XMPB   NCAS   PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=4  m=1
 XMNBC  NCAS   NCAS    NCD   VSS  sg13_lv_nmos  w=4u    l=1u    ng=1  m=1
 XMNBB  NCD    NCD     VSS   VSS  sg13_lv_nmos  w=8u    l=2u    ng=1  m=1
 
 * PMOS units into the NMOS master
 * 2 uA each, copies of the reference PMOS
-XMPA0  PA0    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=2  m=1
-XMPA1  PA1    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=2  m=1
-XMPA2  PA2    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=2  m=1
-XMPA3  PA3    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=2  m=1
-XMPA4  PA4    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=2  m=1
+XMPA0  PA0    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=4  m=1
+XMPA1  PA1    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=4  m=1
+XMPA2  PA2    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=4  m=1
+XMPA3  PA3    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=4  m=1
+XMPA4  PA4    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=4  m=1
 * always on, matches the switched units; L = 0.5u leaks least hot
 XSPA0  DBN    VSS     PA0   VDD  sg13_lv_pmos  w=4u    l=0.5u  ng=1  m=1
 XSPA1  DBN    RANGEB  PA1   VDD  sg13_lv_pmos  w=4u    l=0.5u  ng=1  m=1
@@ -35,11 +35,11 @@ XSPA3  DBN    RANGEB  PA3   VDD  sg13_lv_pmos  w=4u    l=0.5u  ng=1  m=1
 XSPA4  DBN    RANGEB  PA4   VDD  sg13_lv_pmos  w=4u    l=0.5u  ng=1  m=1
 
 * PMOS units into the NMOS replica
-XMPB0  PB0    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=2  m=1
-XMPB1  PB1    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=2  m=1
-XMPB2  PB2    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=2  m=1
-XMPB3  PB3    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=2  m=1
-XMPB4  PB4    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=2  m=1
+XMPB0  PB0    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=4  m=1
+XMPB1  PB1    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=4  m=1
+XMPB2  PB2    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=4  m=1
+XMPB3  PB3    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=4  m=1
+XMPB4  PB4    PREF    VDD   VDD  sg13_lv_pmos  w=32u   l=8u    ng=4  m=1
 XSPB0  VCNR   VSS     PB0   VDD  sg13_lv_pmos  w=4u    l=0.5u  ng=1  m=1
 XSPB1  VCNR   RANGEB  PB1   VDD  sg13_lv_pmos  w=4u    l=0.5u  ng=1  m=1
 XSPB2  VCNR   RANGEB  PB2   VDD  sg13_lv_pmos  w=4u    l=0.5u  ng=1  m=1
@@ -95,6 +95,9 @@ XSNB4  VCPR  RANGEP  NTB4  VSS  sg13_lv_nmos  w=2u    l=0.13u ng=1  m=1
 XTNB4  NTB4  RANGEP  NBC4  VSS  sg13_lv_nmos  w=2u    l=0.13u ng=1  m=1
 
 * NMOS follower bias
+* two units, 4 uA keeps the VBNR pole well above the loop crossover
 XMNC0  NC0    NREF    VSS   VSS  sg13_lv_nmos  w=8u    l=2u    ng=1  m=1
 XCNC0  VBNR   NCAS    NC0   VSS  sg13_lv_nmos  w=4u    l=1u    ng=1  m=1
+XMNC1  NC1    NREF    VSS   VSS  sg13_lv_nmos  w=8u    l=2u    ng=1  m=1
+XCNC1  VBNR   NCAS    NC1   VSS  sg13_lv_nmos  w=4u    l=1u    ng=1  m=1
 .ends

@@ -4,57 +4,80 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by tools/cir2sch.py from cb_filter.cir. Do not edit by hand.} -120 -160 0 0 0.4 0.4 {}
-T {series resistors
-20 kohm, pole near 2 MHz with the
-line capacitors} 640 -30 0 0 0.3 0.3 {}
-T {NMOS lines to VSS
-4 pF, bottom-gate ripple under 0.8
-mV} 640 210 0 0 0.3 0.3 {}
-T {2 pF} 1280 210 0 0 0.3 0.3 {}
-T {PMOS lines to VDD} 640 450 0 0 0.3 0.3 {}
-T {source pins to VSS
-2 pF, the cascode drain couples
-about 0.2 pF to VDD} 640 690 0 0 0.3 0.3 {}
-N 480 -60 480 -30 {lab=VBNR}
-N 480 30 480 60 {lab=VBN}
-N 1120 -60 1120 -30 {lab=VCNR}
-N 1120 30 1120 60 {lab=VCN}
-N 1760 -60 1760 -30 {lab=VBPR}
-N 1760 30 1760 60 {lab=VBP}
-N 2400 -60 2400 -30 {lab=VCPR}
-N 2400 30 2400 60 {lab=VCP}
-N 480 180 480 210 {lab=VBN}
-N 480 270 480 300 {lab=VSS}
-N 1120 180 1120 210 {lab=VCN}
-N 1120 270 1120 300 {lab=VSS}
-N 480 420 480 450 {lab=VBP}
-N 480 510 480 540 {lab=VDD}
-N 1120 420 1120 450 {lab=VCP}
-N 1120 510 1120 540 {lab=VDD}
-N 480 660 480 690 {lab=SOURCE0}
-N 480 750 480 780 {lab=VSS}
-N 1120 660 1120 690 {lab=SOURCE1}
-N 1120 750 1120 780 {lab=VSS}
-N 1760 660 1760 690 {lab=SOURCE2}
-N 1760 750 1760 780 {lab=VSS}
-N 2400 660 2400 690 {lab=SOURCE3}
-N 2400 750 2400 780 {lab=VSS}
-C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDD sim_pinnumber=1}
-C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=VSS sim_pinnumber=2}
-C {devices/iopin.sym} 0 80 0 0 {name=p3 lab=VBNR sim_pinnumber=3}
-C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=VCNR sim_pinnumber=4}
-C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=VBPR sim_pinnumber=5}
-C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=VCPR sim_pinnumber=6}
-C {devices/iopin.sym} 0 240 0 0 {name=p7 lab=VBN sim_pinnumber=7}
-C {devices/iopin.sym} 0 280 0 0 {name=p8 lab=VCN sim_pinnumber=8}
-C {devices/iopin.sym} 0 320 0 0 {name=p9 lab=VBP sim_pinnumber=9}
-C {devices/iopin.sym} 0 360 0 0 {name=p10 lab=VCP sim_pinnumber=10}
-C {devices/iopin.sym} 0 400 0 0 {name=p11 lab=SOURCE0 sim_pinnumber=11}
-C {devices/iopin.sym} 0 440 0 0 {name=p12 lab=SOURCE1 sim_pinnumber=12}
-C {devices/iopin.sym} 0 480 0 0 {name=p13 lab=SOURCE2 sim_pinnumber=13}
-C {devices/iopin.sym} 0 520 0 0 {name=p14 lab=SOURCE3 sim_pinnumber=14}
-C {sg13g2_pr/rppd.sym} 480 0 0 0 {name=RBN
+T {cb_filter  bias line filters, each to its own rail} 0 1300 0 0 0.5 0.5 {}
+T {source pins to VSS} 520 1060 0 0 0.35 0.35 {}
+T {20 kohm
+pole near 2 MHz} 760 45 0 0 0.3 0.3 {}
+T {20 kohm
+pole near 2 MHz} 760 305 0 0 0.3 0.3 {}
+T {20 kohm
+pole near 2 MHz} 760 505 0 0 0.3 0.3 {}
+T {20 kohm
+pole near 2 MHz} 760 765 0 0 0.3 0.3 {}
+T {4 pF, bottom-gate
+ripple under 0.8 mV} 1000 125 0 0 0.3 0.3 {}
+T {2 pF} 1000 240 0 0 0.3 0.3 {}
+T {4 pF} 1000 595 0 0 0.3 0.3 {}
+T {2 pF} 1000 700 0 0 0.3 0.3 {}
+T {2 pF, cascode drain
+couples 0.2 pF to VDD} 520 1100 0 0 0.3 0.3 {}
+N 0 0 720 0 {lab=VBNR}
+N 720 0 720 40 {lab=VBNR}
+N 720 100 900 100 {lab=VBN}
+N 900 100 1300 100 {lab=VBN}
+N 900 100 900 120 {lab=VBN}
+N 900 180 900 200 {lab=VSS}
+N 0 200 900 200 {lab=VSS}
+N 900 200 900 220 {lab=VSS}
+N 900 280 900 360 {lab=VCN}
+N 0 260 720 260 {lab=VCNR}
+N 720 260 720 300 {lab=VCNR}
+N 720 360 900 360 {lab=VCN}
+N 900 360 1300 360 {lab=VCN}
+N 0 460 720 460 {lab=VBPR}
+N 720 460 720 500 {lab=VBPR}
+N 720 560 900 560 {lab=VBP}
+N 900 560 1300 560 {lab=VBP}
+N 900 560 900 580 {lab=VBP}
+N 900 640 900 660 {lab=VDD}
+N 0 660 900 660 {lab=VDD}
+N 900 660 900 680 {lab=VDD}
+N 900 740 900 820 {lab=VCP}
+N 0 720 720 720 {lab=VCPR}
+N 720 720 720 760 {lab=VCPR}
+N 720 820 900 820 {lab=VCP}
+N 900 820 1300 820 {lab=VCP}
+N 1300 920 900 920 {lab=SOURCE0}
+N 900 980 900 1000 {lab=VSS}
+N 900 1000 780 1000 {lab=VSS}
+N 1300 1040 900 1040 {lab=SOURCE1}
+N 900 1100 900 1120 {lab=VSS}
+N 900 1120 780 1120 {lab=VSS}
+N 1300 1160 900 1160 {lab=SOURCE2}
+N 900 1220 900 1240 {lab=VSS}
+N 900 1240 780 1240 {lab=VSS}
+N 1300 1280 900 1280 {lab=SOURCE3}
+N 900 1340 900 1360 {lab=VSS}
+N 900 1360 780 1360 {lab=VSS}
+N 780 960 780 1000 {lab=VSS}
+N 780 1000 780 1120 {lab=VSS}
+N 780 1120 780 1240 {lab=VSS}
+N 780 1240 780 1360 {lab=VSS}
+C {devices/iopin.sym} 0 660 0 1 {name=p1 lab=VDD sim_pinnumber=1}
+C {devices/iopin.sym} 0 200 0 1 {name=p2 lab=VSS sim_pinnumber=2}
+C {devices/iopin.sym} 0 0 0 1 {name=p3 lab=VBNR sim_pinnumber=3}
+C {devices/iopin.sym} 0 260 0 1 {name=p4 lab=VCNR sim_pinnumber=4}
+C {devices/iopin.sym} 0 460 0 1 {name=p5 lab=VBPR sim_pinnumber=5}
+C {devices/iopin.sym} 0 720 0 1 {name=p6 lab=VCPR sim_pinnumber=6}
+C {devices/iopin.sym} 1300 100 0 0 {name=p7 lab=VBN sim_pinnumber=7}
+C {devices/iopin.sym} 1300 360 0 0 {name=p8 lab=VCN sim_pinnumber=8}
+C {devices/iopin.sym} 1300 560 0 0 {name=p9 lab=VBP sim_pinnumber=9}
+C {devices/iopin.sym} 1300 820 0 0 {name=p10 lab=VCP sim_pinnumber=10}
+C {devices/iopin.sym} 1300 920 0 0 {name=p11 lab=SOURCE0 sim_pinnumber=11}
+C {devices/iopin.sym} 1300 1040 0 0 {name=p12 lab=SOURCE1 sim_pinnumber=12}
+C {devices/iopin.sym} 1300 1160 0 0 {name=p13 lab=SOURCE2 sim_pinnumber=13}
+C {devices/iopin.sym} 1300 1280 0 0 {name=p14 lab=SOURCE3 sim_pinnumber=14}
+C {sg13g2_pr/rppd.sym} 720 70 0 1 {name=RBN
 w=0.5u
 l=38u
 b=0
@@ -62,9 +85,7 @@ m=1
 model=rppd
 body=VSS
 spiceprefix=X}
-C {devices/lab_pin.sym} 480 -60 0 0 {name=l1 sig_type=std_logic lab=VBNR}
-C {devices/lab_pin.sym} 480 60 0 0 {name=l2 sig_type=std_logic lab=VBN}
-C {sg13g2_pr/rppd.sym} 1120 0 0 0 {name=RCN
+C {sg13g2_pr/rppd.sym} 720 330 0 1 {name=RCN
 w=0.5u
 l=38u
 b=0
@@ -72,9 +93,7 @@ m=1
 model=rppd
 body=VSS
 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -60 0 0 {name=l3 sig_type=std_logic lab=VCNR}
-C {devices/lab_pin.sym} 1120 60 0 0 {name=l4 sig_type=std_logic lab=VCN}
-C {sg13g2_pr/rppd.sym} 1760 0 0 0 {name=RBP
+C {sg13g2_pr/rppd.sym} 720 530 0 1 {name=RBP
 w=0.5u
 l=38u
 b=0
@@ -82,9 +101,7 @@ m=1
 model=rppd
 body=VSS
 spiceprefix=X}
-C {devices/lab_pin.sym} 1760 -60 0 0 {name=l5 sig_type=std_logic lab=VBPR}
-C {devices/lab_pin.sym} 1760 60 0 0 {name=l6 sig_type=std_logic lab=VBP}
-C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=RCP
+C {sg13g2_pr/rppd.sym} 720 790 0 1 {name=RCP
 w=0.5u
 l=38u
 b=0
@@ -92,69 +109,52 @@ m=1
 model=rppd
 body=VSS
 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 -60 0 0 {name=l7 sig_type=std_logic lab=VCPR}
-C {devices/lab_pin.sym} 2400 60 0 0 {name=l8 sig_type=std_logic lab=VCP}
-C {sg13g2_pr/cap_cmim.sym} 480 240 0 0 {name=CBN
+C {sg13g2_pr/cap_cmim.sym} 900 150 0 0 {name=CBN
 w=52u
 l=52u
 m=1
 model=cap_cmim
 spiceprefix=X}
-C {devices/lab_pin.sym} 480 180 0 0 {name=l9 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 480 300 0 0 {name=l10 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1120 240 0 0 {name=CCN
+C {sg13g2_pr/cap_cmim.sym} 900 250 2 1 {name=CCN
 w=37u
 l=37u
 m=1
 model=cap_cmim
 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 180 0 0 {name=l11 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} 1120 300 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 480 480 0 0 {name=CBP
+C {sg13g2_pr/cap_cmim.sym} 900 610 0 0 {name=CBP
 w=52u
 l=52u
 m=1
 model=cap_cmim
 spiceprefix=X}
-C {devices/lab_pin.sym} 480 420 0 0 {name=l13 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 480 540 0 0 {name=l14 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 1120 480 0 0 {name=CCP
+C {sg13g2_pr/cap_cmim.sym} 900 710 2 1 {name=CCP
 w=37u
 l=37u
 m=1
 model=cap_cmim
 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 420 0 0 {name=l15 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} 1120 540 0 0 {name=l16 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 480 720 0 0 {name=CS0
+C {sg13g2_pr/cap_cmim.sym} 900 950 0 1 {name=CS0
 w=36u
 l=36u
 m=1
 model=cap_cmim
 spiceprefix=X}
-C {devices/lab_pin.sym} 480 660 0 0 {name=l17 sig_type=std_logic lab=SOURCE0}
-C {devices/lab_pin.sym} 480 780 0 0 {name=l18 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1120 720 0 0 {name=CS1
+C {sg13g2_pr/cap_cmim.sym} 900 1070 0 1 {name=CS1
 w=36u
 l=36u
 m=1
 model=cap_cmim
 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 660 0 0 {name=l19 sig_type=std_logic lab=SOURCE1}
-C {devices/lab_pin.sym} 1120 780 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1760 720 0 0 {name=CS2
+C {sg13g2_pr/cap_cmim.sym} 900 1190 0 1 {name=CS2
 w=36u
 l=36u
 m=1
 model=cap_cmim
 spiceprefix=X}
-C {devices/lab_pin.sym} 1760 660 0 0 {name=l21 sig_type=std_logic lab=SOURCE2}
-C {devices/lab_pin.sym} 1760 780 0 0 {name=l22 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2400 720 0 0 {name=CS3
+C {sg13g2_pr/cap_cmim.sym} 900 1310 0 1 {name=CS3
 w=36u
 l=36u
 m=1
 model=cap_cmim
 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 660 0 0 {name=l23 sig_type=std_logic lab=SOURCE3}
-C {devices/lab_pin.sym} 2400 780 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 780 960 0 0 {name=l1 sig_type=std_logic lab=VSS}

@@ -67,59 +67,79 @@ SOURCE0..3  output    current out of the pin, compliance 0 V to VDD - 0.4 V
 3 Blocks
 ========
 
-Each leaf is an xschem schematic of sg13_lv devices, typed out by
-tools/cir2sch.py from a hand-written subcircuit of the same name. The top
-level, cinchbias, is hand-written SPICE with a separate file of estimated wire
-loads. The budgets below are at tt in the 100 uA range.
+Each leaf is an xschem schematic of sg13_lv devices, drawn by hand, with the
+reason for each size beside its device. The top level, cinchbias, is
+hand-written SPICE with a separate file of estimated wire loads for the blocks
+that are not drawn. The budgets below are at tt in the 100 uA range.
 
 ============ ================================================================ ==========================================
 Cell         Function                                                         Ports
 ============ ================================================================ ==========================================
 cb_reference beta multiplier, K = 8, rppd in the wide device's source,        VDD VSS PREF NREF
-             NMOS cascode on the wide side, start-up branch; 2 x 10 uA, 2 uA
+             NMOS cascode on the wide side, PMOS cascode on the NREF side
+             with its own 2 uA bias, start-up branch; 2 x 10 uA, 2 uA
              cascode bias, start-up below 1 uA once on
 cb_bank      2 uA PMOS units into DBN and VCNR, cascoded 2 uA NMOS units out  VDD VSS RANGE PREF NREF DBN VCNR VBNR
              of VBPR and VCPR, five per branch with four switched by RANGE;   VBPR VCPR
-             one fixed NMOS unit biasing the follower; own 2 uA cascode bias;
-             range buffer of two inverters
-cb_biasgen   NMOS master (cascode, bottom device, follower MNF), PMOS master  VDD VSS RANGE DBN VCNR VBNR VBPR VCPR
-             (bottom gate at cascode drain), NMOS and PMOS replica diodes
-             with a second leg switched in by RANGE; 4 x 10 uA or 4 x 2 uA
+             two fixed NMOS units biasing the follower; own 2 uA cascode
+             bias; range buffer of two inverters
+cb_biasgen   NMOS master (cascode, bottom device, follower MNF, 1.5 pF on     VDD VSS RANGE DBN VCNR VBNR VBPR VCPR
+             DBN), PMOS master (bottom gate at cascode drain), NMOS and PMOS
+             replicas (diode over an rppd and rhigh string, part of it
+             shorted by RANGE); 4 x 10 uA or 4 x 2 uA
 cb_filter    20 kohm rppd in each line, 4 pF on VBN and VBP, 2 pF on VCN and  VDD VSS VBNR VCNR VBPR VCPR VBN VCN VBP
              VCP, N lines to VSS, P lines to VDD, 2 pF from each SOURCE pin   VCP SOURCE0..3
              to VSS
 cb_array     four sinks and four sources, each a bottom device and a          VDD VSS VBN VCN VBP VCP SINK0..3
-             cascode, ten fingers each, every output its own instances        SOURCE0..3
+             cascode split into unit fingers, drawn common-centroid           SOURCE0..3
 ============ ================================================================ ==========================================
 
-The replica diodes set VX near 4 UT plus 40 mV. Because one fixed replica
-width gives too much VX in the 100 uA range at 125 C, each replica has a second
-leg that RANGE switches in, inside cb_biasgen and away from any output path.
+Each replica is a diode copy of one output cascode finger, run at two (NMOS)
+or five (PMOS) times the finger's current density, standing on a resistor
+string that carries the replica current. VX is then the string's drop plus a
+small diode term. The constant-gm current rises faster than absolute
+temperature, so a string of rppd alone gave VX a ratio of 2.1 between 125 C
+and -40 C, where the bottom Vdsat changes by only 1.7. About half of each
+string is rhigh, whose negative temperature coefficient brings the ratio to
+about 1.75. In the 100 uA range an NMOS or PMOS switch shorts the longer part
+of the string, so that VX is nearly the same in both ranges. The switches sit
+inside cb_biasgen, away from any output path.
+
+The reference's output mirror device XMP1, whose drain at NREF sets every NMOS
+bank unit, is cascoded by a short wide PMOS. Its gate sits one Vgs of a small
+diode below VDD (2 um x 8 um at 2 uA, sixteen times the unit density), so the
+drain of XMP1 stays about 0.25 V below VDD over the whole supply range.
 
 4 Sizes and budgets
 ===================
 
-The output devices were sized for output resistance as much as for headroom.
-The lv NMOS has a strong DIBL in weak inversion, so its intrinsic gain is only
-about 40 at L = 1 um and 60 at L = 4 um (single-device ngspice deck at tt,
-100 uA, outside the repository).
+The output devices were sized for the saturation margin at 0.6 V, for
+compliance at 0.4 V and for mismatch, in that order. Single-device sweeps of
+the kit's models at a fixed current per micron (ngspice deck outside the
+repository, tt) showed the PMOS Vgs rising by 0.22 V between 10 um and 50 um
+fingers, so every matched PMOS finger is 10 um wide and every NMOS finger
+20 um. Each master is a whole number of output fingers, one tenth of an output.
 
 ========================= ========================= ==========================
 Device (per output)       Sink                      Source
 ========================= ========================= ==========================
-bottom                    200u / 4u, 10 fingers     250u / 0.5u, 10 fingers
-cascode                   400u / 2u, 10 fingers     250u / 0.3u, 10 fingers
-master finger             20u / 4u and 40u / 2u     25u / 0.5u and 25u / 0.3u
+bottom                    400u / 3u, 20 fingers     300u / 0.5u, 30 fingers
+cascode                   200u / 3u, 10 fingers     400u / 0.3u, 40 fingers
+master                    2 + 1 fingers             3 + 4 fingers
 ========================= ========================= ==========================
 
-The quiescent power at tt in the 100 uA range is 80 uW against the 150 uW
-limit, and the mismatch sigma is 0.16% to 0.30% against a budget of 0.7%, with
-gate areas of 800 um2 (NMOS) and 125 um2 (PMOS). Both figures come from the
-chain and mismatch benches of `signoff run signoff/cinchbias.toml`, on the
-schematic. The ripple budget is split between the gate lines, whose filters are
-returned to their own rails, and the source drains, which couple about 0.2 pF
-to VDD. That coupling is an estimate from the output-node ripple of the ripple
-bench at tt with 0.5 pF on each pin, so each pin is held by 2 pF.
+The bottom NMOS runs at W/L 133, so its Vdsat stays within about 20 mV of
+4 UT at 125 C, and both NMOS devices are 3 um long, because the lv NMOS turns
+VX movement into current through its DIBL. The source cascode is forty
+fingers wide, so its Vdsat at ss_hot in the 100 uA range is close to the weak
+inversion floor, and the 0.48 V left across a source at 1.08 V holds both
+devices 50 mV inside saturation.
+
+The mismatch budget is 0.7% against the 1% rows, with gate areas of 1200 um2
+(NMOS) and 150 um2 (PMOS). The ripple budget is split between the gate lines,
+whose filters are returned to their own rails, and the source drains, which
+couple to VDD through their n-well and Cgd, so each SOURCE pin is held by
+2 pF.
 
 5 Corners and benches
 =====================

@@ -113,3 +113,77 @@ Changing each holding source's AC magnitude with `alter` in a loop left every
 AC current at zero, and the bench stopped on a division by zero. Each source's
 AC magnitude is now an expression of a parameter, drive, which the loop steps
 with `alterparam` and `reset`.
+
+12 Wide fingers leave the models' trusted range
+===============================================
+
+A sweep of one diode-connected device at a fixed current per micron of width
+(single-device ngspice deck outside the repository, tt) showed the lv PMOS Vgs
+rising from 0.36 V at 10 um fingers to 0.58 V at 50 um fingers, and the lv
+NMOS Vgs falling by 70 mV over the same span. The first array used 20 um to
+40 um fingers, and the PMOS replica could not be tuned against them. Every
+matched device now uses fingers of 10 um (PMOS) or 20 um (NMOS) and less, and
+each master is a whole number of output fingers.
+
+13 Replica VX ran away with temperature
+=======================================
+
+The PMOS replica diode ran in strong inversion, so the VX it set grew from
+0.10 V at ss_cold to 0.29 V at ss_hot, while the bottom Vdsat grows only from
+85 mV to 165 mV. The bottom PMOS was 14 mV inside saturation at ss_cold and
+the cascode 28 mV at ss_hot (`signoff sim signoff/cinchbias.toml array` at
+each corner). A triode device under the replica diode, in the manner of a
+self-cascode, made VX depend on the range by 70 mV. Each replica is now a
+diode copy of one cascode finger over a resistor that carries the replica
+current. A resistor of rppd alone gave a VX ratio of 2.1 between ss_hot and
+ss_cold, because the constant-gm current rises faster than T. Half of each
+resistor is rhigh, whose negative temperature coefficient brings the ratio to
+1.75, and a range switch shorts part of the resistor in the 100 uA range.
+
+14 Sink compliance against the bottom length
+============================================
+
+With the bottom NMOS at W/L 200 and L = 2 um, the saturation margin was met,
+but sink compliance rose to 0.93% at ff_hot in the 20 uA range, because VX
+moves 19 mV over the output sweep and the short bottom device converts it to
+current. Bottom devices and cascodes are now both 3 um long (W/L 133 and 67),
+which gives 0.82% at the same corner.
+
+15 Master loop with the larger master
+=====================================
+
+The new NMOS master (two 20 um x 3 um fingers) loads VBNR with more gate
+capacitance, and the step bench gave 22% overshoot at ff_hot in the 100 uA
+range with 0.5 pF on DBN. Two follower bias units (4 uA) and 1.5 pF on DBN
+bring the worst overshoot to 8.2% (ss_cold, 20 uA range).
+
+16 Reference mirror drain followed VDD
+======================================
+
+The supply row was 1.74% at ss_cold in the 100 uA range. A trace of the
+reference current (the voltage on its rppd) moved only 0.6% over the supply
+sweep, but the NREF side, which feeds every NMOS bank unit, moved with the
+drain voltage of XMP1, which followed VDD. XMP1 is now cascoded by a short wide
+PMOS whose gate sits one small-diode Vgs below VDD, and the row is 1.36%. A
+first try tied both mirror cascodes' gates to PREF, which left XMP2 with only
+60 mV of Vds at ss_cold, in triode, and made the row worse (2.13%).
+
+17 Reference cascode blocked the start-up
+=========================================
+
+With the cascode on XMP1, startup_zero at ss_cold never left the zero state
+(output 2.3e-6 of nominal), and the 1 us ramp took 10.2 us to settle. The
+cascode's bias stack is fed from NREF, so at rest its gate PCAS floated one
+threshold below VDD and held the cascode off, and the start-up branch, which
+only pulls PREF down, could not open the NREF side. A second start-up device,
+MS4, now pulls PCAS down while SU is high. Settling from the zero state is
+2.1 us at ss_cold.
+
+18 Source ripple with the wider source cascode
+==============================================
+
+The forty-finger source cascode raised the worst ripple from 1.61% to 2.38%
+(ss_cold, 20 uA range), through its drain junction to the n-well and its gate
+overlap. Doubling the VCP capacitor to 4 pF only brought it to 2.31%, so the
+drain path dominates. The row is met with the 2 pF on each SOURCE pin, and the
+capacitor stays at 2 pF.
