@@ -48,14 +48,16 @@ build/layout/cb_array.gds: layout/cb_array.tcl
 # ----------------------------------------------------------------------------
 # Schematic pictures for the datasheet
 # ----------------------------------------------------------------------------
+# ImageMagick's own SVG reader gives up on the larger sheets, so librsvg
+# (rsvg-convert) renders them.
 
 pictures: $(PICTURES)
 
 doc/%.png: cells/%.sch
 	@mkdir -p build/svg $(XSCHEM_HOME)/.xschem
 	$(XSCHEM) --tcl 'set dark_colorscheme 0' --svg --plotfile build/svg/$*.svg $< > build/svg/$*.log 2>&1
-	convert -density 120 -font DejaVu-Sans build/svg/$*.svg -trim +repage \
-	        -bordercolor white -border 12 -depth 8 $@
+	rsvg-convert -b white -z 1.5 build/svg/$*.svg \
+	  | convert - -trim +repage -bordercolor white -border 12 -depth 8 $@
 
 # ----------------------------------------------------------------------------
 # Typical chain

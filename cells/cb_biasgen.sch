@@ -4,253 +4,278 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by tools/cir2sch.py from cb_biasgen.cir. Do not edit by hand.} -120 -160 0 0 0.4 0.4 {}
-T {range inverter for the PMOS replica
-switch} 680 -30 0 0 0.3 0.3 {}
-T {NMOS master
-one finger of an output cascode} 680 250 0 0 0.3 0.3 {}
-T {one finger of an output bottom
-device} 1360 250 0 0 0.3 0.3 {}
-T {Follower lifts DBN one Vgs above
-VBNR, so the master cascode stays
-saturated hot.} 2040 250 0 0 0.3 0.3 {}
-T {0.5 pF makes DBN the dominant pole,
-phase margin above 60 deg} 2720 250 0 0 0.3 0.3 {}
-T {NMOS replica
-sets VX near 4 UT plus 40 mV} 680 530 0 0 0.3 0.3 {}
-T {added in the 100 uA range} 1360 530 0 0 0.3 0.3 {}
-T {PMOS master
-PMOS Vth leaves room for the plain
-wide-swing master} 680 810 0 0 0.3 0.3 {}
-T {PMOS replica
-diode copy of one cascode finger at
-its own density} 680 1090 0 0 0.3 0.3 {}
-T {VX is the drop of the unit current
-on rppd, a multiple of the
-reference's
-own n UT ln K, so it tracks
-temperature and process as the Vdsat
-does.} 1360 1090 0 0 0.3 0.3 {}
-T {shorts XRP2 in the 100 uA range} 2720 1090 0 0 0.3 0.3 {}
-N 540 30 540 60 {lab=RANGEB}
-N 470 0 500 0 {lab=RANGE}
-N 540 -60 540 -30 {lab=VDD}
-N 540 0 620 0 {lab=VDD}
-N 1220 -60 1220 -30 {lab=RANGEB}
-N 1150 0 1180 0 {lab=RANGE}
-N 1220 30 1220 60 {lab=VSS}
-N 1220 0 1300 0 {lab=VSS}
-N 540 220 540 250 {lab=DBN}
-N 470 280 500 280 {lab=VCNR}
-N 540 310 540 340 {lab=XNM}
-N 540 280 620 280 {lab=VSS}
-N 1220 220 1220 250 {lab=XNM}
-N 1150 280 1180 280 {lab=VBNR}
-N 1220 310 1220 340 {lab=VSS}
-N 1220 280 1300 280 {lab=VSS}
-N 1900 220 1900 250 {lab=VDD}
-N 1830 280 1860 280 {lab=DBN}
-N 1900 310 1900 340 {lab=VBNR}
-N 1900 280 1980 280 {lab=VSS}
-N 2560 220 2560 250 {lab=DBN}
-N 2560 310 2560 340 {lab=VSS}
-N 540 500 540 530 {lab=VCNR}
-N 470 560 500 560 {lab=VCNR}
-N 540 590 540 620 {lab=VSS}
-N 540 560 620 560 {lab=VSS}
-N 1220 500 1220 530 {lab=VCNR}
-N 1150 560 1180 560 {lab=VCNR}
-N 1220 590 1220 620 {lab=SN}
-N 1220 560 1300 560 {lab=VSS}
-N 1900 500 1900 530 {lab=SN}
-N 1830 560 1860 560 {lab=RANGE}
-N 1900 590 1900 620 {lab=VSS}
-N 1900 560 1980 560 {lab=VSS}
-N 540 870 540 900 {lab=VBPR}
-N 470 840 500 840 {lab=VCPR}
-N 540 780 540 810 {lab=XPM}
-N 540 840 620 840 {lab=VDD}
-N 1220 870 1220 900 {lab=XPM}
-N 1150 840 1180 840 {lab=VBPR}
-N 1220 780 1220 810 {lab=VDD}
-N 1220 840 1300 840 {lab=VDD}
-N 540 1150 540 1180 {lab=VCPR}
-N 470 1120 500 1120 {lab=VCPR}
-N 540 1060 540 1090 {lab=XPR}
-N 540 1120 620 1120 {lab=VDD}
-N 1200 1060 1200 1090 {lab=VDD}
-N 1200 1150 1200 1180 {lab=XPA}
-N 1880 1060 1880 1090 {lab=XPA}
-N 1880 1150 1880 1180 {lab=XPR}
-N 2580 1150 2580 1180 {lab=XPR}
-N 2510 1120 2540 1120 {lab=RANGEB}
-N 2580 1060 2580 1090 {lab=XPA}
-N 2580 1120 2660 1120 {lab=VDD}
-C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDD sim_pinnumber=1}
-C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=VSS sim_pinnumber=2}
-C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=RANGE sim_pinnumber=3}
-C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=DBN sim_pinnumber=4}
-C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=VCNR sim_pinnumber=5}
-C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=VBNR sim_pinnumber=6}
-C {devices/iopin.sym} 0 240 0 0 {name=p7 lab=VBPR sim_pinnumber=7}
-C {devices/iopin.sym} 0 280 0 0 {name=p8 lab=VCPR sim_pinnumber=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MI1
-l=0.13u
-w=1u
+T {cb_biasgen
+wide-swing cascode bias, master and replica} 1040 1225 0 0 0.5 0.5 {}
+T {range inverter for
+the PMOS replica
+switch} 60 500 0 0 0.3 0.3 {}
+T {one tenth of an output,
+plain wide-swing master} 500 430 0 1 0.3 0.3 {}
+T {Follower holds DBN one Vgs
+above VBNR, so MNC stays
+saturated when hot.} 300 565 0 0 0.3 0.3 {}
+T {tenth of an output
+cascode} 300 735 0 0 0.3 0.3 {}
+T {tenth of an output
+bottom device} 300 815 0 0 0.3 0.3 {}
+T {1.5 pF, dominant pole
+of the follower loop} 760 635 0 0 0.3 0.3 {}
+T {shorts RN2 and RP4
+in the 100 uA range} 620 950 0 0 0.3 0.3 {}
+T {shorts RP2 and RH2
+in the 100 uA range} 690 150 0 0 0.3 0.3 {}
+T {cascode finger copy at
+five times its density} 1140 455 0 0 0.3 0.3 {}
+T {same VX scheme as the NMOS replica,
+resistors over n-well at VDD} 1150 228 0 0 0.3 0.3 {}
+T {cascode finger copy at
+twice its density} 1140 765 0 0 0.3 0.3 {}
+T {rppd plus rhigh sets VX. The rhigh share cancels the part
+of the constant-gm current rising faster than T, so VX keeps
+50 mV or more over the bottom Vdsat at both temperature ends.} 1150 933 0 0 0.3 0.3 {}
+N 1000 0 1000 40 {}
+N 1000 100 1000 140 {}
+N 1000 200 1000 240 {}
+N 1000 300 1000 340 {}
+N 1000 400 1000 440 {}
+N 1000 470 1070 470 {}
+N 1000 500 1000 530 {}
+N 1000 530 960 530 {}
+N 960 530 960 470 {}
+N 830 200 1000 200 {}
+N 830 260 830 400 {}
+N 830 400 1000 400 {}
+N 830 230 900 230 {}
+N 790 230 760 230 {}
+N 670 380 670 0 {}
+N 670 410 670 440 {}
+N 670 470 600 470 {}
+N 710 470 960 470 {}
+N 670 500 670 540 {}
+N 670 540 520 540 {}
+N 520 540 520 380 {}
+N 520 380 630 380 {}
+N 1000 780 1070 780 {}
+N 1000 750 1000 720 {}
+N 1000 720 960 720 {}
+N 960 720 960 780 {}
+N 1000 810 1000 850 {}
+N 1000 910 1000 950 {}
+N 1000 1010 1000 1050 {}
+N 1000 1110 1000 1150 {}
+N 1000 1210 1000 1300 {}
+N 830 850 1000 850 {}
+N 830 910 830 1010 {}
+N 830 1010 1000 1010 {}
+N 830 880 900 880 {}
+N 790 880 760 880 {}
+N 600 780 960 780 {}
+N 560 780 490 780 {}
+N 560 810 560 840 {}
+N 560 870 560 1300 {}
+N 560 750 560 700 {}
+N 560 700 320 700 {}
+N 560 700 560 620 {}
+N 560 620 680 620 {}
+N 680 620 680 640 {}
+N 680 700 680 720 {}
+N 280 670 280 0 {}
+N 280 700 210 700 {}
+N 280 730 280 870 {}
+N 280 870 520 870 {}
+N 40 620 40 0 {}
+N 40 720 40 1300 {}
+N 40 650 40 690 {}
+N 0 620 -20 620 {}
+N -20 620 -20 720 {}
+N -20 720 0 720 {}
+N 40 670 80 670 {}
+N 40 0 1000 0 {}
+N 40 1300 1000 1300 {}
+C {sg13g2_pr/rppd.sym} 1000 70 0 0 {name=RP1
+w=0.5u
+l=1.5u
+b=0
+m=1
+model=rppd
+body=VDD
+spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1000 170 0 0 {name=RH1
+w=0.5u
+l=3.2u
+b=0
+m=1
+model=rhigh
+body=VDD
+spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1000 270 0 0 {name=RP2
+w=0.5u
+l=36u
+b=0
+m=1
+model=rppd
+body=VDD
+spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1000 370 0 0 {name=RH2
+w=0.5u
+l=12.6u
+b=0
+m=1
+model=rhigh
+body=VDD
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 470 0 0 {name=MPR
+l=0.3u
+w=8u
 ng=1
 m=1
 model=sg13_lv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 540 60 0 0 {name=l1 sig_type=std_logic lab=RANGEB}
-C {devices/lab_pin.sym} 470 0 0 0 {name=l2 sig_type=std_logic lab=RANGE}
-C {devices/lab_pin.sym} 540 -60 0 0 {name=l3 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MI2
-l=0.13u
-w=0.5u
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1000 120 0 0 {name=l1 sig_type=std_logic lab=XPB}
+C {devices/lab_pin.sym} 1000 220 0 0 {name=l2 sig_type=std_logic lab=XPA}
+C {devices/lab_pin.sym} 1000 320 0 0 {name=l3 sig_type=std_logic lab=XPC}
+C {devices/lab_pin.sym} 1000 420 0 0 {name=l4 sig_type=std_logic lab=XPR}
+C {devices/lab_pin.sym} 1070 470 0 1 {name=l5 sig_type=std_logic lab=VDD}
+C {devices/iopin.sym} 1000 530 0 0 {name=p1 lab=VCPR sim_pinnumber=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 810 230 0 0 {name=SP
+l=0.5u
+w=4u
 ng=1
 m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -60 0 0 {name=l5 sig_type=std_logic lab=RANGEB}
-C {devices/lab_pin.sym} 1150 0 0 0 {name=l6 sig_type=std_logic lab=RANGE}
-C {devices/lab_pin.sym} 1220 60 0 0 {name=l7 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1300 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 280 0 0 {name=MNC
-l=3u
-w=20u
-ng=2
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 900 230 0 1 {name=l6 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 760 230 0 0 {name=l7 sig_type=std_logic lab=RANGEB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 380 0 0 {name=MPB
+l=0.5u
+w=30u
+ng=3
 m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 540 220 0 0 {name=l9 sig_type=std_logic lab=DBN}
-C {devices/lab_pin.sym} 470 280 0 0 {name=l10 sig_type=std_logic lab=VCNR}
-C {devices/lab_pin.sym} 540 340 0 0 {name=l11 sig_type=std_logic lab=XNM}
-C {devices/lab_pin.sym} 620 280 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 280 0 0 {name=MNB
-l=3u
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 690 470 0 1 {name=MPC
+l=0.3u
 w=40u
 ng=4
 m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 670 425 0 0 {name=l8 sig_type=std_logic lab=XPM}
+C {devices/lab_pin.sym} 600 470 0 0 {name=l9 sig_type=std_logic lab=VDD}
+C {devices/iopin.sym} 670 540 0 0 {name=p2 lab=VBPR sim_pinnumber=7}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 780 0 0 {name=MNR
+l=3u
+w=10u
+ng=1
+m=1
 model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1070 780 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rhigh.sym} 1000 880 0 0 {name=RN2
+w=0.5u
+l=15.2u
+b=0
+m=1
+model=rhigh
+body=VSS
 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 220 0 0 {name=l13 sig_type=std_logic lab=XNM}
-C {devices/lab_pin.sym} 1150 280 0 0 {name=l14 sig_type=std_logic lab=VBNR}
-C {devices/lab_pin.sym} 1220 340 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1300 280 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 280 0 0 {name=MNF
+C {sg13g2_pr/rppd.sym} 1000 980 0 0 {name=RP4
+w=0.5u
+l=15.2u
+b=0
+m=1
+model=rppd
+body=VSS
+spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1000 1080 0 0 {name=RH3
+w=0.5u
+l=3.8u
+b=0
+m=1
+model=rhigh
+body=VSS
+spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1000 1180 0 0 {name=RP3
+w=0.5u
+l=1.5u
+b=0
+m=1
+model=rppd
+body=VSS
+spiceprefix=X}
+C {devices/iopin.sym} 1000 720 0 0 {name=p3 lab=VCNR sim_pinnumber=5}
+C {devices/lab_pin.sym} 1000 830 0 0 {name=l11 sig_type=std_logic lab=XNR}
+C {devices/lab_pin.sym} 1000 930 0 0 {name=l12 sig_type=std_logic lab=XND}
+C {devices/lab_pin.sym} 1000 1030 0 0 {name=l13 sig_type=std_logic lab=XNA}
+C {devices/lab_pin.sym} 1000 1130 0 0 {name=l14 sig_type=std_logic lab=XNB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 810 880 0 0 {name=SN
+l=0.5u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 900 880 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 760 880 0 0 {name=l16 sig_type=std_logic lab=RANGE}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 780 0 1 {name=MNC
+l=3u
+w=20u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 870 0 0 {name=MNB
+l=3u
+w=40u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 490 780 0 0 {name=l17 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 560 825 0 1 {name=l18 sig_type=std_logic lab=XNM}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 1 {name=MNF
 l=2u
 w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1900 220 0 0 {name=l17 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1830 280 0 0 {name=l18 sig_type=std_logic lab=DBN}
-C {devices/lab_pin.sym} 1900 340 0 0 {name=l19 sig_type=std_logic lab=VBNR}
-C {devices/lab_pin.sym} 1980 280 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2560 280 0 0 {name=CD
-w=18u
-l=18u
+spiceprefix=X
+}
+C {devices/iopin.sym} 680 620 0 0 {name=p4 lab=DBN sim_pinnumber=4}
+C {sg13g2_pr/cap_cmim.sym} 680 670 0 1 {name=CD
+w=32u
+l=32u
 m=1
 model=cap_cmim
 spiceprefix=X}
-C {devices/lab_pin.sym} 2560 220 0 0 {name=l21 sig_type=std_logic lab=DBN}
-C {devices/lab_pin.sym} 2560 340 0 0 {name=l22 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 560 0 0 {name=MNR
-l=2u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 540 500 0 0 {name=l23 sig_type=std_logic lab=VCNR}
-C {devices/lab_pin.sym} 470 560 0 0 {name=l24 sig_type=std_logic lab=VCNR}
-C {devices/lab_pin.sym} 540 620 0 0 {name=l25 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 620 560 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 560 0 0 {name=MNR2
-l=2u
+C {devices/lab_pin.sym} 680 720 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 210 700 0 0 {name=l20 sig_type=std_logic lab=VSS}
+C {devices/iopin.sym} 280 870 0 1 {name=p5 lab=VBNR sim_pinnumber=6}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 620 0 0 {name=MI1
+l=0.13u
 w=1u
 ng=1
 m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1220 500 0 0 {name=l27 sig_type=std_logic lab=VCNR}
-C {devices/lab_pin.sym} 1150 560 0 0 {name=l28 sig_type=std_logic lab=VCNR}
-C {devices/lab_pin.sym} 1220 620 0 0 {name=l29 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 1300 560 0 1 {name=l30 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 560 0 0 {name=SN
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 720 0 0 {name=MI2
 l=0.13u
-w=4u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1900 500 0 0 {name=l31 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 1830 560 0 0 {name=l32 sig_type=std_logic lab=RANGE}
-C {devices/lab_pin.sym} 1900 620 0 0 {name=l33 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1980 560 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 840 0 0 {name=MPC
-l=0.3u
-w=30u
-ng=3
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 540 900 0 0 {name=l35 sig_type=std_logic lab=VBPR}
-C {devices/lab_pin.sym} 470 840 0 0 {name=l36 sig_type=std_logic lab=VCPR}
-C {devices/lab_pin.sym} 540 780 0 0 {name=l37 sig_type=std_logic lab=XPM}
-C {devices/lab_pin.sym} 620 840 0 1 {name=l38 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 840 0 0 {name=MPB
-l=0.5u
-w=30u
-ng=3
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1220 900 0 0 {name=l39 sig_type=std_logic lab=XPM}
-C {devices/lab_pin.sym} 1150 840 0 0 {name=l40 sig_type=std_logic lab=VBPR}
-C {devices/lab_pin.sym} 1220 780 0 0 {name=l41 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1300 840 0 1 {name=l42 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1120 0 0 {name=MPR
-l=0.3u
-w=6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 540 1180 0 0 {name=l43 sig_type=std_logic lab=VCPR}
-C {devices/lab_pin.sym} 470 1120 0 0 {name=l44 sig_type=std_logic lab=VCPR}
-C {devices/lab_pin.sym} 540 1060 0 0 {name=l45 sig_type=std_logic lab=XPR}
-C {devices/lab_pin.sym} 620 1120 0 1 {name=l46 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 1200 1120 0 0 {name=RP1
-w=0.5u
-l=26u
-b=0
-m=1
-model=rppd
-body=VDD
-spiceprefix=X}
-C {devices/lab_pin.sym} 1200 1060 0 0 {name=l47 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1200 1180 0 0 {name=l48 sig_type=std_logic lab=XPA}
-C {sg13g2_pr/rppd.sym} 1880 1120 0 0 {name=RP2
-w=0.5u
-l=103u
-b=0
-m=1
-model=rppd
-body=VDD
-spiceprefix=X}
-C {devices/lab_pin.sym} 1880 1060 0 0 {name=l49 sig_type=std_logic lab=XPA}
-C {devices/lab_pin.sym} 1880 1180 0 0 {name=l50 sig_type=std_logic lab=XPR}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 1120 0 0 {name=SP
-l=0.5u
-w=4u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 2580 1180 0 0 {name=l51 sig_type=std_logic lab=XPR}
-C {devices/lab_pin.sym} 2510 1120 0 0 {name=l52 sig_type=std_logic lab=RANGEB}
-C {devices/lab_pin.sym} 2580 1060 0 0 {name=l53 sig_type=std_logic lab=XPA}
-C {devices/lab_pin.sym} 2660 1120 0 1 {name=l54 sig_type=std_logic lab=VDD}
+spiceprefix=X
+}
+C {devices/iopin.sym} -20 620 0 1 {name=p6 lab=RANGE sim_pinnumber=3}
+C {devices/lab_pin.sym} 80 670 0 1 {name=l21 sig_type=std_logic lab=RANGEB}
+C {devices/iopin.sym} 40 0 0 1 {name=p7 lab=VDD sim_pinnumber=1}
+C {devices/iopin.sym} 40 1300 0 1 {name=p8 lab=VSS sim_pinnumber=2}

@@ -3,9 +3,9 @@
 * ----------------------------------------------------------------------------
 * Each load is the route length from the floorplan times 0.2 fF/um, the
 * Metal2 area and fringe capacitance to substrate of a 0.2 um line with
-* neighbours on both sides. The array gate lines run its full 150 um width,
-* the block-to-block nets about 40 to 60 um, and the outputs 100 um to the
-* pins. No coupling between nets is modelled.
+* neighbours on both sides. The block-to-block nets run about 40 to 60 um and
+* the outputs 100 um to the pins. The lines inside the array come from its
+* extracted layout. No coupling between nets is modelled.
 .subckt cinchbias_wires VDD VSS PREF NREF DBN VCNR VCPR VBNR VBPR VBN VCN VBP VCP
 + SINK0 SINK1 SINK2 SINK3 SOURCE0 SOURCE1 SOURCE2 SOURCE3
 
@@ -22,11 +22,11 @@ CVCPR   VCPR     VSS  8f
 CVBNR   VBNR     VSS  8f
 CVBPR   VBPR     VSS  8f
 
-* filter to array, 150 um
-CVBN    VBN      VSS  30f
-CVCN    VCN      VSS  30f
-CVBP    VBP      VSS  30f
-CVCP    VCP      VSS  30f
+* filter to the array edge, 40 um
+CVBN    VBN      VSS  8f
+CVCN    VCN      VSS  8f
+CVBP    VBP      VSS  8f
+CVCP    VCP      VSS  8f
 
 * outputs to pins, 100 um
 CSINK0    SINK0    VSS  20f
