@@ -41,11 +41,11 @@ threshold falls to about 0.1 V at ff and 125 C (single-device ngspice deck
 outside the repository, schematic models), so a master whose bottom gate is
 tied to its cascode drain leaves the master cascode in triode, and the output
 then copies a different VX. An NMOS source follower (MNF) therefore drives the
-bottom gate line VBNR from the master drain DBN, one Vgs lower, and a fixed
-2 uA bank unit biases it. The master cascode then keeps 0.22 V or more at every
+bottom gate line VBNR from the master drain DBN, one Vgs lower, and two fixed
+2 uA bank units bias it. The master cascode then keeps 0.22 V or more at every
 corner (operating point of the schematic chain at the four corners, held at
 0.6 V), and the master and output VX agree whether or not the bottom device is
-saturated. A 0.5 pF capacitor on DBN makes it the loop's dominant pole. The
+saturated. A 1.5 pF capacitor on DBN makes it the loop's dominant pole. The
 PMOS threshold is high enough for the plain master, whose bottom
 gate VBPR is its cascode drain.
 
@@ -99,11 +99,14 @@ or five (PMOS) times the finger's current density, standing on a resistor
 string that carries the replica current. VX is then the string's drop plus a
 small diode term. The constant-gm current rises faster than absolute
 temperature, so a string of rppd alone gave VX a ratio of 2.1 between 125 C
-and -40 C, where the bottom Vdsat changes by only 1.7. About half of each
-string is rhigh, whose negative temperature coefficient brings the ratio to
-about 1.75. In the 100 uA range an NMOS or PMOS switch shorts the longer part
-of the string, so that VX is nearly the same in both ranges. The switches sit
-inside cb_biasgen, away from any output path.
+and -40 C, where the bottom Vdsat changes by only 1.7. Part of each string is
+rhigh, whose negative temperature coefficient brings the ratio down. In the
+100 uA range an NMOS or PMOS switch shorts the longer part of the string, so
+that VX is nearly the same in both ranges, and the part left in that range is
+mostly rhigh (3.8 um of rhigh over 1.5 um of rppd on the NMOS side, 3.2 um
+over 1.5 um on the PMOS side), because the cold corners with low-resistance
+passives and the hot corners with slow PMOS pull VX in opposite directions.
+The switches sit inside cb_biasgen, away from any output path.
 
 The reference's output mirror device XMP1, whose drain at NREF sets every NMOS
 bank unit, is cascoded by a short wide PMOS. Its gate sits one Vgs of a small
@@ -134,6 +137,14 @@ VX movement into current through its DIBL. The source cascode is forty
 fingers wide, so its Vdsat at ss_hot in the 100 uA range is close to the weak
 inversion floor, and the 0.48 V left across a source at 1.08 V holds both
 devices 50 mV inside saturation.
+
+The array is drawn in Magic (layout/cb_array.tcl). Each output's devices are
+split into unit fingers that are interdigitated across the four outputs of
+each polarity in common-centroid rows, with dummy fingers at both ends of
+every row and substrate or well ties beside every row. The NMOS rows hold the
+bottom and cascode fingers of the sinks, the PMOS rows the bottom and cascode
+fingers of the sources, and every row simulated in the sign-off uses the
+extracted array.
 
 The mismatch budget is 0.7% against the 1% rows, with gate areas of 1200 um2
 (NMOS) and 150 um2 (PMOS). The ripple budget is split between the gate lines,
@@ -175,4 +186,6 @@ startup_zero  VDD steady, PREF at VDD and NREF at VSS at release  settle_us, iou
 step          2% current step into DBN at 2 us, leaves wired      overshoot_pct of VBNR (row master_loop)
 mismatch      outputs at 0.6 V, 40 seeded samples                 dev_pct of each output against its group
 rout          1 kHz AC on the source holding each output          rout_mohm
+array         outputs at 0.6 V, operating point                   Vds less Vdsat of every array device,
+                                                                  sat_margin_mv (row array_saturation)
 ============= =================================================== ==========================================

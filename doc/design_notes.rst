@@ -187,3 +187,40 @@ The forty-finger source cascode raised the worst ripple from 1.61% to 2.38%
 overlap. Doubling the VCP capacitor to 4 pF only brought it to 2.31%, so the
 drain path dominates. The row is met with the 2 pF on each SOURCE pin, and the
 capacitor stays at 2 pF.
+
+19 Source bottom device at the low-resistance cold crossing
+===========================================================
+
+The crossing run (`make crossings`, schematic) gave 48.2 mV of saturation
+margin for the bottom PMOS at ss with bcs passives, -40 C and 1.08 V in the
+100 uA range, while the source cascode at fs and 125 C had only 53.6 mV. The
+two move together with the replica drop, so a longer string could not mend
+one without breaking the other. The part of each replica string left in the
+100 uA range is now mostly rhigh (PMOS 1.5 um rppd and 3.2 um rhigh, NMOS
+1.5 um rppd and 3.8 um rhigh), which lowers VX hot against cold. The worst
+margins are now 52.5 mV (ss_cold_bcs) and 51.8 mV (fs_hot), and 51.7 mV at
+ss_hot among the sign-off corners.
+
+20 Drawn schematics against the typed-out netlists
+==================================================
+
+Before the subcircuit files and their converter were removed, each drawn
+schematic's netlist was compared with netgen against the subcircuit file it
+replaced, and all five matched uniquely with no property errors. Against the
+netlists of the first circuit (the previous state of the repository), cb_filter
+matches, cb_array matches in topology with the new sizes as property errors,
+and cb_reference, cb_bank and cb_biasgen differ by the intended changes below.
+
+============ ==================================================================
+Cell         Intended differences from the first circuit
+============ ==================================================================
+cb_reference MP1 and MP2 in 20 fingers, cascode MP3 with its bias MP6 and MN6,
+             start-up pull-down MS4 on PCAS, MP5 in 4 fingers
+cb_bank      every PMOS unit and the cascode bias device in 4 fingers, second
+             follower bias unit MNC1 with its cascode CNC1
+cb_biasgen   NMOS master 20u/3u over 2 x 20u/3u, PMOS master 4 x 10u/0.3u over
+             3 x 10u/0.5u, 1.5 pF on DBN, replicas as single diodes over rppd
+             and rhigh strings with one range switch each (in place of a
+             second switched diode)
+cb_array     sizes of the re-balanced array (cinchbias architecture, section 4)
+============ ==================================================================
