@@ -88,7 +88,7 @@ cb_biasgen   NMOS master (cascode, bottom device, follower MNF, 1.5 pF on     VD
              replicas (diode over an rppd and rhigh string, part of it
              shorted by RANGE); 4 x 10 uA or 4 x 2 uA
 cb_filter    20 kohm rppd in each line, 4 pF on VBN and VBP, 2 pF on VCN and  VDD VSS VBNR VCNR VBPR VCPR VBN VCN VBP
-             VCP, N lines to VSS, P lines to VDD, 2 pF from each SOURCE pin   VCP SOURCE0..3
+             VCP, N lines to VSS, P lines to VDD, 4 pF from each SOURCE pin   VCP SOURCE0..3
              to VSS
 cb_array     four sinks and four sources, each a bottom device and a          VDD VSS VBN VCN VBP VCP SINK0..3
              cascode split into unit fingers, drawn common-centroid           SOURCE0..3
@@ -149,8 +149,9 @@ extracted array.
 The mismatch budget is 0.7% against the 1% rows, with gate areas of 1200 um2
 (NMOS) and 150 um2 (PMOS). The ripple budget is split between the gate lines,
 whose filters are returned to their own rails, and the source drains, which
-couple to VDD through their n-well and Cgd, so each SOURCE pin is held by
-2 pF.
+couple to VDD through their n-well, their Cgd and the wiring beside the
+cascode source strips, so each SOURCE pin is held by 4 pF. The capacitors may
+lie over the devices.
 
 5 Corners and benches
 =====================

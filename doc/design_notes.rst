@@ -224,3 +224,17 @@ cb_biasgen   NMOS master 20u/3u over 2 x 20u/3u, PMOS master 4 x 10u/0.3u over
              second switched diode)
 cb_array     sizes of the re-balanced array (cinchbias architecture, section 4)
 ============ ==================================================================
+
+21 Source ripple on the extracted array
+=======================================
+
+The first extracted run missed the ripple row, 4.52% at ss_cold in the
+100 uA range against 2.34% on the schematic. The SOURCE node moved 9.0 mV
+against 4.6 mV. Every cascode finger had a SOURCE diffusion of its own, so the
+output's junction to the well was twice the schematic's, and the extraction
+adds 108 fF between each SOURCE net and its own XP net, which follows VDD.
+The PMOS rows now pair two cascodes of one output around a shared SOURCE
+diffusion, which brought the junction back to the schematic's (4 x 19 pF of
+drain area per output in both) and the row to 3.82%. Each SOURCE pin
+capacitor then went from 2 pF to 4 pF (3 pF gave 2.72%), and the row is
+2.13% at ss_cold (ripple bench, extracted array).
