@@ -234,7 +234,7 @@ against 4.6 mV. Every cascode finger had a SOURCE diffusion of its own, so the
 output's junction to the well was twice the schematic's, and the extraction
 adds 108 fF between each SOURCE net and its own XP net, which follows VDD.
 The PMOS rows now pair two cascodes of one output around a shared SOURCE
-diffusion, which brought the junction back to the schematic's (4 x 19 pF of
+diffusion, which brought the junction back to the schematic's (76 um2 of
 drain area per output in both) and the row to 3.82%. Each SOURCE pin
 capacitor then went from 2 pF to 4 pF (3 pF gave 2.72%), and the row is
 2.13% at ss_cold (ripple bench, extracted array).
