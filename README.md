@@ -31,46 +31,61 @@ rail of its own devices, so supply noise on VDD does not reach the outputs.
 ## 1 Results
 
 The table below gives every row of the specification at the typical corner and
-at its worst corner. Every figure comes from the schematic netlists (xschem
-leaf cells, hand-written top level and estimated wire loads), in the run
-`signoff run signoff/cinchbias.toml` made by `make check`, whose report is
-build/signoff/cinchbias/report.json. The corners are tt (1.2 V, 27 C), ss_cold
-(1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C). The last
-three rows are the project's own, for a start from rest at steady VDD and for
-the stability of the NMOS master loop.
+at its worst corner. The figures come from the run `signoff run
+signoff/cinchbias.toml` made by `make check` (report in
+build/signoff/cinchbias/report.json), in which cb_array is the netlist
+extracted from its drawn layout, with wiring capacitance, and the other four
+blocks are their schematics with estimated wire loads. The corners are tt
+(1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot
+(1.32 V, 125 C). The rows after model_agreement are the project's own.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| function_typical, error against 20 or 100 uA | at most 5 % | 1.42 % | tt only | met, schematic |
-| function_corners, current over nominal | 0.5 to 2.0 | 1.004 to 1.014 | 0.635 (ss_cold), 1.746 (ff_hot) | met, schematic |
-| range_ratio | 4.90 to 5.10 | 4.985 to 5.001 | 4.949 (ff_hot) | met, schematic |
-| compliance_sink | at most 1 % | 0.60 % | 0.67 % (ff_hot, 20 uA) | met, schematic |
-| compliance_source | at most 1 % | 0.18 % | 0.40 % (ss_cold, 100 uA) | met, schematic |
-| supply, 1.08 to 1.32 V | at most 2 % | 1.49 % | 1.82 % (ss_cold, 100 uA) | met, schematic |
-| ripple | at most 3 % | 1.16 % | 1.61 % (ss_cold, 20 uA) | met, schematic |
-| ripple_stretch | at most 1 % | 1.16 % | 1.61 % (ss_cold, 20 uA) | missed, stretch |
-| startup, settling after the ramp | at most 5 us | 1.28 us | 1.94 us (ff_hot, 1 us ramp) | met, schematic |
-| startup_alive | at least 0.5 | 1.004 | 0.634 (ss_cold) | met, schematic |
-| power, 100 uA range | at most 150 uW | 80.0 uW | tt only | met, schematic |
-| mismatch, sinks, sigma of 40 | at most 1 % | 0.16 to 0.19 % | tt only | met, schematic |
-| mismatch, sources, sigma of 40 | at most 1 % | 0.26 to 0.30 % | tt only | met, schematic |
-| rout_stretch | at least 3 MOhm | 0.87 MOhm | 0.47 MOhm (ff_hot) | missed, stretch |
+| function_typical, error against 20 or 100 uA | at most 5 % | 0.17 to 0.25 % | tt only | met, extracted array |
+| function_corners, current over nominal | 0.5 to 2.0 | 0.997 to 1.001 | 0.623 (ss_cold), 1.745 (ff_hot) | met, extracted array |
+| range_ratio | 4.90 to 5.10 | 4.987 to 5.002 | 4.943 (ff_hot) | met, extracted array |
+| compliance_sink | at most 1 % | 0.74 % | 0.82 % (ff_hot, 20 uA) | met, extracted array |
+| compliance_source | at most 1 % | 0.14 % | 0.21 % (ss_cold, 100 uA) | met, extracted array |
+| supply, 1.08 to 1.32 V | at most 2 % | 1.16 % | 1.34 % (ss_cold, 100 uA) | met, extracted array |
+| ripple | at most 3 % | 1.50 % | 2.13 % (ss_cold, 20 uA) | met, extracted array |
+| ripple_stretch | at most 1 % | 1.50 % | 2.13 % (ss_cold, 20 uA) | missed, stretch |
+| startup, settling after the ramp | at most 5 us | 1.37 us | 2.02 us (ss_hot, 1 us ramp) | met, extracted array |
+| startup_alive | at least 0.5 | 0.998 | 0.623 (ss_cold) | met, extracted array |
+| power, 100 uA range | at most 150 uW | 84.1 uW | tt only | met, extracted array |
+| mismatch, sinks, sigma of 40 | at most 1 % | 0.17 to 0.22 % | tt only | met, extracted array |
+| mismatch, sources, sigma of 40 | at most 1 % | 0.30 to 0.31 % | tt only | met, extracted array |
+| rout_stretch | at least 3 MOhm | 0.71 MOhm | 0.49 MOhm (ff_hot) | missed, stretch |
 | model_agreement | at most 2 % | not built | not built | pending |
-| startup_zero, settling from rest | at most 5 us | 1.80 us | 2.10 us (ss_cold) | met, schematic |
-| startup_zero_alive | at least 0.5 | 1.004 | 0.634 (ss_cold) | met, schematic |
-| master_loop, VBNR overshoot after a 2% step | at most 10 % | 6.0 % | 8.3 % (ff_hot, 100 uA) | met, schematic |
+| startup_zero, settling from rest | at most 5 us | 1.81 us | 2.11 us (ss_cold) | met, extracted array |
+| startup_zero_alive | at least 0.5 | 0.998 | 0.623 (ss_cold) | met, extracted array |
+| master_loop, VBNR overshoot after a 2% step | at most 10 % | 3.4 to 7.1 % | 7.8 % (ss_cold, 20 uA) | met, extracted array |
+| array_saturation, least Vds less Vdsat at 0.6 V | at least 50 mV | 76.3 mV | 51.7 mV (ss_hot, 100 uA) | met, extracted array |
 
-The array is not drawn yet, so no figure comes from an extracted layout, and
-the Verilog-A model is not written yet. Both are listed in signoff/pending,
-which CI prints, together with the datasheet and the runs at the crossings
-outside the four corners. The verdict of the run above is SIGNOFF OPEN.
+The drawn array is signed off on its own by `signoff run signoff/cb_array.toml`
+(report in build/signoff/cb_array/report.json), with the figures below.
+
+| Figure | Limit | Value | Source |
+|---|---|---|---|
+| DRC errors, kit deck | 0 | 0 | drawn layout |
+| LVS | match | 16 devices, 14 ports match | drawn layout |
+| cb_array.area_um2 | at most 15,000 um2 | 14,891 um2 | drawn layout |
+| cb_array.wiring_fF | none | 3,059 fF | extracted layout |
+| output_spread, four sinks or four sources at 0.6 V | at most 0.1 % | 0.038 % | extracted layout |
+
+The Verilog-A model is not written yet, so model_agreement stays open in
+signoff/pending, which CI prints with the rules script, the datasheet and the
+area of the whole macro. The verdict of `signoff run signoff/cinchbias.toml`
+is SIGNOFF OPEN, and of `signoff run signoff/cb_array.toml` SIGNOFF PASS.
+Runs outside CI at the crossings and with 300 mismatch samples are recorded in
+doc/corners.rst.
 
 ## 2 Set-up
 
 The project needs these tools on the machine: `signoff` (the sign-off command,
 whose last line is the verdict, and only SIGNOFF PASS is signed off), ngspice
-45, xschem, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), GNU make
-and Python 3 with numpy and pytest.
+45, xschem, Magic, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk),
+GNU make and Python 3 with numpy and pytest. `make pictures` also needs
+ImageMagick and rsvg-convert (Debian package librsvg2-bin).
 
 ```
 make          # netlists the leaf cells into build/ and prints every output's current at tt
@@ -78,9 +93,17 @@ make check    # pytest, then signoff run on every configuration in signoff/
 ```
 
 `.ci/run` installs make, numpy and pytest, prints signoff/pending and calls
-`make check`. On 8 cores the whole `signoff run`, with its two planted faults,
-took 66 s of wall time, and its longest bench, ripple, took 30 to 33 s a run
-with the other benches sharing the cores.
+`make check`, which draws the array with Magic into build/layout first. On
+8 cores `signoff run signoff/cinchbias.toml`, with its two planted faults,
+took 280 s of wall time, and its longest bench, ripple at ff_hot in the
+100 uA range, took 229 s with the other benches sharing the cores.
+`signoff run signoff/cb_array.toml`, with DRC, LVS, extraction, the spread
+bench and its planted layout fault, took 60 s.
+
+Outside CI, `make crossings` runs the array, ratio, step and startup_zero
+benches at the crossings outside the sign-off corners, `make mismatch` runs
+300 mismatch samples at tt and ss_cold, and `make pictures` exports the
+schematics to doc/.
 
 ## 3 Files
 
@@ -88,12 +111,12 @@ The files below make up the design and its verification.
 
 | Path | Contents |
 |---|---|
-| cells/*.cir | hand-written leaf subcircuits, with the reason for each size |
-| cells/*.sch | xschem schematics typed out from the .cir files by tools/cir2sch.py |
+| cells/*.sch | xschem schematics of the five leaf cells, drawn by hand, with the reason for each size beside its device |
 | cells/cinchbias.spice | hand-written top level |
 | cells/cinchbias_wires.spice | estimated wire loads of the top level |
+| layout/cb_array.tcl | Magic script that draws the output array |
 | benches/*.sp | ngspice testbenches, one per bench |
 | cinchbias/ | Python post-processing of the bench tables |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| signoff/ | sign-off configurations, locked limits, the crossing corners and the pending list |
 | tests/ | pytest tests, their input cases and the planted faults |
-| doc/ | architecture, design review table and design notes |
+| doc/ | architecture, design review table, design notes, corner records and schematic pictures |
