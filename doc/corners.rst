@@ -1,0 +1,79 @@
+=========================
+cinchbias corner records
+=========================
+
+1 Crossings
+===========
+
+The four sign-off corners pair slow silicon with low supply and fast silicon
+with high supply. The runs below cover the other crossings that the
+specification's ranges allow, once and outside CI, with `make crossings`. It
+runs the shortest bench of each block (array, ratio, step and startup_zero)
+through `signoff sim signoff/crossings/crossings.toml` in both ranges, with the
+array extracted from its layout and the other blocks as schematics. The
+corners are defined in signoff/crossings/crossings.toml as follows.
+
+============= ======= ======= ====== ==============
+Corner        Process VDD     Temp   res, cap, hbt
+============= ======= ======= ====== ==============
+ss_cold_high  ss      1.32 V  -40 C  wcs
+ff_hot_low    ff      1.08 V  125 C  bcs
+sf_cold       sf      1.08 V  -40 C  typ
+sf_hot        sf      1.08 V  125 C  typ
+fs_cold       fs      1.08 V  -40 C  typ
+fs_hot        fs      1.08 V  125 C  typ
+ss_cold_bcs   ss      1.08 V  -40 C  bcs
+ss_hot_bcs    ss      1.08 V  125 C  bcs
+ff_hot_wcs    ff      1.32 V  125 C  wcs
+============= ======= ======= ====== ==============
+
+The table gives array_saturation and master_loop in the 20 uA and the
+100 uA range, range_ratio as the least and largest over the outputs, and
+startup_zero as the settling time from rest with the least output over
+nominal (startup_zero_alive). Every row was met at every crossing. The least saturation margin is 51.8 mV (PMOS cascode,
+fs_hot, 100 uA), and the lowest range ratio 4.922 (ff_hot_wcs).
+
+============= ================= =============== ============== ==================
+Corner        array_saturation  range_ratio     master_loop    startup_zero (us)
+              (mV)                              (%)
+============= ================= =============== ============== ==================
+ss_cold_high  75.5 / 70.6       4.990 / 5.003   7.74 / 2.52    2.11, alive 0.63
+ff_hot_low    65.8 / 60.5       4.938 / 4.956   6.18 / 3.51    2.92, alive 1.68
+sf_cold       66.3 / 64.3       4.985 / 5.002   7.45 / 2.79    2.01, alive 0.71
+sf_hot        83.2 / 56.9       4.954 / 4.978   6.67 / 3.00    1.38, alive 1.44
+fs_cold       68.7 / 67.4       4.987 / 5.000   7.14 / 3.23    1.92, alive 0.73
+fs_hot        83.3 / 51.8       4.963 / 4.981   6.37 / 2.82    2.79, alive 1.46
+ss_cold_bcs   52.3 / 52.5       4.982 / 5.000   7.49 / 3.34    1.90, alive 0.79
+ss_hot_bcs    62.3 / 62.5       4.959 / 4.996   6.78 / 2.93    1.38, alive 1.61
+ff_hot_wcs    102.9 / 99.4      4.922 / 4.937   5.54 / 2.15    1.63, alive 1.34
+============= ================= =============== ============== ==================
+
+The first crossing run, before the replica strings were weighted towards
+rhigh, missed array_saturation at ss_cold_bcs in the 100 uA range with
+48.2 mV (bottom PMOS). The cause and fix are in the design notes, note 19, and
+array_saturation now stands as a row of the project's own configuration.
+
+2 Mismatch with 300 samples
+===========================
+
+`make mismatch` runs the mismatch bench with 300 samples at tt and ss_cold in
+the 100 uA range, with the array extracted from its layout, every finger of
+which draws its own mismatch. Sample k runs with ngspice seed k (1 to 300),
+the default of `signoff sim`. The figure is the sigma of each output's
+deviation from the mean of its group (four sinks or four sources), against the
+1% of the specification.
+
+========= ============ ============
+Output    tt           ss_cold
+========= ============ ============
+SINK0     0.195 %      0.273 %
+SINK1     0.195 %      0.273 %
+SINK2     0.188 %      0.263 %
+SINK3     0.194 %      0.272 %
+SOURCE0   0.321 %      0.433 %
+SOURCE1   0.306 %      0.414 %
+SOURCE2   0.305 %      0.408 %
+SOURCE3   0.306 %      0.414 %
+========= ============ ============
+
+CI keeps 40 samples at tt, which gave 0.17% to 0.31% in its last run.
