@@ -238,3 +238,26 @@ diffusion, which brought the junction back to the schematic's (76 um2 of
 drain area per output in both) and the row to 3.82%. Each SOURCE pin
 capacitor then went from 2 pF to 4 pF (3 pF gave 2.72%), and the row is
 2.13% at ss_cold (ripple bench, extracted array).
+
+22 Output resistance before and after the re-balance
+====================================================
+
+The rout bench was run before the array was re-balanced for its saturation
+margin (first circuit, schematic) and after it (`make check`, extracted
+array). The table gives the sink and source output resistance in the 100 uA
+range, the same for the four outputs of each kind.
+
+========= =============== =============== ================ ================
+Corner    Sink before     Sink after      Source before    Source after
+========= =============== =============== ================ ================
+tt        0.87 MOhm       0.71 MOhm       2.21 MOhm        2.97 MOhm
+ss_cold   1.31 MOhm       1.02 MOhm       1.55 MOhm        3.09 MOhm
+ss_hot    0.66 MOhm       0.58 MOhm       1.13 MOhm        1.60 MOhm
+ff_hot    0.47 MOhm       0.49 MOhm       2.16 MOhm        2.20 MOhm
+========= =============== =============== ================ ================
+
+The sinks lost up to a fifth at tt and ss_cold, because the bottom NMOS went
+from 4 um to 3 um long to reach W/L 133 at the same gate area, and its DIBL
+now sets more of the output conductance. The hot corners, where the bottom
+device had been at the edge of saturation, held or gained. The sources gained
+at every corner. The stretch row stays missed on the sinks.
