@@ -63,7 +63,7 @@ doc/%.png: cells/%.sch
 # Typical chain
 # ----------------------------------------------------------------------------
 
-chain: netlist
+chain: netlist layout
 	signoff sim signoff/cinchbias.toml chain --corner tt
 	$(PYTHON) -m cinchbias.report build/signoff/cinchbias.sim.chain/spec/chain
 
