@@ -28,7 +28,7 @@ Vmq3   SOURCE3  HOLD  0
 * is copied here at its own gate, source and drain voltages, buffered so that
 * the copy loads nothing, and its saturation voltage is read from the copy.
 * one finger of each array device
-.param wb = 20u  lb = 3u   wc = 20u  lc = 3u
+.param wb = 10u  lb = 3u   wc = 10u  lc = 3u
 .param wp = 10u  lp = 0.5u wq = 10u  lq = 0.3u
 EXS0  PXS0  0  xdut.xarray.XS0  0  1
 EXS1  PXS1  0  xdut.xarray.XS1  0  1

@@ -11,13 +11,12 @@ W/L 600 for a low Vdsat} 400 40 0 0 0.25 0.25 {}
 T {forty 10u fingers
 weak inversion keeps
 the Vdsat low when hot} 400 145 0 0 0.25 0.25 {}
-T {ten 20u fingers
+T {twenty 10u fingers
 L = 3u holds VX against
 the output swing} 400 405 0 0 0.25 0.25 {}
-T {twenty 20u fingers
-W/L 133 keeps Vdsat near
-4 UT when hot, L = 3u
-against DIBL} 400 500 0 0 0.25 0.25 {}
+T {forty 10u fingers
+W/L 133 for a low Vdsat,
+L = 3u against DIBL} 400 500 0 0 0.25 0.25 {}
 N 40 -20 260 -20 {}
 N 260 -20 680 -20 {}
 N 680 -20 1100 -20 {}
@@ -131,14 +130,14 @@ C {devices/iopin.sym} 260 330 0 0 {name=p7 lab=SINK0 sim_pinnumber=7}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 420 0 0 {name=MC0
 l=3u
 w=200u
-ng=10
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 520 0 0 {name=MB0
 l=3u
 w=400u
-ng=20
+ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -161,14 +160,14 @@ C {devices/iopin.sym} 680 330 0 0 {name=p8 lab=SINK1 sim_pinnumber=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 420 0 0 {name=MC1
 l=3u
 w=200u
-ng=10
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 520 0 0 {name=MB1
 l=3u
 w=400u
-ng=20
+ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -191,14 +190,14 @@ C {devices/iopin.sym} 1100 330 0 0 {name=p9 lab=SINK2 sim_pinnumber=9}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 420 0 0 {name=MC2
 l=3u
 w=200u
-ng=10
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 520 0 0 {name=MB2
 l=3u
 w=400u
-ng=20
+ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -221,14 +220,14 @@ C {devices/iopin.sym} 1520 330 0 0 {name=p10 lab=SINK3 sim_pinnumber=10}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 420 0 0 {name=MC3
 l=3u
 w=200u
-ng=10
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 520 0 0 {name=MB3
 l=3u
 w=400u
-ng=20
+ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}

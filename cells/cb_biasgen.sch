@@ -178,7 +178,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1070 780 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rhigh.sym} 1000 880 0 0 {name=RN2
 w=0.5u
-l=15.2u
+l=18.5u
 b=0
 m=1
 model=rhigh
@@ -186,7 +186,7 @@ body=VSS
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1000 980 0 0 {name=RP4
 w=0.5u
-l=15.2u
+l=16.5u
 b=0
 m=1
 model=rppd
@@ -194,7 +194,7 @@ body=VSS
 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1000 1080 0 0 {name=RH3
 w=0.5u
-l=3.8u
+l=4.8u
 b=0
 m=1
 model=rhigh
@@ -202,7 +202,7 @@ body=VSS
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1000 1180 0 0 {name=RP3
 w=0.5u
-l=1.5u
+l=1.6u
 b=0
 m=1
 model=rppd
@@ -226,7 +226,7 @@ C {devices/lab_pin.sym} 760 880 0 0 {name=l16 sig_type=std_logic lab=RANGE}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 780 0 1 {name=MNC
 l=3u
 w=20u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -234,7 +234,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 870 0 0 {name=MNB
 l=3u
 w=40u
-ng=2
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

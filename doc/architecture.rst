@@ -95,7 +95,9 @@ cb_array     four sinks and four sources, each a bottom device and a          VD
 ============ ================================================================ ==========================================
 
 Each replica is a diode copy of one output cascode finger, run at two (NMOS)
-or five (PMOS) times the finger's current density, standing on a resistor
+or five (PMOS) times the finger's current density (the NMOS replica is one
+10u/3u finger at 10 uA against 5 uA in an output finger, the PMOS replica one
+8u/0.3u finger at 10 uA against 2.5 uA in a 10u finger), standing on a resistor
 string that carries the replica current. VX is then the string's drop plus a
 small diode term. The constant-gm current rises faster than absolute
 temperature, so a string of rppd alone gave VX a ratio of 2.1 between 125 C
@@ -103,10 +105,14 @@ and -40 C, where the bottom Vdsat changes by only 1.7. Part of each string is
 rhigh, whose negative temperature coefficient brings the ratio down. In the
 100 uA range an NMOS or PMOS switch shorts the longer part of the string, so
 that VX is nearly the same in both ranges, and the part left in that range is
-mostly rhigh (3.8 um of rhigh over 1.5 um of rppd on the NMOS side, 3.2 um
-over 1.5 um on the PMOS side), because the cold corners with low-resistance
+mostly rhigh (4.8 um of rhigh over 1.6 um of rppd on the NMOS side, 3.2 um
+over 1.5 um on the PMOS side, all 0.5 um wide), because the cold corners with low-resistance
 passives and the hot corners with slow PMOS pull VX in opposite directions.
-The switches sit inside cb_biasgen, away from any output path.
+In the 20 uA range the whole string carries the replica current (NMOS
+18.5 um rhigh, 16.5 um rppd, 4.8 um rhigh and 1.6 um rppd; PMOS 1.5 um rppd,
+3.2 um rhigh, 36 um rppd and 12.6 um rhigh). The switches sit inside
+cb_biasgen, away from any output path. The follower MNF is 1u/2u and carries
+4 uA.
 
 The reference's output mirror device XMP1, whose drain at NREF sets every NMOS
 bank unit, is cascoded by a short wide PMOS. Its gate sits one Vgs of a small
@@ -120,20 +126,21 @@ The output devices were sized for the saturation margin at 0.6 V, for
 compliance at 0.4 V and for mismatch, in that order. Single-device sweeps of
 the kit's models at a fixed current per micron (ngspice deck outside the
 repository, tt) showed the PMOS Vgs rising by 0.22 V between 10 um and 50 um
-fingers, so every matched PMOS finger is 10 um wide and every NMOS finger
-20 um. Each master is a whole number of output fingers, one tenth of an output.
+fingers. The kit's lv models are fitted for fingers of 0.15 um to 10 um, so
+every matched finger, NMOS and PMOS, is 10 um wide. Each master is a whole
+number of output fingers, one tenth of an output.
 
 ========================= ========================= ==========================
 Device (per output)       Sink                      Source
 ========================= ========================= ==========================
-bottom                    400u / 3u, 20 fingers     300u / 0.5u, 30 fingers
-cascode                   200u / 3u, 10 fingers     400u / 0.3u, 40 fingers
-master                    2 + 1 fingers             3 + 4 fingers
+bottom                    400u / 3u, 40 fingers     300u / 0.5u, 30 fingers
+cascode                   200u / 3u, 20 fingers     400u / 0.3u, 40 fingers
+master                    4 + 2 fingers             3 + 4 fingers
 ========================= ========================= ==========================
 
-The bottom NMOS runs at W/L 133, so its Vdsat stays within about 20 mV of
-4 UT at 125 C, and both NMOS devices are 3 um long, because the lv NMOS turns
-VX movement into current through its DIBL. The source cascode is forty
+The bottom NMOS runs at W/L 133 for a low Vdsat, and both NMOS devices are
+3 um long, because the lv NMOS turns VX movement into current through its
+DIBL. The source cascode is forty
 fingers wide, so its Vdsat at ss_hot in the 100 uA range is close to the weak
 inversion floor, and the 0.48 V left across a source at 1.08 V holds both
 devices 50 mV inside saturation.
