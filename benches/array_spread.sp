@@ -12,8 +12,8 @@ Vdd  VDD  0  {vdd}
 * converges where a plain high-gain source found a false point, and the
 * cascode gate sits 0.3 V beyond the bottom gate.
 Ibn   VDD  DN   100u
-XMCM  DN   VCN  XNM  0    sg13_lv_nmos  w=200u  l=3u    ng=10
-XMBM  XNM  VBN  0    0    sg13_lv_nmos  w=400u  l=3u    ng=20
+XMCM  DN   VCN  XNM  0    sg13_lv_nmos  w=200u  l=3u    ng=20
+XMBM  XNM  VBN  0    0    sg13_lv_nmos  w=400u  l=3u    ng=40
 Bbn   VBN  0    v = 0.6 + 0.6 * tanh(10 * (v(DN) - 0.6))
 Bcn   VCN  0    v = v(VBN) + 0.3
 Ibp   DP   0    100u

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 # device sizes
-set nmos_width      20.0
+set nmos_width      10.0
 set nmos_length     3.0
 set pmos_width      10.0
 set pmos_length     0.5
@@ -13,29 +13,44 @@ set cascode_length  0.3
 set contact_reach   0.19
 set contact_end     0.15
 set island_space    0.25
-set nmos_pitch      21.8
 set pmos_pitch      12.3
-set center          41.0
-set tie_half        40.9
-set ntap_half       40.7
-set well_half       41.0
+set center          33.6
+set tie_half        33.5
+set ntap_half       33.3
+set well_half       33.6
 
-# tie bands, from diffusion edge to tie Metal1
-set nmos_tie_below  0.41
+# tie bands and gate channels, from diffusion edge
+set nmos_tie_gap    0.41
 set pmos_tie_below  0.91
 set tie_above       0.89
 set tie_height      0.5
+set shared_channel  0.92
+set split_channel   1.5
+set nmos_top_space  0.82
+
+# Two rows of one gate net share a single gate line. The shared channel is
+# the least that keeps their poly contacts 0.18 um apart; rows of VBN and VCN
+# need two lines and the wider split channel.
 
 # finger patterns, A to D for outputs 0 to 3
 set bottom_patterns {
-    {A B C D D C B A A B}
-    {C D A B B A D C C D}
-    {D C C D A B B A D C}
-    {B A A B C D D C B A}
+    {A B C D D C B A}
+    {C D A B B A D C}
+    {B A D C C D A B}
+    {D C B A A B C D}
+    {B D A C C A D B}
+    {B D A C C A D B}
+    {D C B A A B C D}
+    {B A D C C D A B}
+    {C D A B B A D C}
+    {A B C D D C B A}
 }
 set cascode_patterns {
-    {AA BB CC DD A B C D DD CC BB AA}
-    {AA BB CC DD D C B A DD CC BB AA}
+    {A A B B C C D D D D C C B B A A}
+    {D D A A C C B B B B C C A A D D}
+    {B B D D A A C C C C A A D D B B}
+    {C C B B D D A A A A D D B B C C}
+    {A A C C B B D D D D B B C C A A}
 }
 set pmos_patterns {
     {A B C D D C B A A B C D D C B A A B C D}
@@ -50,27 +65,29 @@ set island_pattern {A B C D D C A B B C D A A B D C C D A B}
 
 # M3 buses over each row, offset from diffusion bottom and width
 set bottom_buses {
-    {XS0 2.5 1.0} {XS1 7.5 1.0} {XS2 12.5 1.0} {XS3 17.5 1.0}
+    {XS0 1.25 1.0} {XS1 3.75 1.0} {XS2 6.25 1.0} {XS3 8.75 1.0}
 }
 set cascode_buses {
-    {XS0   1.25 0.8} {SINK0  3.75 1.2} {XS1   6.25 0.8} {SINK1  8.75 1.2}
-    {XS2  11.25 0.8} {SINK2 13.75 1.2} {XS3  16.25 0.8} {SINK3 18.75 1.2}
+    {XS0  0.625 0.8} {SINK0 1.875 1.2} {XS1  3.125 0.8} {SINK1 4.375 1.2}
+    {XS2  5.625 0.8} {SINK2 6.875 1.2} {XS3  8.125 0.8} {SINK3 9.375 1.2}
 }
 set pmos_buses {
     {SOURCE0 0.90 1.0} {XP0 2.07 0.6} {SOURCE1 3.24 1.0} {XP1 4.41 0.6}
     {SOURCE2 5.58 1.0} {XP2 6.75 0.6} {SOURCE3 7.92 1.0} {XP3 9.09 0.6}
 }
 
-# M4 straps, offset from the centre line, drawn in mirrored pairs
+# M4 straps, offset from the centre line, drawn in mirrored pairs. The outer
+# rail straps cover the two outermost VDD columns of the PMOS rows, whose M2
+# otherwise comes within a notch of the strap's landing.
 set nmos_straps {
     {SINK0  1.2 1.2} {SINK1  2.9 1.2} {SINK2  4.6 1.2} {SINK3  6.3 1.2}
     {XS0    7.9 0.8} {XS1    9.3 0.8} {XS2   10.7 0.8} {XS3   12.1 0.8}
-    {VSS   14.0 1.2} {VSS   33.0 1.2}
+    {VSS   14.0 1.2} {VSS   32.8 1.2}
 }
 set pmos_straps {
     {SOURCE0 1.2 1.0} {SOURCE1 2.7 1.0} {SOURCE2 4.2 1.0} {SOURCE3 5.7 1.0}
     {XP0     7.1 0.6} {XP1     8.3 0.6} {XP2     9.5 0.6} {XP3    10.7 0.6}
-    {VDD    13.0 1.2} {VDD    33.5 1.2}
+    {VDD    13.0 1.2} {VDD    32.8 1.2}
 }
 
 # ----------------------------------------------------------------------------
@@ -124,31 +141,44 @@ proc stack {x y half} {
 # Row contents
 # ----------------------------------------------------------------------------
 
-proc bottom_row {pattern} {
-    set ends {{finger nmos_dummy VSS} {contact VSS} {finger nmos_dummy VSS} {contact VSS}}
+# Gate fingers take their contact on the channel side and dummies on the
+# tie side.
+proc nmos_cells {gate_side} {
+    if {$gate_side eq "top"} {
+        return {nmos_up nmos_down}
+    }
+    return {nmos_down nmos_up}
+}
+
+proc bottom_row {pattern gate_side} {
+    lassign [nmos_cells $gate_side] gate dummy
+    set ends [list [list finger $dummy VSS] {contact VSS}]
     set items [concat {{contact VSS}} $ends]
     foreach letter $pattern {
         set k [output $letter]
-        lappend items {finger nmos_gate VBN} [list contact XS$k] {finger nmos_gate VBN} {contact VSS}
+        lappend items [list finger $gate VBN] [list contact XS$k] [list finger $gate VBN] {contact VSS}
     }
     return [concat $items $ends]
 }
 
-proc cascode_row {pattern flip} {
-    set items {{contact VSS} {finger nmos_dummy VSS} {contact VSS} gap}
-    foreach island $pattern {
-        set k [output [string index $island 0]]
-        set gate {finger nmos_gate VCN}
-        if {[string length $island] == 2} {
-            set unit [list [list contact XS$k] $gate [list contact SINK$k] $gate [list contact XS$k]]
-        } elseif {$flip} {
-            set unit [list [list contact SINK$k] $gate [list contact XS$k]]
-        } else {
-            set unit [list [list contact XS$k] $gate [list contact SINK$k]]
+# Each letter is one finger. A run of one output's letters is one island,
+# whose contacts alternate between XS and SINK, starting with XS.
+proc cascode_row {pattern gate_side} {
+    lassign [nmos_cells $gate_side] gate dummy
+    set ends [list {contact VSS} [list finger $dummy VSS] {contact VSS}]
+    set items $ends
+    set previous ""
+    foreach letter $pattern {
+        set k [output $letter]
+        if {$letter ne $previous} {
+            lappend items gap [list contact XS$k]
+            set drain XS$k
         }
-        set items [concat $items $unit gap]
+        set drain [expr {$drain eq "XS$k" ? "SINK$k" : "XS$k"}]
+        lappend items [list finger $gate VCN] [list contact $drain]
+        set previous $letter
     }
-    return [concat $items {{contact VSS} {finger nmos_dummy VSS} {contact VSS}}]
+    return [concat $items gap $ends]
 }
 
 # Each unit is bottom, cascode, cascode, bottom of one output, so the two
@@ -211,7 +241,7 @@ proc positions {items} {
     return [list [expr {$x + $::contact_end}] $placed]
 }
 
-proc draw_row {items y height rail tie_below buses} {
+proc draw_row {items y height rail tie_side tie_gap buses} {
     lassign [positions $items] width placed
     set left  [expr {$::center - $width / 2.0}]
     set right [expr {$::center + $width / 2.0}]
@@ -242,19 +272,21 @@ proc draw_row {items y height rail tie_below buses} {
             }
             set reach [expr {$length / 2.0 + $::contact_reach + $::contact_end}]
             if {$side eq "bottom"} {
-                rect m1 [expr {$x - $reach}] [expr {$y - $tie_below}] [expr {$x + $reach}] [expr {$y + 0.1}]
+                rect m1 [expr {$x - $reach}] [expr {$y - $tie_gap}] [expr {$x + $reach}] [expr {$y + 0.1}]
             } else {
-                rect m1 [expr {$x - $reach}] [expr {$top - 0.1}] [expr {$x + $reach}] [expr {$top + $::tie_above + 0.06}]
+                rect m1 [expr {$x - $reach}] [expr {$top - 0.1}] [expr {$x + $reach}] [expr {$top + $tie_gap + 0.06}]
             }
             continue
         }
 
         # contacts to rail or bus
-        if {$net eq "VSS"} {
-            rect m1 [expr {$x - 0.15}] [expr {$y - $tie_below}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+        if {$net eq "VSS" && $tie_side eq "bottom"} {
+            rect m1 [expr {$x - 0.15}] [expr {$y - $tie_gap}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+        } elseif {$net eq "VSS"} {
+            rect m1 [expr {$x - 0.15}] [expr {$top - 0.1}] [expr {$x + 0.15}] [expr {$top + $tie_gap}]
         } elseif {$net eq "VDD"} {
             lappend columns $x
-            set landing [expr {$top + $::tie_above + $::tie_height / 2.0}]
+            set landing [expr {$top + $tie_gap + $::tie_height / 2.0}]
             rect m2 [expr {$x - 0.1}] [expr {$top - 0.1}] [expr {$x + 0.1}] [expr {$landing + 0.15}]
             rect via1 [expr {$x - 0.1}] [expr {$landing - 0.1}] [expr {$x + 0.1}] [expr {$landing + 0.1}]
         } else {
@@ -310,9 +342,9 @@ proc gate_offset {net rank} {
     error "no gate line for $net"
 }
 
-# Each strap ends at the far edge of its outermost bus or tie, so Via3 keeps
-# its endcap enclosure and the VSS and VDD straps that meet between the NMOS
-# and PMOS blocks stay apart.
+# Each strap ends at the far edge of its outermost landing, so Via3 keeps its
+# endcap enclosure and the outer VSS and VDD straps, which share a column,
+# stay apart.
 proc strap {net x size} {
     set half [expr {$size / 2.0}]
     set lows  {}
@@ -366,8 +398,8 @@ proc strap_pair {net offset size} {
 
 drc off
 suspendall
-unit_cell nmos_gate     nmos $nmos_length    $nmos_width top
-unit_cell nmos_dummy    nmos $nmos_length    $nmos_width bottom
+unit_cell nmos_up       nmos $nmos_length    $nmos_width top
+unit_cell nmos_down     nmos $nmos_length    $nmos_width bottom
 unit_cell pmos_bottom   pmos $pmos_length    $pmos_width bottom
 unit_cell pmos_cascode  pmos $cascode_length $pmos_width top
 unit_cell pmos_dummy    pmos $cascode_length $pmos_width top
@@ -377,26 +409,51 @@ set landings {}
 # ----------------------------------------------------------------------------
 # NMOS rows
 # ----------------------------------------------------------------------------
-# Bottom rows B0 B1, cascode rows C0 C1, bottom rows B2 B3, with a
-# substrate tie above and below every row. Rows B3 and B2 repeat B0 and B1
-# reversed, so the pattern is point-symmetric about the block centre.
+# Bottom rows B0 to B4, cascode rows C0 to C4 and bottom rows B5 to B9, from
+# the bottom up. Even rows have their gates up and odd rows down, so every
+# row shares a substrate tie with one neighbour and a gate channel with the
+# other. Only B4 and C0 need a split channel. Rows B5 to B9 repeat B4 to B0.
+#
+# Every pattern is a palindrome and gives each output the same share of every
+# row, so the four centroids coincide at the middle of each row. In height,
+# tie bands and channels differ, so the bottom centroids sit 0.08 um below
+# and the cascode centroids 0.17 um above the middle of the NMOS rows.
 
-set row_kinds {bottom bottom cascode cascode bottom bottom}
-for {set row 0} {$row <= 6} {incr row} {
-    tie VSS [expr {$row * $nmos_pitch}]
+set row_kinds {
+    bottom  bottom  bottom  bottom  bottom
+    cascode cascode cascode cascode cascode
+    bottom  bottom  bottom  bottom  bottom
 }
+tie VSS 0
+set y [expr {$tie_height + $nmos_tie_gap}]
 set bottom_index  0
 set cascode_index 0
-for {set row 0} {$row < 6} {incr row} {
-    set y [expr {$row * $nmos_pitch + $tie_height + $nmos_tie_below}]
-    if {[lindex $row_kinds $row] eq "bottom"} {
-        set items [bottom_row [lindex $bottom_patterns $bottom_index]]
-        draw_row $items $y $nmos_width VSS $nmos_tie_below $bottom_buses
+for {set row 0} {$row < 15} {incr row} {
+    set kind [lindex $row_kinds $row]
+    if {$row % 2 == 0} {
+        lassign {top bottom} gate_side tie_side
+    } else {
+        lassign {bottom top} gate_side tie_side
+    }
+    if {$kind eq "bottom"} {
+        set items [bottom_row [lindex $bottom_patterns $bottom_index] $gate_side]
+        draw_row $items $y $nmos_width VSS $tie_side $nmos_tie_gap $bottom_buses
         incr bottom_index
     } else {
-        set items [cascode_row [lindex $cascode_patterns $cascode_index] $cascode_index]
-        draw_row $items $y $nmos_width VSS $nmos_tie_below $cascode_buses
+        set items [cascode_row [lindex $cascode_patterns $cascode_index] $gate_side]
+        draw_row $items $y $nmos_width VSS $tie_side $nmos_tie_gap $cascode_buses
         incr cascode_index
+    }
+    set top [expr {$y + $nmos_width}]
+
+    # next row across a channel or a tie
+    if {$tie_side eq "bottom" && $kind eq [lindex $row_kinds $row+1]} {
+        set y [expr {$top + $shared_channel}]
+    } elseif {$tie_side eq "bottom"} {
+        set y [expr {$top + $split_channel}]
+    } else {
+        tie VSS [expr {$top + $nmos_tie_gap}]
+        set y [expr {$top + 2 * $nmos_tie_gap + $tie_height}]
     }
 }
 
@@ -406,7 +463,7 @@ for {set row 0} {$row < 6} {incr row} {
 # Full rows P0 to P2 of bottom and cascode fingers, then row P3 of cascode
 # islands, with an n-well tie above and below every row.
 
-set ntap_base   [expr {6 * $nmos_pitch + $tie_height + 0.4}]
+set ntap_base   [expr {$top + $nmos_top_space}]
 set well_bottom [expr {$ntap_base - 0.2}]
 for {set row 0} {$row <= 4} {incr row} {
     tie VDD [expr {$ntap_base + $row * $pmos_pitch}]
@@ -418,7 +475,7 @@ for {set row 0} {$row < 4} {incr row} {
     } else {
         set items [island_row $island_pattern]
     }
-    draw_row $items $y $pmos_width VDD $pmos_tie_below $pmos_buses
+    draw_row $items $y $pmos_width VDD top $tie_above $pmos_buses
 }
 set well_top [expr {$ntap_base + 4 * $pmos_pitch + 0.43 + 0.27}]
 rect nwell [expr {$center - $well_half}] $well_bottom [expr {$center + $well_half}] $well_top
@@ -430,7 +487,7 @@ rect nwell [expr {$center - $well_half}] $well_bottom [expr {$center + $well_hal
 foreach entry [concat $nmos_straps $pmos_straps] {
     strap_pair {*}$entry
 }
-strap_pair VBN [gate_offset VBN 3]  0.6
+strap_pair VBN [gate_offset VBN 2]  0.6
 strap_pair VCN [gate_offset VCN 2]  0.6
 strap_pair VBP [gate_offset VBP 6]  0.6
 strap_pair VCP [gate_offset VCP 4]  0.6
