@@ -261,3 +261,30 @@ from 4 um to 3 um long to reach W/L 133 at the same gate area, and its DIBL
 now sets more of the output conductance. The hot corners, where the bottom
 device had been at the edge of saturation, held or gained. The sources gained
 at every corner. The stretch row stays missed on the sinks.
+
+23 NMOS fingers outside the model's width range
+===============================================
+
+The kit's lv MOS models are fitted for fingers of 0.15 um to 10 um, and the
+array's NMOS fingers were 20 um wide. At ff and 125 C the model gives a 20 um
+finger a threshold about 20 mV lower than a 10 um one, so the margins rested
+on an extrapolation. Every NMOS finger of the array and its masters is now
+10 um (bottom 40 fingers, cascode 20, master 4 + 2), and the array bench's
+probe fingers follow. With the replica strings unchanged, the bottom sink
+margin fell to 47.0 mV at ff_hot and to 40.7 mV at ss_cold_bcs in the 100 uA
+range (schematic). The NMOS string was lengthened (range part 4.8 um rhigh
+and 1.6 um rppd, long part 18.5 um rhigh and 16.5 um rppd), which brings the
+least NMOS margin to 52.3 mV (ss_cold_bcs) with sink compliance at 0.89%
+(ff_hot, 20 uA range).
+
+24 PMOS master cascode below saturation when hot
+================================================
+
+The operating point of the chain with outputs at 0.6 V (schematic) gives the
+PMOS master cascode XMPC a Vds 38 mV to 132 mV short of its Vdsat at ss_hot
+and ff_hot, in both ranges, because the plain master holds it at the bottom
+device's Vsg less VX, and the lv PMOS Vsg is low when hot. The master's VX
+then differs a little from the outputs', and the range ratio (4.943 at
+ff_hot) and the function rows are still met. The fix, a PMOS follower like
+the NMOS master's, changes the ports between cb_bank and cb_biasgen and is
+listed as open in signoff/pending.
