@@ -250,16 +250,16 @@ range, the same for the four outputs of each kind.
 ========= =============== =============== ================ ================
 Corner    Sink before     Sink after      Source before    Source after
 ========= =============== =============== ================ ================
-tt        0.87 MOhm       0.71 MOhm       2.21 MOhm        2.97 MOhm
-ss_cold   1.31 MOhm       1.02 MOhm       1.55 MOhm        3.09 MOhm
-ss_hot    0.66 MOhm       0.58 MOhm       1.13 MOhm        1.60 MOhm
-ff_hot    0.47 MOhm       0.49 MOhm       2.16 MOhm        2.20 MOhm
+tt        0.87 MOhm       0.67 MOhm       2.21 MOhm        2.97 MOhm
+ss_cold   1.31 MOhm       0.96 MOhm       1.55 MOhm        3.09 MOhm
+ss_hot    0.66 MOhm       0.55 MOhm       1.13 MOhm        1.60 MOhm
+ff_hot    0.47 MOhm       0.47 MOhm       2.16 MOhm        2.20 MOhm
 ========= =============== =============== ================ ================
 
-The sinks lost up to a fifth at tt and ss_cold, because the bottom NMOS went
-from 4 um to 3 um long to reach W/L 133 at the same gate area, and its DIBL
-now sets more of the output conductance. The hot corners, where the bottom
-device had been at the edge of saturation, held or gained. The sources gained
+The sinks lost up to a quarter at tt and ss_cold, because the bottom NMOS
+went from 4 um to 3 um long to reach W/L 133 at the same gate area, and its
+DIBL now sets more of the output conductance. At ff_hot, where the bottom
+device had been at the edge of saturation, the figure held. The sources gained
 at every corner. The stretch row stays missed on the sinks.
 
 23 NMOS fingers outside the model's width range

@@ -41,25 +41,25 @@ blocks are their schematics with estimated wire loads. The corners are tt
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| function_typical, error against 20 or 100 uA | at most 5 % | 0.17 to 0.25 % | tt only | met, extracted array |
+| function_typical, error against 20 or 100 uA | at most 5 % | 0.23 to 0.25 % | tt only | met, extracted array |
 | function_corners, current over nominal | 0.5 to 2.0 | 0.997 to 1.001 | 0.623 (ss_cold), 1.745 (ff_hot) | met, extracted array |
-| range_ratio | 4.90 to 5.10 | 4.987 to 5.002 | 4.943 (ff_hot) | met, extracted array |
-| compliance_sink | at most 1 % | 0.74 % | 0.82 % (ff_hot, 20 uA) | met, extracted array |
+| range_ratio | 4.90 to 5.10 | 4.986 to 5.002 | 4.945 (ff_hot) | met, extracted array |
+| compliance_sink | at most 1 % | 0.81 % | 0.89 % (ff_hot, 20 uA) | met, extracted array |
 | compliance_source | at most 1 % | 0.14 % | 0.21 % (ss_cold, 100 uA) | met, extracted array |
-| supply, 1.08 to 1.32 V | at most 2 % | 1.16 % | 1.34 % (ss_cold, 100 uA) | met, extracted array |
+| supply, 1.08 to 1.32 V | at most 2 % | 1.16 % | 1.35 % (ss_cold, 100 uA) | met, extracted array |
 | ripple | at most 3 % | 1.50 % | 2.13 % (ss_cold, 20 uA) | met, extracted array |
 | ripple_stretch | at most 1 % | 1.50 % | 2.13 % (ss_cold, 20 uA) | missed, stretch |
-| startup, settling after the ramp | at most 5 us | 1.37 us | 2.02 us (ss_hot, 1 us ramp) | met, extracted array |
+| startup, settling after the ramp | at most 5 us | 1.37 us | 2.03 us (ss_hot, 1 us ramp) | met, extracted array |
 | startup_alive | at least 0.5 | 0.998 | 0.623 (ss_cold) | met, extracted array |
 | power, 100 uA range | at most 150 uW | 84.1 uW | tt only | met, extracted array |
-| mismatch, sinks, sigma of 40 | at most 1 % | 0.17 to 0.22 % | tt only | met, extracted array |
-| mismatch, sources, sigma of 40 | at most 1 % | 0.30 to 0.31 % | tt only | met, extracted array |
-| rout_stretch | at least 3 MOhm | 0.71 MOhm | 0.49 MOhm (ff_hot) | missed, stretch |
+| mismatch, sinks, sigma of 40 | at most 1 % | 0.19 to 0.25 % | tt only | met, extracted array |
+| mismatch, sources, sigma of 40 | at most 1 % | 0.29 to 0.33 % | tt only | met, extracted array |
+| rout_stretch | at least 3 MOhm | 0.67 MOhm | 0.47 MOhm (ff_hot) | missed, stretch |
 | model_agreement | at most 2 % | not built | not built | pending |
-| startup_zero, settling from rest | at most 5 us | 1.81 us | 2.11 us (ss_cold) | met, extracted array |
+| startup_zero, settling from rest | at most 5 us | 1.81 us | 2.12 us (ss_cold) | met, extracted array |
 | startup_zero_alive | at least 0.5 | 0.998 | 0.623 (ss_cold) | met, extracted array |
-| master_loop, VBNR overshoot after a 2% step | at most 10 % | 3.4 to 7.1 % | 7.8 % (ss_cold, 20 uA) | met, extracted array |
-| array_saturation, least Vds less Vdsat at 0.6 V | at least 50 mV | 76.3 mV | 51.7 mV (ss_hot, 100 uA) | met, extracted array |
+| master_loop, VBNR overshoot after a 2% step | at most 10 % | 3.3 to 7.0 % | 7.6 % (ss_cold, 20 uA) | met, extracted array |
+| array_saturation, least Vds less Vdsat at 0.6 V | at least 50 mV | 81.8 mV | 51.7 mV (ss_hot, 100 uA) | met, extracted array |
 
 The drawn array is signed off on its own by `signoff run signoff/cb_array.toml`
 (report in build/signoff/cb_array/report.json), with the figures below.
@@ -68,9 +68,9 @@ The drawn array is signed off on its own by `signoff run signoff/cb_array.toml`
 |---|---|---|---|
 | DRC errors, kit deck | 0 | 0 | drawn layout |
 | LVS | match | 16 devices, 14 ports match | drawn layout |
-| cb_array.area_um2 | at most 15,000 um2 | 14,891 um2 | drawn layout |
-| cb_array.wiring_fF | none | 3,059 fF | extracted layout |
-| output_spread, four sinks or four sources at 0.6 V | at most 0.1 % | 0.038 % | extracted layout |
+| cb_array.area_um2 | at most 15,000 um2 | 14,642 um2 | drawn layout |
+| cb_array.wiring_fF | none | 3,711 fF | extracted layout |
+| output_spread, four sinks or four sources at 0.6 V | at most 0.1 % | 0.088 % (ss_cold, sources) | extracted layout |
 
 The Verilog-A model is not written yet, so model_agreement stays open in
 signoff/pending, which CI prints with the rules script, the datasheet and the
@@ -95,10 +95,11 @@ make check    # pytest, then signoff run on every configuration in signoff/
 `.ci/run` installs make, numpy and pytest, prints signoff/pending and calls
 `make check`, which draws the array with Magic into build/layout first. On
 8 cores `signoff run signoff/cinchbias.toml`, with its two planted faults,
-took 280 s of wall time, and its longest bench, ripple at ff_hot in the
-100 uA range, took 229 s with the other benches sharing the cores.
+took 338 s of wall time, and its longest bench, ripple at ss_hot in the
+100 uA range, took 254 s with the other benches sharing the cores.
 `signoff run signoff/cb_array.toml`, with DRC, LVS, extraction, the spread
-bench and its planted layout fault, took 60 s.
+bench and its planted layout fault, took 107 s, of which the spread bench
+took most.
 
 Outside CI, `make crossings` runs the array, ratio, step and startup_zero
 benches at the crossings outside the sign-off corners, `make mismatch` runs
