@@ -30,28 +30,32 @@ ff_hot_wcs    ff      1.32 V  125 C  wcs
 The table gives array_saturation and master_loop in the 20 uA and the
 100 uA range, range_ratio as the least and largest over the outputs, and
 startup_zero as the settling time from rest with the least output over
-nominal (startup_zero_alive). Every row was met at every crossing. The least saturation margin is 51.8 mV (PMOS cascode,
-fs_hot, 100 uA), and the lowest range ratio 4.922 (ff_hot_wcs).
+nominal (startup_zero_alive). Every row was met at every crossing. The least
+saturation margin is 51.8 mV (PMOS cascode, fs_hot, 100 uA), and the lowest
+range ratio 4.932 (ff_hot_wcs).
 
 ============= ================= =============== ============== ==================
 Corner        array_saturation  range_ratio     master_loop    startup_zero (us)
               (mV)                              (%)
 ============= ================= =============== ============== ==================
-ss_cold_high  75.5 / 70.6       4.990 / 5.003   7.74 / 2.52    2.11, alive 0.63
-ff_hot_low    65.8 / 60.5       4.938 / 4.956   6.18 / 3.51    2.92, alive 1.68
-sf_cold       66.3 / 64.3       4.985 / 5.002   7.45 / 2.79    2.01, alive 0.71
-sf_hot        83.2 / 56.9       4.954 / 4.978   6.67 / 3.00    1.38, alive 1.44
-fs_cold       68.7 / 67.4       4.987 / 5.000   7.14 / 3.23    1.92, alive 0.73
-fs_hot        83.3 / 51.8       4.963 / 4.981   6.37 / 2.82    2.79, alive 1.46
-ss_cold_bcs   52.3 / 52.5       4.982 / 5.000   7.49 / 3.34    1.90, alive 0.79
-ss_hot_bcs    62.3 / 62.5       4.959 / 4.996   6.78 / 2.93    1.38, alive 1.61
-ff_hot_wcs    102.9 / 99.4      4.922 / 4.937   5.54 / 2.15    1.63, alive 1.34
+ss_cold_high  75.5 / 70.6       4.989 / 5.003   7.62 / 2.44    2.12, alive 0.63
+ff_hot_low    79.2 / 60.5       4.939 / 4.956   6.16 / 4.02    2.92, alive 1.67
+sf_cold       66.3 / 64.3       4.984 / 5.002   7.33 / 2.63    2.02, alive 0.71
+sf_hot        91.3 / 56.9       4.955 / 4.978   6.71 / 2.98    1.39, alive 1.44
+fs_cold       68.7 / 67.4       4.986 / 5.000   7.03 / 3.04    1.92, alive 0.73
+fs_hot        91.2 / 51.8       4.964 / 4.981   6.39 / 3.07    2.79, alive 1.45
+ss_cold_bcs   52.3 / 52.8       4.981 / 5.000   7.38 / 3.13    1.91, alive 0.79
+ss_hot_bcs    73.4 / 62.5       4.952 / 4.996   6.79 / 1.81    1.36, alive 1.61
+ff_hot_wcs    123.1 / 114.7     4.932 / 4.937   5.93 / 2.35    1.64, alive 1.34
 ============= ================= =============== ============== ==================
 
 The first crossing run, before the replica strings were weighted towards
 rhigh, missed array_saturation at ss_cold_bcs in the 100 uA range with
-48.2 mV (bottom PMOS). The cause and fix are in the design notes, note 19, and
-array_saturation now stands as a row of the project's own configuration.
+48.2 mV (bottom PMOS). With the NMOS fingers at 10 um, the same crossing gave
+40.7 mV on the bottom NMOS until its string was lengthened. The causes and
+fixes are in the design notes (notes 19 and 23), and array_saturation stands
+as a row of the project's own configuration. The table above is the run on the
+final circuit.
 
 2 Mismatch with 300 samples
 ===========================

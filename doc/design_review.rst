@@ -3,29 +3,36 @@ cinchbias design review
 ============================
 
 The plan was reviewed against the specification before design work, and again
-after the architecture changed. The table gives each fault that a reviewer
-showed with a failing case, its severity, the fix or the reason for none, and
-the test or run that covers it. DR1 to DR8 come from the first review, R1 from
-a second reading of the plan, and C1 onwards from the review of the changed
-architecture. Figures in the last column come from `signoff run
-signoff/cinchbias.toml` on the schematic netlists. The phase margins of C1 come
-from an AC loop-gain deck of the schematic chain, with the loop broken at the
-follower gate in a copy of cb_biasgen outside the repository.
+after each change of the architecture. The table gives each fault that a
+reviewer showed with a failing case, its severity, the fix or the reason for
+none, and the test or run that covers it. DR1 to DR8 come from the first
+review and R1 from a second reading of the plan. C1 to C4 come from the review
+of the first changed architecture, R2 to R6 from the review of the first
+circuit, and C5 to C14 from the review of the plan with the drawn array, whose
+reviewer worked from single-device runs of the kit's models and its own
+assumptions where the plan gave no value. Figures in the last column come from
+`signoff run signoff/cinchbias.toml` with the extracted array unless the row
+says otherwise. The phase margins of C1 come from an AC loop-gain deck of the
+schematic chain, with the loop broken at the follower gate in a copy of
+cb_biasgen outside the repository.
 
 ============ ============================================================ ========= ============================================================ ============================================================
 Case         Failing case                                                 Severity  Fix or reason for none                                       Test or run
 ============ ============================================================ ========= ============================================================ ============================================================
-DR1          A strong-inversion beta multiplier spans 0.48 to 2.26 times  blocker   The reference pair runs in weak to moderate inversion        chain and startup at every corner (function_corners 0.635
-             nominal over the corners, outside the 0.5 to 2.0 window                (K = 8, MN1 at 0.5 uA/sq)                                    to 1.746); the crossings are still to be run (pending)
+DR1          A strong-inversion beta multiplier spans 0.48 to 2.26 times  blocker   The reference pair runs in weak to moderate inversion (K =   chain and startup at every corner (function_corners 0.623 to
+             nominal over the corners, outside the 0.5 to 2.0 window                8, MN1 at 0.5 uA/sq)                                         1.745, extracted array); crossings in the corner records,
+                                                                                                                                                 section 1
 DR2          Loads sized for 0.6 V at tt push the outputs out of          blocker   Loads of 3 kohm and 15 kohm drop 0.3 V at tt, and the chain  chain at ss_hot and ff_hot in both ranges, headroom_min
-             compliance at ss_hot and ff_hot                                        bench prints every output's headroom; the other benches
-                                                                                    hold the outputs at 0.6 V
+             compliance at ss_hot and ff_hot                                        bench prints every output's headroom; the other benches hold
+                                                                                    the outputs at 0.6 V
 DR3          One fixed replica ratio gives too much VX in the 100 uA      blocker   Each replica has a second leg switched in by RANGE inside    compliance at every corner in both ranges, vx_sink0 and
              range at 125 C                                                         cb_biasgen                                                   vx_source0 printed
-DR4          Bottom devices of 50 um2 and 20 um2 miss the 1% mismatch     serious   Gate areas of 800 um2 (NMOS) and 125 um2 (PMOS)              mismatch, 40 samples at tt (sigma 0.16% to 0.30%); the
-             rows near gm/Id 25                                                                                                                  300-sample run is not made yet
-DR5          The source drains couple the supply edges into the outputs   serious   2 pF from each SOURCE pin to VSS (0.5 pF was too little),    ripple at every corner in both ranges, with gate-line and
-                                                                                    4 pF on each bottom-gate line, lines filtered to own rails   output-node ripple printed
+DR4          Bottom devices of 50 um2 and 20 um2 miss the 1% mismatch     serious   Gate areas of 1200 um2 (NMOS) and 150 um2 (PMOS)             mismatch, 40 samples at tt (sigma 0.19% to 0.33%, extracted
+             rows near gm/Id 25                                                                                                                  array); 300 samples at tt and ss_cold in the corner records,
+                                                                                                                                                 section 2
+DR5          The source drains couple the supply edges into the outputs   serious   4 pF from each SOURCE pin to VSS (0.5 pF was too little, 2   ripple at every corner in both ranges, with gate-line and
+                                                                                    pF enough on the schematic but not on the extracted array),  output-node ripple printed (2.13% worst, ss_cold, extracted
+                                                                                    4 pF on each bottom-gate line, lines filtered to own rails   array)
 DR6          The model's I0 taken from the array equals the chain's own   serious   I0 is to come from the master-branch current of the          not built yet; the model and its fault are pending
              current, so its agreement row cannot fail                              reference, bank and generator run
 DR7          Subtracting the load power instead of the source currents    minor     Quiescent power is VDD times the supply current less the     chain at tt; tests/test_post.py and test_measure.py check
@@ -34,16 +41,117 @@ DR7          Subtracting the load power instead of the source currents    minor 
 DR8          An AC current into an output held by an ideal source flows   minor     The AC drive is the holding source itself, one output at a   rout at every corner
              into that source                                                       time, and its current is read
 R1           A supply ramp can start the loop through displacement        serious   Own bench startup_zero releases the loop from PREF at VDD    startup_zero at every corner; fault startup_wrong_node must
-             current alone, so the start-up rows can pass with a dead               and NREF at VSS with VDD steady, held to the start-up        fail startup_zero_alive
-             start-up branch                                                        limits
-C1           The follower master loop has little phase margin: a          blocker   0.5 pF cap_cmim from DBN to VSS; 62 deg to 75 deg in a       step at every corner in both ranges (row master_loop,
-             loop-gain run of this circuit gave 33 deg to 44 deg, the                loop-gain run of this circuit                                overshoot at most 10%, 31% without the capacitor)
-             reviewer's sketch with larger wire loads 3 deg at tt
-C2           The follower's Vgs leaves the plain PMOS units feeding DBN   serious   PMOS mirror devices lengthened to 8 um; the supply row is    supply at every corner (worst 1.82% at ss_cold, 100 uA);
-             0.28 V at ss_cold and 1.08 V, so they carry most of the                 met, with 0.18% of margin, and wider cascoded units are      the crossings are pending
-             supply sensitivity                                                      still open as the way to more margin
-C3           Sink compliance has little margin at ff_hot, and the output  serious   Sink cascodes are 2 um long (0.67% worst); the stretch       compliance at every corner; rout (stretch, 0.47 MOhm at
-             resistance is far from the 3 MOhm stretch goal                          output resistance is not reached and is printed as missed    ff_hot)
-C4           The cascoded follower bias unit is crushed in the 20 uA      minor     None: the unit current only sets the follower's Vgs, and     ratio and step at ff_hot (ratio 4.949, overshoot 5.3%)
-             range at ff_hot, where VBNR is near 0.1 V                               the master cascode still keeps 0.23 V there
+             current alone, so the start-up rows can pass with a dead               and NREF at VSS with VDD steady, held to the start-up limits fail startup_zero_alive
+             start-up branch
+C1           The follower master loop has little phase margin: a loop-    blocker   1.5 pF cap_cmim from DBN to VSS and two 2 uA follower bias   step at every corner in both ranges (row master_loop, 7.6%
+             gain run of this circuit gave 33 deg to 44 deg, the                    units (0.5 pF was enough before the master grew)             worst, 31% without the capacitor) and at the crossings
+             reviewer's sketch with larger wire loads 3 deg at tt                                                                                (7.6%)
+C2           The follower's Vgs leaves the plain PMOS units feeding DBN   serious   PMOS mirror devices 8 um long, then the reference mirror     supply at every corner (worst 1.35% at ss_cold, 100 uA,
+             0.28 V at ss_cold and 1.08 V, so they carry most of the                cascoded (R3)                                                extracted array)
+             supply sensitivity
+C3           Sink compliance has little margin at ff_hot, and the output  serious   Sink cascodes and bottom devices 3 um long with a larger     compliance at every corner (0.89% worst, ff_hot, 20 uA);
+             resistance is far from the 3 MOhm stretch goal                         bottom W/L (R6); the stretch output resistance is not        rout (stretch, 0.47 MOhm at ff_hot)
+                                                                                    reached and is printed as missed
+C4           The cascoded follower bias unit is crushed in the 20 uA      minor     None: the unit current only sets the follower's Vgs, and the ratio and step at ff_hot (ratio 4.949, overshoot 5.3%)
+             range at ff_hot, where VBNR is near 0.1 V                              master cascode still keeps 0.23 V there
+R2           Each leaf schematic is a grid of symbols joined only by net  serious   The five leaf schematics are drawn as circuits and are the   netgen of each drawn netlist against the file it replaced
+             labels, typed out from a subcircuit file by a converter, so            only source of the leaves; the converter and the subcircuit  (all five match uniquely, design notes, note 20); faults
+             no circuit can be read from it                                         files are gone, and the planted faults are patches on the    replica_switch_wrong_tap and startup_wrong_node in every
+                                                                                    schematics                                                   signoff run
+R3           supply.line_pct at 1.82% of 2% at ss_cold in the 100 uA      serious   The reference mirror device feeding every NMOS bank unit is  supply at every corner in both ranges, 1.35% worst (ss_cold,
+             range, from the plain PMOS units feeding the NMOS master and           cascoded, and the PMOS units are 4 fingers of 8u/8u          100 uA, extracted array)
+             replica
+R4           With each sink's load returned to the aggressed VDD, as a    note      None in the circuit: no current source with this output      output-capacitance bench of the datasheet, not built yet
+             CML stage's would be, the load current ripples 29% to 64%,             capacitance can hold 3% there, so the ripple row keeps its   (signoff/pending, datasheet)
+             through the load and the sink's own output capacitance                 loads on a quiet supply, and the datasheet will give each
+                                                                                    output's capacitance
+R5           The stretch rows are far off: sinks at 0.47 MOhm against 3   open      None before the specification is built; a regulated cascode  rout_stretch (0.47 MOhm, ff_hot, 100 uA) and ripple_stretch
+             MOhm (lv NMOS DIBL), sources at 1.6% ripple against 1%                 on the sinks is the likely way to the output impedance and   (2.13%, ss_cold) printed as missed in every signoff run
+                                                                                    changes the array's ports
+R6           At 0.6 V the bottom NMOS devices sat 17 mV inside saturation serious   Bottom NMOS at W/L 133 (400u/3u), NMOS cascode 3 um long,    array bench, row array_saturation at every corner in both
+             at ff_hot (VX 0.234 V, Vdsat 0.217 V) and the bottom PMOS 17           PMOS bottom 30 x 10u/0.5u and cascode 40 x 10u/0.3u, replica ranges (51.7 mV worst, ss_hot, 100 uA) and at the crossings
+             mV at ss_cold, so the sinks' output impedance was 0.47 MOhm            strings of rppd and rhigh                                    (51.8 mV); rout before and after in the design notes, note
+                                                                                                                                                 22
+C5           Reviewer's estimate with the plan's string lengths gives a   high      Not reproduced in the circuit, whose replica and string      compliance (0.89% worst) and array_saturation at every
+             VX of 146 mV at ff_hot, 31 mV short of the bottom Vdsat, and           sizes the plan did not give; the plan now gives them. The    corner and crossing
+             1.47% of sink compliance                                               operating point of the chain holds the bottom NMOS 65.6 mV
+                                                                                    inside saturation there
+C6           A first-order estimate gives 4.1% of ripple at ss_cold with  high      Found on the extracted array as well (4.52%); SOURCE         ripple at every corner, 2.13% worst on the extracted array
+             2 pF on each SOURCE pin, 1.96% with 4 pF                               diffusions shared and 4 pF on each pin (design notes, note
+                                                                                    21)
+C7           The plan's claim of 50 mV at 0.6 V fails for the bottom      medium    The circuit meets the claim in its own operating point; the  array_saturation at every corner and crossing (51.7 mV
+             devices in the reviewer's composition (down to -31 mV at               4 UT sentence was removed from the plan                      worst)
+             ff_hot), and the bottom Vdsat at 125 C is 28 to 40 mV above
+             4 UT, not within 20 mV
+C8           Replica current density is read as one and four times from   medium    The plan now gives the replica fingers and currents (NMOS    netlists of cb_biasgen and cb_array; array bench
+             the bank currents but written as two and five times                    10u/3u at 10 uA against 5 uA per output finger, PMOS 8u/0.3u
+                                                                                    at 10 uA against 2.5 uA per 10u finger), which is two and
+                                                                                    five times
+C9           The plain PMOS master's cascode is out of saturation when    medium    Confirmed: XMPC is 38 mV to 132 mV short of saturation at    operating point of the chain (design notes, note 24);
+             hot (-44 mV at ff_hot, 100 uA, in the reviewer's                       ss_hot and ff_hot in the chain's operating point. No row     range_ratio 4.945 and function rows met; signoff/pending,
+             composition), and no row covers it                                     fails; a PMOS follower like the NMOS master's is the planned pmos_master_cascode
+                                                                                    fix, listed as open
+C10          20 um NMOS fingers lie outside the models' fitted width of   medium    Every NMOS finger of the array and its masters is 10 um, the LVS of cb_array (270 fingers of 10u/3u); array_saturation at
+             0.15 um to 10 um, and the threshold falls 20 mV from 10 um             layout redrawn and the NMOS replica string lengthened        every corner and crossing
+             to 20 um                                                               (design notes, note 23)
+C11          The start-up can stall if it acts above the PMOS cascode     medium    The start-up branch also pulls the cascode gate PCAS down    startup_zero at every corner (2.12 us worst) and at the
+             whose bias comes from NREF (about 1 ms to escape at                    (MS4, design notes, note 17); startup_zero releases from     crossings (2.92 us)
+             ss_cold), and startup_zero does not set the cascode gate               PREF at VDD and NREF at VSS and is met at every corner and
+                                                                                    crossing
+C12          The master cascode headroom depends on the follower size,    low       The plan now gives MNF as 1u/2u at 4 uA                      step and the operating point of the chain
+             which the plan did not give
+C13          CI time was estimated above 30 minutes from the ripple and   low       None needed: measured on 8 cores, the chain's sign-off takes wall times in the README
+             start-up runs on an extracted array                                    338 s and the array's 107 s
+C14          The plan gave no area section                                low       The area is reported: the array is 14,642 um2 from its LVS;  cb_array.area_um2 in signoff run signoff/cb_array.toml;
+                                                                                    the macro's floorplan estimate comes with the datasheet      signoff/pending, macro_area
+R2           Each leaf schematic is a grid of symbols joined only by net  serious   The five leaf schematics are drawn as circuits and are the   netgen of each drawn netlist against the file it replaced
+             labels, typed out from a subcircuit file by a converter, so            only source of the leaves; the converter and the subcircuit  (all five match uniquely, design notes, note 20); faults
+             no circuit can be read from it                                         files are gone, and the planted faults are patches on the    replica_switch_wrong_tap and startup_wrong_node in every
+                                                                                    schematics                                                   signoff run
+R3           supply.line_pct at 1.82% of 2% at ss_cold in the 100 uA      serious   The reference mirror device feeding every NMOS bank unit is  supply at every corner in both ranges, 1.35% worst (ss_cold,
+             range, from the plain PMOS units feeding the NMOS master and           cascoded, and the PMOS units are 4 fingers of 8u/8u          100 uA, extracted array)
+             replica
+R4           With each sink's load returned to the aggressed VDD, as a    note      None in the circuit: no current source with this output      output-capacitance bench of the datasheet, not built yet
+             CML stage's would be, the load current ripples 29% to 64%,             capacitance can hold 3% there, so the ripple row keeps its   (signoff/pending, datasheet)
+             through the load and the sink's own output capacitance                 loads on a quiet supply, and the datasheet will give each
+                                                                                    output's capacitance
+R5           The stretch rows are far off: sinks at 0.47 MOhm against 3   open      None before the specification is built; a regulated cascode  rout_stretch (0.47 MOhm, ff_hot, 100 uA) and ripple_stretch
+             MOhm (lv NMOS DIBL), sources at 1.6% ripple against 1%                 on the sinks is the likely way to the output impedance and   (2.13%, ss_cold) printed as missed in every signoff run
+                                                                                    changes the array's ports
+R6           At 0.6 V the bottom NMOS devices sat 17 mV inside saturation serious   Bottom NMOS at W/L 133 (400u/3u), NMOS cascode 3 um long,    array bench, row array_saturation at every corner in both
+             at ff_hot (VX 0.234 V, Vdsat 0.217 V) and the bottom PMOS 17           PMOS bottom 30 x 10u/0.5u and cascode 40 x 10u/0.3u, replica ranges (51.7 mV worst, ss_hot, 100 uA) and at the crossings
+             mV at ss_cold, so the sinks' output impedance was 0.47 MOhm            strings of rppd and rhigh                                    (51.8 mV); rout before and after in the design notes, note
+                                                                                                                                                 22
+C5           Reviewer's estimate with the plan's string lengths gives a   high      Not reproduced in the circuit, whose replica and string      compliance (0.89% worst) and array_saturation at every
+             VX of 146 mV at ff_hot, 31 mV short of the bottom Vdsat, and           sizes the plan did not give; the plan now gives them. The    corner and crossing
+             1.47% of sink compliance                                               operating point of the chain holds the bottom NMOS 80.2 mV
+                                                                                    inside saturation there
+C6           A first-order estimate gives 4.1% of ripple at ss_cold with  high      Found on the extracted array as well (4.52%); SOURCE         ripple at every corner, 2.13% worst on the extracted array
+             2 pF on each SOURCE pin, 1.96% with 4 pF                               diffusions shared and 4 pF on each pin (design notes, note
+                                                                                    21)
+C7           The plan's claim of 50 mV at 0.6 V fails for the bottom      medium    The circuit meets the claim in its own operating point; the  array_saturation at every corner and crossing (51.7 mV
+             devices in the reviewer's composition (down to -31 mV at               4 UT sentence was removed from the plan                      worst)
+             ff_hot), and the bottom Vdsat at 125 C is 28 to 40 mV above
+             4 UT, not within 20 mV
+C8           Replica current density is read as one and four times from   medium    The plan now gives the replica fingers and currents (NMOS    netlists of cb_biasgen and cb_array; array bench
+             the bank currents but written as two and five times                    10u/3u at 10 uA against 5 uA per output finger, PMOS 8u/0.3u
+                                                                                    at 10 uA against 2.5 uA per 10u finger), which is two and
+                                                                                    five times
+C9           The plain PMOS master's cascode is out of saturation when    medium    Confirmed: XMPC is 38 mV to 132 mV short of saturation at    operating point of the chain (design notes, note 24);
+             hot (-44 mV at ff_hot, 100 uA, in the reviewer's                       ss_hot and ff_hot in the chain's operating point. No row     range_ratio 4.945 and function rows met; signoff/pending,
+             composition), and no row covers it                                     fails; a PMOS follower like the NMOS master's is the planned pmos_master_cascode
+                                                                                    fix, listed as open
+C10          20 um NMOS fingers lie outside the models' fitted width of   medium    Every NMOS finger of the array and its masters is 10 um, the LVS of cb_array (270 fingers of 10u/3u); array_saturation at
+             0.15 um to 10 um, and the threshold falls 20 mV from 10 um             layout redrawn and the NMOS replica string lengthened        every corner and crossing
+             to 20 um                                                               (design notes, note 23)
+C11          The start-up can stall if it acts above the PMOS cascode     medium    The start-up branch also pulls the cascode gate PCAS down    startup_zero at every corner (2.12 us worst) and at the
+             whose bias comes from NREF (about 1 ms to escape at                    (MS4, design notes, note 17); startup_zero releases from     crossings (2.92 us)
+             ss_cold), and startup_zero does not set the cascode gate               PREF at VDD and NREF at VSS and is met at every corner and
+                                                                                    crossing
+C12          The master cascode headroom depends on the follower size,    low       The plan now gives MNF as 1u/2u at 4 uA                      step and the operating point of the chain
+             which the plan did not give
+C13          CI time was estimated above 30 minutes from the ripple and   low       None needed: measured on 8 cores, the chain's sign-off takes wall times in the README
+             start-up runs on an extracted array                                    338 s and the array's 107 s
+C14          The plan gave no area section                                low       The area is reported: the array is 14,642 um2 from its LVS;  cb_array.area_um2 in signoff run signoff/cb_array.toml;
+                                                                                    the macro's floorplan estimate comes with the datasheet      signoff/pending, macro_area
 ============ ============================================================ ========= ============================================================ ============================================================
