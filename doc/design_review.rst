@@ -74,56 +74,6 @@ R6           At 0.6 V the bottom NMOS devices sat 17 mV inside saturation seriou
                                                                                                                                                  22
 C5           Reviewer's estimate with the plan's string lengths gives a   high      Not reproduced in the circuit, whose replica and string      compliance (0.89% worst) and array_saturation at every
              VX of 146 mV at ff_hot, 31 mV short of the bottom Vdsat, and           sizes the plan did not give; the plan now gives them. The    corner and crossing
-             1.47% of sink compliance                                               operating point of the chain holds the bottom NMOS 65.6 mV
-                                                                                    inside saturation there
-C6           A first-order estimate gives 4.1% of ripple at ss_cold with  high      Found on the extracted array as well (4.52%); SOURCE         ripple at every corner, 2.13% worst on the extracted array
-             2 pF on each SOURCE pin, 1.96% with 4 pF                               diffusions shared and 4 pF on each pin (design notes, note
-                                                                                    21)
-C7           The plan's claim of 50 mV at 0.6 V fails for the bottom      medium    The circuit meets the claim in its own operating point; the  array_saturation at every corner and crossing (51.7 mV
-             devices in the reviewer's composition (down to -31 mV at               4 UT sentence was removed from the plan                      worst)
-             ff_hot), and the bottom Vdsat at 125 C is 28 to 40 mV above
-             4 UT, not within 20 mV
-C8           Replica current density is read as one and four times from   medium    The plan now gives the replica fingers and currents (NMOS    netlists of cb_biasgen and cb_array; array bench
-             the bank currents but written as two and five times                    10u/3u at 10 uA against 5 uA per output finger, PMOS 8u/0.3u
-                                                                                    at 10 uA against 2.5 uA per 10u finger), which is two and
-                                                                                    five times
-C9           The plain PMOS master's cascode is out of saturation when    medium    Confirmed: XMPC is 38 mV to 132 mV short of saturation at    operating point of the chain (design notes, note 24);
-             hot (-44 mV at ff_hot, 100 uA, in the reviewer's                       ss_hot and ff_hot in the chain's operating point. No row     range_ratio 4.945 and function rows met; signoff/pending,
-             composition), and no row covers it                                     fails; a PMOS follower like the NMOS master's is the planned pmos_master_cascode
-                                                                                    fix, listed as open
-C10          20 um NMOS fingers lie outside the models' fitted width of   medium    Every NMOS finger of the array and its masters is 10 um, the LVS of cb_array (270 fingers of 10u/3u); array_saturation at
-             0.15 um to 10 um, and the threshold falls 20 mV from 10 um             layout redrawn and the NMOS replica string lengthened        every corner and crossing
-             to 20 um                                                               (design notes, note 23)
-C11          The start-up can stall if it acts above the PMOS cascode     medium    The start-up branch also pulls the cascode gate PCAS down    startup_zero at every corner (2.12 us worst) and at the
-             whose bias comes from NREF (about 1 ms to escape at                    (MS4, design notes, note 17); startup_zero releases from     crossings (2.92 us)
-             ss_cold), and startup_zero does not set the cascode gate               PREF at VDD and NREF at VSS and is met at every corner and
-                                                                                    crossing
-C12          The master cascode headroom depends on the follower size,    low       The plan now gives MNF as 1u/2u at 4 uA                      step and the operating point of the chain
-             which the plan did not give
-C13          CI time was estimated above 30 minutes from the ripple and   low       None needed: measured on 8 cores, the chain's sign-off takes wall times in the README
-             start-up runs on an extracted array                                    338 s and the array's 107 s
-C14          The plan gave no area section                                low       The area is reported: the array is 14,642 um2 from its LVS;  cb_array.area_um2 in signoff run signoff/cb_array.toml;
-                                                                                    the macro's floorplan estimate comes with the datasheet      signoff/pending, macro_area
-R2           Each leaf schematic is a grid of symbols joined only by net  serious   The five leaf schematics are drawn as circuits and are the   netgen of each drawn netlist against the file it replaced
-             labels, typed out from a subcircuit file by a converter, so            only source of the leaves; the converter and the subcircuit  (all five match uniquely, design notes, note 20); faults
-             no circuit can be read from it                                         files are gone, and the planted faults are patches on the    replica_switch_wrong_tap and startup_wrong_node in every
-                                                                                    schematics                                                   signoff run
-R3           supply.line_pct at 1.82% of 2% at ss_cold in the 100 uA      serious   The reference mirror device feeding every NMOS bank unit is  supply at every corner in both ranges, 1.35% worst (ss_cold,
-             range, from the plain PMOS units feeding the NMOS master and           cascoded, and the PMOS units are 4 fingers of 8u/8u          100 uA, extracted array)
-             replica
-R4           With each sink's load returned to the aggressed VDD, as a    note      None in the circuit: no current source with this output      output-capacitance bench of the datasheet, not built yet
-             CML stage's would be, the load current ripples 29% to 64%,             capacitance can hold 3% there, so the ripple row keeps its   (signoff/pending, datasheet)
-             through the load and the sink's own output capacitance                 loads on a quiet supply, and the datasheet will give each
-                                                                                    output's capacitance
-R5           The stretch rows are far off: sinks at 0.47 MOhm against 3   open      None before the specification is built; a regulated cascode  rout_stretch (0.47 MOhm, ff_hot, 100 uA) and ripple_stretch
-             MOhm (lv NMOS DIBL), sources at 1.6% ripple against 1%                 on the sinks is the likely way to the output impedance and   (2.13%, ss_cold) printed as missed in every signoff run
-                                                                                    changes the array's ports
-R6           At 0.6 V the bottom NMOS devices sat 17 mV inside saturation serious   Bottom NMOS at W/L 133 (400u/3u), NMOS cascode 3 um long,    array bench, row array_saturation at every corner in both
-             at ff_hot (VX 0.234 V, Vdsat 0.217 V) and the bottom PMOS 17           PMOS bottom 30 x 10u/0.5u and cascode 40 x 10u/0.3u, replica ranges (51.7 mV worst, ss_hot, 100 uA) and at the crossings
-             mV at ss_cold, so the sinks' output impedance was 0.47 MOhm            strings of rppd and rhigh                                    (51.8 mV); rout before and after in the design notes, note
-                                                                                                                                                 22
-C5           Reviewer's estimate with the plan's string lengths gives a   high      Not reproduced in the circuit, whose replica and string      compliance (0.89% worst) and array_saturation at every
-             VX of 146 mV at ff_hot, 31 mV short of the bottom Vdsat, and           sizes the plan did not give; the plan now gives them. The    corner and crossing
              1.47% of sink compliance                                               operating point of the chain holds the bottom NMOS 80.2 mV
                                                                                     inside saturation there
 C6           A first-order estimate gives 4.1% of ripple at ss_cold with  high      Found on the extracted array as well (4.52%); SOURCE         ripple at every corner, 2.13% worst on the extracted array
