@@ -70,14 +70,14 @@ deviation from the mean of its group (four sinks or four sources), against the
 ========= ============ ============
 Output    tt           ss_cold
 ========= ============ ============
-SINK0     0.195 %      0.273 %
-SINK1     0.195 %      0.273 %
-SINK2     0.188 %      0.263 %
-SINK3     0.194 %      0.272 %
-SOURCE0   0.321 %      0.433 %
-SOURCE1   0.306 %      0.414 %
-SOURCE2   0.305 %      0.408 %
-SOURCE3   0.306 %      0.414 %
+SINK0     0.196 %      0.275 %
+SINK1     0.190 %      0.266 %
+SINK2     0.189 %      0.265 %
+SINK3     0.179 %      0.251 %
+SOURCE0   0.317 %      0.427 %
+SOURCE1   0.330 %      0.445 %
+SOURCE2   0.301 %      0.405 %
+SOURCE3   0.314 %      0.423 %
 ========= ============ ============
 
-CI keeps 40 samples at tt, which gave 0.17% to 0.31% in its last run.
+CI keeps 40 samples at tt, which gave 0.19% to 0.33% in its last run.
