@@ -23,7 +23,7 @@ ONE_OFF   := array ratio step startup_zero
 
 export PDK_ROOT
 
-.PHONY: all netlist layout pictures chain check test signoff crossings mismatch clean
+.PHONY: all netlist layout model pictures chain check test signoff crossings mismatch clean
 
 all: chain
 
@@ -45,6 +45,12 @@ build/layout/cb_array.gds: layout/cb_array.tcl
 	$(MAGIC) $< > build/layout/cb_array.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/cb_array.log"; exit 1; }
 
+model: build/model/cinchbias.osdi
+
+build/model/cinchbias.osdi: models/cinchbias.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
 # ----------------------------------------------------------------------------
 # Schematic pictures for the datasheet
 # ----------------------------------------------------------------------------
@@ -63,7 +69,7 @@ doc/%.png: cells/%.sch
 # Typical chain
 # ----------------------------------------------------------------------------
 
-chain: netlist layout
+chain: netlist layout model
 	signoff sim signoff/cinchbias.toml chain --corner tt
 	$(PYTHON) -m cinchbias.report build/signoff/cinchbias.sim.chain/spec/chain
 
@@ -76,7 +82,7 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: netlist layout model
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
@@ -89,7 +95,7 @@ signoff: netlist layout
 # ----------------------------------------------------------------------------
 
 # shortest bench of each block at the crossings outside the sign-off corners
-crossings: netlist layout
+crossings: netlist layout model
 	@mkdir -p build/crossings
 	@for bench in $(ONE_OFF); do \
 	  signoff sim signoff/crossings/crossings.toml $$bench --corner $(CROSSINGS) \
@@ -98,7 +104,7 @@ crossings: netlist layout
 	done
 
 # 300 fixed-seed samples on the extracted array
-mismatch: netlist layout
+mismatch: netlist layout model
 	@mkdir -p build/mismatch
 	signoff sim signoff/cinchbias.toml mismatch --samples 300 --corner tt,ss_cold \
 	  | tee build/mismatch/mismatch.txt

@@ -1,0 +1,3 @@
+* cb_array as extracted, for the rules tests
+.subckt cb_array VDD VSS
+.ends cb_array

@@ -1,0 +1,3 @@
+* cb_bank as extracted, for the rules tests
+.subckt cb_bank VDD VSS
+.ends cb_bank
