@@ -21,9 +21,12 @@ MAGIC       := magic -dnull -noconsole \
 CROSSINGS := ss_cold_high,ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs
 ONE_OFF   := array ratio step startup_zero
 
+# drawn area of cb_array from its LVS (signoff run signoff/cb_array.toml)
+ARRAY_AREA := 14642
+
 export PDK_ROOT
 
-.PHONY: all netlist layout model pictures chain check test signoff crossings mismatch clean
+.PHONY: all netlist layout model pictures chain check test signoff crossings mismatch area clean
 
 all: chain
 
@@ -109,6 +112,11 @@ mismatch: netlist layout model
 	signoff sim signoff/cinchbias.toml mismatch --samples 300 --corner tt,ss_cold \
 	  | tee build/mismatch/mismatch.txt
 	cp build/signoff/cinchbias.sim.mismatch/spec/values.csv build/mismatch/values.csv
+
+# floorplan estimate of the whole macro, scaled by the drawn array's overhead
+area: netlist
+	$(PYTHON) tools/area.py --drawn-area $(ARRAY_AREA) --drawn build/xschem/cb_array.spice \
+	  $(filter-out build/xschem/cb_array.spice,$(NETLISTS))
 
 clean:
 	rm -rf build
