@@ -22,7 +22,7 @@ CROSSINGS := ss_cold_high,ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_bcs,s
 ONE_OFF   := array ratio step startup_zero
 
 # drawn area of cb_array from its LVS (signoff run signoff/cb_array.toml)
-ARRAY_AREA := 14642
+ARRAY_AREA := 14646
 
 export PDK_ROOT
 

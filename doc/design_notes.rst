@@ -288,3 +288,13 @@ then differs a little from the outputs', and the range ratio (4.943 at
 ff_hot) and the function rows are still met. The fix, a PMOS follower like
 the NMOS master's, changes the ports between cb_bank and cb_biasgen and is
 listed as open in signoff/pending.
+
+25 Wide Metal1 space at the NMOS and PMOS boundary
+==================================================
+
+The rules script (tools/rules.py) found one wide-metal space of 0.18 um on
+the array with 10 um NMOS fingers, between the gate line of the last NMOS row
+and the first n-well tie, both 0.5 um wide over 54 um. The kit's KLayout deck
+passed the layout, because its wide-space check misses two wide lines facing
+each other. The n-well tie now starts 0.88 um above the last row, and the
+script reports no violation and a least space of 0.22 um.

@@ -102,6 +102,6 @@ C12          The master cascode headroom depends on the follower size,    low   
              which the plan did not give
 C13          CI time was estimated above 30 minutes from the ripple and   low       None needed: measured on 8 cores, the chain's sign-off takes wall times in the README
              start-up runs on an extracted array                                    338 s and the array's 107 s
-C14          The plan gave no area section                                low       The area is reported: the array is 14,642 um2 from its LVS;  cb_array.area_um2 in signoff run signoff/cb_array.toml;
+C14          The plan gave no area section                                low       The area is reported: the array is 14,646 um2 from its LVS;  cb_array.area_um2 in signoff run signoff/cb_array.toml;
                                                                                     the macro's floorplan estimate comes with the datasheet      signoff/pending, macro_area
 ============ ============================================================ ========= ============================================================ ============================================================

@@ -26,7 +26,10 @@ set tie_above       0.89
 set tie_height      0.5
 set shared_channel  0.92
 set split_channel   1.5
-set nmos_top_space  0.82
+set nmos_top_space  0.88
+
+# The last NMOS gate line and the first n-well tie are both wide Metal1 over
+# the block's width, so nmos_top_space keeps 0.22 um between them, not 0.18.
 
 # Two rows of one gate net share a single gate line. The shared channel is
 # the least that keeps their poly contacts 0.18 um apart; rows of VBN and VCN

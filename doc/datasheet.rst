@@ -1,0 +1,168 @@
+==============================
+cinchbias datasheet
+==============================
+
+1 Description
+=============
+
+cinchbias is a bias-current macro for IHP SG13G2. It sinks 20 uA or 100 uA
+into each of four outputs and sources the same from four more, selected by the
+RANGE pin, from a 1.2 V supply shared with switching logic. Each output holds
+its current within 1% down to 0.4 V of headroom. A constant-gm reference feeds
+a bank of unit mirrors, a wide-swing cascode bias generator sets the cascode
+gates from replica branches that follow the range, and every bias line is
+filtered to the rail of its own devices. The output array is drawn in Magic
+with common-centroid fingers and dummies, and every figure below that concerns
+the outputs is simulated with the array extracted from its layout.
+
+.. code-block:: text
+
+                          RANGE
+                            |
+   +------------+ PREF +---------+ DBN VCNR  +------------+
+   |cb_reference|----->| cb_bank |---------->| cb_biasgen |
+   | beta-mult. | NREF | 1x / 5x | VBNR VBPR |  masters,  |
+   +------------+      +---------+ VCPR      |  replicas  |
+                                             +-----+------+
+                                                   | VBNR VCNR VBPR VCPR
+                                             +-----v------+
+                                             | cb_filter  |  N lines to VSS, P lines to VDD
+                                             +-----+------+
+                                                   | VBN VCN VBP VCP
+                                             +-----v------+
+                                             |  cb_array  |--> SINK0..3
+                                             | 4 N + 4 P  |--> SOURCE0..3
+                                             +------------+
+
+The current is untrimmed. It follows the constant-gm reference over process
+and temperature, so the absolute current spreads over the corners while the
+match between outputs, the ratio between ranges and the regulation against
+output voltage and supply are held tightly.
+
+2 Pins
+======
+
+The macro has one supply, one digital input and eight outputs.
+
+=========== ========= ====================================================
+Pin         Direction Description
+=========== ========= ====================================================
+VDD         supply    1.2 V nominal, 1.08 V to 1.32 V
+VSS         ground    substrate and NMOS sources
+RANGE       input     static CMOS level, 1 selects 100 uA, 0 selects 20 uA
+SINK0..3    output    current into the pin, from 0.4 V to VDD
+SOURCE0..3  output    current out of the pin, from 0 V to VDD - 0.4 V
+=========== ========= ====================================================
+
+3 Operating conditions
+======================
+
+The figures of this datasheet hold under the conditions below.
+
+=============================== ===================== ======================
+Parameter                       Range                 Note
+=============================== ===================== ======================
+Supply VDD                      1.08 V to 1.32 V      shared with logic
+Junction temperature            -40 C to 125 C
+Sink voltage                    0.4 V to VDD
+Source voltage                  0 V to VDD - 0.4 V
+RANGE                           0 V or VDD            driven through 1 kohm
+                                                      in every testbench
+=============================== ===================== ======================
+
+The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs
+passives), ss_hot (ss, 1.08 V, 125 C, wcs passives) and ff_hot (ff, 1.32 V,
+125 C, bcs passives). The crossings outside them are recorded in the cinchbias
+corner records.
+
+4 Electrical characteristics
+============================
+
+The table gives every row of the specification with its limit, its typical
+figure and its worst figure over the corners, from `signoff run
+signoff/cinchbias.toml` (report in build/signoff/cinchbias/report.json). In
+that run cb_array is the netlist extracted from its layout and the other
+blocks are schematics with estimated wire loads. model_agreement compares the
+Verilog-A model with that chain.
+
+================================== ============ ================ ============================ =================
+Parameter                          Limit        Typical (tt)     Worst                        Source
+================================== ============ ================ ============================ =================
+Output error at tt (20, 100 uA)    5 % max      0.23 to 0.25 %   tt only                      extracted array
+Current over nominal at corners    0.5 to 2.0   0.997 to 1.001   0.623 (ss_cold), 1.745       extracted array
+                                                                 (ff_hot)
+Range ratio, 100 uA over 20 uA     4.90 to 5.10 4.986 to 5.002   4.945 (ff_hot)               extracted array
+Sink compliance, 0.4 V to VDD      1 % max      0.81 %           0.89 % (ff_hot, 20 uA)       extracted array
+Source compliance                  1 % max      0.14 %           0.21 % (ss_cold, 100 uA)     extracted array
+Supply, 1.08 V to 1.32 V           2 % max      1.16 %           1.35 % (ss_cold, 100 uA)     extracted array
+Ripple, 50 mV at 100 MHz on VDD    3 % max      1.50 %           2.13 % (ss_cold, 20 uA)      extracted array
+Ripple, stretch                    1 % max      1.50 %           2.13 %, missed               extracted array
+Start-up after a ramp              5 us max     1.37 us          2.03 us (ss_hot, 1 us ramp)  extracted array
+Output after start-up over nominal 0.5 min      0.998            0.623 (ss_cold)              extracted array
+Quiescent power, 100 uA range      150 uW max   84.1 uW          tt only                      extracted array
+Mismatch, sinks, sigma of 40       1 % max      0.19 to 0.25 %   tt only                      extracted array
+Mismatch, sources, sigma of 40     1 % max      0.29 to 0.33 %   tt only                      extracted array
+Output resistance, stretch         3 MOhm min   0.67 MOhm        0.47 MOhm (ff_hot), missed   extracted array
+Model agreement at 0.6 V           2 % max      0.03 to 0.15 %   0.96 % (ff_hot, 20 uA)       model against
+                                                                                              extracted array
+Start-up from rest                 5 us max     1.81 us          2.12 us (ss_cold)            extracted array
+Master loop overshoot, 2 % step    10 % max     3.3 to 7.0 %     7.6 % (ss_cold, 20 uA)       extracted array
+Array saturation margin at 0.6 V   50 mV min    81.8 mV          51.7 mV (ss_hot, 100 uA)     extracted array
+================================== ============ ================ ============================ =================
+
+The two stretch rows are printed as missed. The sinks' output resistance is set
+by the DIBL of the lv NMOS, and the sources' ripple by the coupling of VDD into
+the cascode drains. With 300 mismatch samples (`make mismatch`) the sigma is
+0.18% to 0.33% at tt and 0.25% to 0.45% at ss_cold.
+
+5 Dynamic and supply figures
+============================
+
+DYNAMIC
+
+6 Model
+=======
+
+models/cinchbias.va is a continuous-time Verilog-A model of the outputs,
+compiled by OpenVAF (`make model`). Each sink's current is
+
+.. code-block:: text
+
+   I = I_range * (1 + k_supply (VDD - VDD_nom)) * (1 + g (V - 0.6)) * (1 - exp(-V / V_knee))
+
+where V is the voltage across the output (the pin voltage for a sink, VDD less
+the pin voltage for a source), and the sources follow the same form with their
+own parameters. The bench `model` fits the parameters at each corner from
+block runs: I_range is ten times the master-branch current of a run of
+cb_reference, cb_bank and cb_biasgen, k_supply comes from the same run swept
+from 1.08 V to 1.32 V, and g and V_knee come from an output sweep of the chain
+with the extracted array. The table gives the fitted parameters in the 100 uA
+range.
+
+========== ========== ========== ============== ============== ========== ==========
+Corner     I sink     I source   k_supply sink  k_supply src   g sink     V_knee sink
+========== ========== ========== ============== ============== ========== ==========
+tt         99.5 uA    99.7 uA    4.2 %/V        4.5 %/V        1.1 %/V    50 mV
+ss_cold    62.6 uA    62.2 uA    5.6 %/V        5.2 %/V        1.3 %/V    38 mV
+ss_hot     126.6 uA   127.6 uA   4.9 %/V        5.1 %/V        1.1 %/V    71 mV
+ff_hot     169.2 uA   172.1 uA   3.9 %/V        4.8 %/V        0.9 %/V    72 mV
+========== ========== ========== ============== ============== ========== ==========
+
+The model agrees with the chain within 0.96% at every corner in both ranges.
+A master bottom device drawn one finger wider (planted fault
+master_finger_wide) moves the figure to 24%, which the row catches.
+
+7 Layout and area
+=================
+
+AREA
+
+8 Application
+=============
+
+APPLICATION
+
+9 Plots
+=======
+
+PLOTS

@@ -68,7 +68,7 @@ The drawn array is signed off on its own by `signoff run signoff/cb_array.toml`
 |---|---|---|---|
 | DRC errors, kit deck | 0 | 0 | drawn layout |
 | LVS | match | 16 devices, 14 ports match | drawn layout |
-| cb_array.area_um2 | at most 15,000 um2 | 14,642 um2 | drawn layout |
+| cb_array.area_um2 | at most 15,000 um2 | 14,646 um2 | drawn layout |
 | cb_array.wiring_fF | none | 3,711 fF | extracted layout |
 | output_spread, four sinks or four sources at 0.6 V | at most 0.1 % | 0.088 % (ss_cold, sources) | extracted layout |
 
