@@ -155,14 +155,97 @@ master_finger_wide) moves the figure to 24%, which the row catches.
 7 Layout and area
 =================
 
-AREA
+The output array is drawn (layout/cb_array.tcl) and signed off on its own by
+`signoff run signoff/cb_array.toml`, with the figures below.
+
+==================================== ================== =======================
+Figure                               Value              Source
+==================================== ================== =======================
+Array area                           14,646 um2         LVS of the drawn array
+Array wiring capacitance             3,708 fF           extraction
+DRC errors, kit deck                 0                  drawn array
+LVS                                  16 devices match   drawn array
+Worst N+ distance to a tie (LU.b)    10.48 um, 20 max   tools/rules.py
+Wide-metal spaces below the rule     0                  tools/rules.py
+Least space beside a wide line       0.22 um            tools/rules.py
+Output spread at 0.6 V               0.088 %            extracted array alone
+==================================== ================== =======================
+
+Each output's bottom and cascode devices are split into 10 um fingers that are
+interdigitated across the four outputs of each polarity, with every pattern
+symmetric about the row centre, dummy fingers at both ends of every row, and
+substrate or well ties beside every row. The NMOS rows hold 40 bottom and 20
+cascode fingers per output, paired on shared ties and gate channels, and the
+PMOS rows hold 30 bottom and 40 cascode fingers per output, with two cascodes
+of one output around each SOURCE diffusion.
+
+The other blocks are not drawn. Their area is an estimate (`make area`, which
+runs tools/area.py on the schematic netlists): each block's device and
+resistor area is scaled by the drawn array's own ratio of cell area to device
+area (1.42), and the MIM capacitors, which lie between Metal5 and TopMetal1,
+add area only where they exceed the device footprint beneath them.
+
+============ ================= ================ =================
+Block        Device area       Placed estimate  MIM capacitors
+============ ================= ================ =================
+cb_array     drawn             14,646 um2
+cb_reference 4,237 um2         6,016 um2
+cb_bank      3,450 um2         4,898 um2
+cb_biasgen   424 um2           602 um2          1,089 um2
+cb_filter    140 um2           199 um2          19,322 um2
+Macro        estimate          26,362 um2       20,411 um2 over it
+============ ================= ================ =================
+
+The estimate is 5% above the plan's budget of 25,000 um2. The device
+footprint sets it, mostly the array and the reference's long mirror devices,
+and the capacitors fit over it.
+
+.. image:: plot_layout.png
 
 8 Application
 =============
 
-APPLICATION
+Each sink is returned through its load to a supply at least 0.4 V above VSS
+at the pin, and each source drives a load that keeps its pin at least 0.4 V
+below VDD. In the testbenches each output drives an rppd load of 3 kohm
+(100 uA) or 15 kohm (20 uA), as a CML stage would, and the sink loads return to
+a quiet copy of the supply. The effect of an open output was not simulated.
+
+RANGE is a static level and is driven like any CMOS input. All eight outputs
+change together when it toggles, and they settle in the times given in
+section 5. The macro has no enable pin. It starts by itself from a supply ramp
+of 1 us to 100 us, or from rest with VDD already up, and the outputs settle
+within 2.12 us after the supply is valid at every corner.
+
+The ripple figure of section 4 holds for loads on a quiet supply. A sink whose
+load returns to the switching VDD, as a CML stage's would, sees that supply's
+ripple through the load and the sink's own output capacitance (section 5), and
+no current source with this capacitance holds 3% there, so that ripple must be
+budgeted at the load from the capacitance given.
+
+For system simulation, models/cinchbias.va is compiled with OpenVAF
+(`make model`) and loaded with `pre_osdi`. One instance of cinchbias_output
+stands for one sink and one source, with the parameters of section 6 for the
+corner simulated. `make datasheet` uses it for the sweeps that are too long
+for CI.
 
 9 Plots
 =======
 
-PLOTS
+The plots below are made by `make datasheet` (tools/datasheet.py) from the
+runs that their titles name.
+
+.. image:: plot_iout_vout.png
+.. image:: plot_iout_vdd.png
+.. image:: plot_model.png
+.. image:: plot_ripple.png
+.. image:: plot_startup.png
+.. image:: plot_mismatch.png
+
+The leaf schematics are exported by `make pictures`.
+
+.. image:: cb_reference.png
+.. image:: cb_bank.png
+.. image:: cb_biasgen.png
+.. image:: cb_filter.png
+.. image:: cb_array.png

@@ -55,7 +55,7 @@ blocks are their schematics with estimated wire loads. The corners are tt
 | mismatch, sinks, sigma of 40 | at most 1 % | 0.19 to 0.25 % | tt only | met, extracted array |
 | mismatch, sources, sigma of 40 | at most 1 % | 0.29 to 0.33 % | tt only | met, extracted array |
 | rout_stretch | at least 3 MOhm | 0.67 MOhm | 0.47 MOhm (ff_hot) | missed, stretch |
-| model_agreement | at most 2 % | not built | not built | pending |
+| model_agreement, model against the chain at 0.6 V | at most 2 % | 0.03 to 0.15 % | 0.96 % (ff_hot, 20 uA) | met, model against extracted array |
 | startup_zero, settling from rest | at most 5 us | 1.81 us | 2.12 us (ss_cold) | met, extracted array |
 | startup_zero_alive | at least 0.5 | 0.998 | 0.623 (ss_cold) | met, extracted array |
 | master_loop, VBNR overshoot after a 2% step | at most 10 % | 3.3 to 7.0 % | 7.6 % (ss_cold, 20 uA) | met, extracted array |
@@ -69,23 +69,29 @@ The drawn array is signed off on its own by `signoff run signoff/cb_array.toml`
 | DRC errors, kit deck | 0 | 0 | drawn layout |
 | LVS | match | 16 devices, 14 ports match | drawn layout |
 | cb_array.area_um2 | at most 15,000 um2 | 14,646 um2 | drawn layout |
-| cb_array.wiring_fF | none | 3,711 fF | extracted layout |
+| cb_array.wiring_fF | none | 3,708 fF | extracted layout |
 | output_spread, four sinks or four sources at 0.6 V | at most 0.1 % | 0.088 % (ss_cold, sources) | extracted layout |
+| lub_worst, N+ distance to a substrate tie (tools/rules.py) | at most 20 um | 10.48 um | drawn layout |
+| lub_violations | 0 | 0 | drawn layout |
+| wide_space_violations, Metal1 to Metal5 and TopMetal2 | 0 | 0 (least space 0.22 um) | drawn layout |
 
-The Verilog-A model is not written yet, so model_agreement stays open in
-signoff/pending, which CI prints with the rules script, the datasheet and the
-area of the whole macro. The verdict of `signoff run signoff/cinchbias.toml`
-is SIGNOFF OPEN, and of `signoff run signoff/cb_array.toml` SIGNOFF PASS.
-Runs outside CI at the crossings and with 300 mismatch samples are recorded in
-doc/corners.rst.
+The Verilog-A model (models/cinchbias.va) takes its parameters from block
+runs at each corner, and its agreement with the chain is the row
+model_agreement. signoff/pending, which CI prints, still lists the datasheet
+figures not yet made, the estimate of the whole macro's area, and the PMOS
+master cascode, which is out of saturation when hot. The datasheet is
+doc/datasheet.rst. Runs outside CI at the crossings and with 300 mismatch
+samples are recorded in doc/corners.rst.
 
 ## 2 Set-up
 
 The project needs these tools on the machine: `signoff` (the sign-off command,
 whose last line is the verdict, and only SIGNOFF PASS is signed off), ngspice
-45, xschem, Magic, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk),
-GNU make and Python 3 with numpy and pytest. `make pictures` also needs
-ImageMagick and rsvg-convert (Debian package librsvg2-bin).
+45, xschem, Magic, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT` (default
+/opt/pdk), GNU make, Python 3 with numpy and pytest, and a Python with
+KLayout's module in `$PYTHON_EXE` for the rules script. `make pictures` also
+needs ImageMagick and rsvg-convert (Debian package librsvg2-bin), and
+`make datasheet` needs matplotlib.
 
 ```
 make          # netlists the leaf cells into build/ and prints every output's current at tt
@@ -116,8 +122,11 @@ The files below make up the design and its verification.
 | cells/cinchbias.spice | hand-written top level |
 | cells/cinchbias_wires.spice | estimated wire loads of the top level |
 | layout/cb_array.tcl | Magic script that draws the output array |
+| models/cinchbias.va | Verilog-A model of the outputs |
+| tools/rules.py | LU.b and wide-metal spacing measured on the array's GDS |
+| tools/area.py | floorplan estimate of the macro's area |
 | benches/*.sp | ngspice testbenches, one per bench |
-| cinchbias/ | Python post-processing of the bench tables |
+| cinchbias/ | Python post-processing of the bench tables and the model fit |
 | signoff/ | sign-off configurations, locked limits, the crossing corners and the pending list |
 | tests/ | pytest tests, their input cases and the planted faults |
-| doc/ | architecture, design review table, design notes, corner records and schematic pictures |
+| doc/ | datasheet, architecture, design review table, design notes, corner records, plots and schematic pictures |
