@@ -176,6 +176,19 @@ def settle_time(t, y, t_start, band=0.01, final=None):
     return float(max(t_settled - t_start, 0.0))
 
 
+def settle_time_within(t, y, t_start, t_stop, final, band=0.01, tail=0.0):
+    t, y = _pair(t, y)
+    window(t, t_start, t_stop)
+    upto = t <= t_stop + _slack(t)
+    settled = settle_time(t[upto], y[upto], t_start, band, final)
+
+    # A signal that enters the band only in the last tail may leave it again
+    if settled > t_stop - tail - t_start:
+        raise MeasureError(f"not within {100 * band:g}% of {final:.6g} "
+                           f"by {t_stop - tail:g}")
+    return settled
+
+
 def overshoot_pct(t, y, t_step):
     t, y = _pair(t, y)
     before = window(t, t[0], t_step)
@@ -235,6 +248,17 @@ def line_pct(vdd, i, vdd_nominal=1.2):
 
 
 # ----------------------------------------------------------------------------
+# Admittance
+# ----------------------------------------------------------------------------
+
+def capacitance(f, b):
+    f, b = _pair(f, b)
+    if np.any(f <= 0):
+        raise MeasureError(f"frequency {np.min(f):g} is not positive")
+    return b / (2 * np.pi * f)
+
+
+# ----------------------------------------------------------------------------
 # Groups and supply
 # ----------------------------------------------------------------------------
 
@@ -246,13 +270,17 @@ def group_deviation_pct(values):
     return 100 * (values / mean - 1)
 
 
-def quiescent_uw(vdd, i_supply, source_currents, t=None):
-    vdd = np.asarray(vdd, dtype=float)
+def quiescent_current(i_supply, source_currents):
     i_supply = np.asarray(i_supply, dtype=float)
     sources = np.sum(np.atleast_2d(np.asarray(source_currents, dtype=float)), axis=0)
 
     # The source outputs draw their current through VDD, so it is taken off
-    power = vdd * (i_supply - sources)
+    return i_supply - sources
+
+
+def quiescent_uw(vdd, i_supply, source_currents, t=None):
+    vdd = np.asarray(vdd, dtype=float)
+    power = vdd * quiescent_current(i_supply, source_currents)
     if t is None:
         return float(1e6 * np.mean(power))
     t, power = _pair(t, power)

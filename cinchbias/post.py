@@ -32,6 +32,16 @@ STARTUP_WINDOW  = 1e-6                      # s
 SETTLE_BAND     = 0.01
 STEP_TIME       = 2e-6                      # s
 
+DIP_START       = 2e-6                      # s, supply starts to fall
+DIP_RETURN      = 3.02e-6                   # s, supply back at VDD
+RANGE_RISE      = 2e-6                      # s
+RANGE_FALL      = 22e-6                     # s
+LEVEL_WINDOW    = 1e-6                      # s
+SETTLE_TAIL     = 5e-6                      # s
+
+CAP_FREQUENCY   = 10e6                      # Hz
+FLAT_LIMIT      = 20.0                      # %, decade above CAP_FREQUENCY
+
 HEADROOM        = 0.4                       # V
 V_REFERENCE     = 0.6                       # V
 VDD_NOMINAL     = 1.2                       # V
@@ -210,15 +220,115 @@ def mismatch(run):
     return figures
 
 
+# ----------------------------------------------------------------------------
+# Datasheet benches
+# ----------------------------------------------------------------------------
+
+def outcap(run):
+    data = run.columns("frequency", *[f"b{name}" for name in OUTPUTS])
+    f = data["frequency"]
+
+    # The capacitance is read where the admittance has turned capacitive,
+    # and a figure that still moves over the next decade is refused.
+    picofarads, flatness = {}, []
+    for name in OUTPUTS:
+        c = measure.capacitance(f, data[f"b{name}"])
+        c0 = measure.value_at(f, c, CAP_FREQUENCY)
+        if c0 <= 0:
+            raise MeasureError(f"{name} is not capacitive at {CAP_FREQUENCY:g} Hz")
+        spread = 100 * measure.peak_to_peak(f, c, CAP_FREQUENCY, 10 * CAP_FREQUENCY) / c0
+        if spread > FLAT_LIMIT:
+            raise MeasureError(f"{name} capacitance moves {spread:.3g}% over "
+                               f"{CAP_FREQUENCY:g} to {10 * CAP_FREQUENCY:g} Hz")
+        picofarads[name] = 1e12 * c0
+        flatness.append(spread)
+
+    figures = [(f"{name}_pf", value) for name, value in picofarads.items()]
+    figures.append(("sink_pf", max(picofarads[name] for name in SINKS)))
+    figures.append(("source_pf", max(picofarads[name] for name in SOURCES)))
+    figures.append(("flat_pct", max(flatness)))
+    return figures
+
+
+def settled(name, *args):
+    try:
+        return measure.settle_time_within(*args)
+    except MeasureError as error:
+        raise MeasureError(f"{name} {error}") from None
+
+
+def range_step(run):
+    data = run.columns("time", *OUTPUTS)
+    t = data["time"]
+    end = t[-1]
+
+    rise, fall = [], []
+    for name in OUTPUTS:
+        y = data[name]
+        low = measure.window_mean(t, y, RANGE_RISE - LEVEL_WINDOW, RANGE_RISE)
+        high = measure.window_mean(t, y, RANGE_FALL - SETTLE_TAIL, RANGE_FALL)
+        final = measure.window_mean(t, y, end - SETTLE_TAIL, end)
+        if not high > max(low, final, 0):
+            raise MeasureError(f"{name} does not follow RANGE up and down")
+        rise.append(settled(name, t, y, RANGE_RISE, RANGE_FALL, high, SETTLE_BAND, SETTLE_TAIL))
+        fall.append(settled(name, t, y, RANGE_FALL, end, final, SETTLE_BAND, SETTLE_TAIL))
+
+    return [("settle_up_us", 1e6 * max(rise)), ("settle_down_us", 1e6 * max(fall))]
+
+
+def dip(run):
+    data = run.columns("time", *OUTPUTS)
+    t = data["time"]
+    end = t[-1]
+    during = measure.window(t, DIP_START, DIP_RETURN)
+    after = measure.window(t, DIP_RETURN, end)
+
+    recover, dips, returns = [], [], []
+    for name in OUTPUTS:
+        y = data[name]
+        level = measure.window_mean(t, y, DIP_START - LEVEL_WINDOW, DIP_START)
+        if level <= 0:
+            raise MeasureError(f"{name} is {level:g} A before the dip")
+        dips.append(measure.deviation_pct(y[during], level))
+        returns.append(measure.deviation_pct(y[after], level))
+        recover.append(settled(name, t, y, DIP_RETURN, end, level, SETTLE_BAND, SETTLE_TAIL))
+
+    return [("recover_us", 1e6 * max(recover)),
+            ("dip_pct", max(dips)),
+            ("return_pct", max(returns))]
+
+
+def supply_current(run):
+    data = run.columns("isupply", *SOURCES)
+    rows = len(data["isupply"])
+    if rows != 1:
+        raise MeasureError(f"{rows} rows, expected 1")
+
+    supply = data["isupply"][0]
+    sources = [data[name] for name in SOURCES]
+    if supply <= 0 or min(source[0] for source in sources) <= 0:
+        raise MeasureError("supply and source currents must flow out of VDD "
+                           "and out of the pins")
+    quiescent = measure.quiescent_current(data["isupply"], sources)[0]
+    if quiescent <= 0:
+        raise MeasureError(f"supply current {supply:g} A is below the "
+                           f"source currents")
+    return [("idd_ua", 1e6 * supply), ("quiescent_ua", 1e6 * quiescent)]
+
+
 BENCHES = {
-    "chain":      chain,
-    "ratio":      ratio,
-    "compliance": compliance,
-    "supply":     supply,
-    "ripple":     ripple,
-    "startup":    startup,
-    "mismatch":   mismatch,
-    "step":       step,
+    "chain":          chain,
+    "ratio":          ratio,
+    "compliance":     compliance,
+    "supply":         supply,
+    "ripple":         ripple,
+    "startup":        startup,
+    "mismatch":       mismatch,
+    "step":           step,
+    "outcap":         outcap,
+    "range_step":     range_step,
+    "dip":            dip,
+    "supply_current": supply_current,
 }
 
 

@@ -197,3 +197,25 @@ rout          1 kHz AC on the source holding each output          rout_mohm
 array         outputs at 0.6 V, operating point                   Vds less Vdsat of every array device,
                                                                   sat_margin_mv (row array_saturation)
 ============= =================================================== ==========================================
+
+The datasheet benches below are run outside CI from
+signoff/datasheet/datasheet.toml, at the four corners and in both ranges,
+except range_step, which switches the range itself. Their figures carry no
+limit. Settling runs from the start of the RANGE edge, and recovery from the
+end of the supply's return edge, until every output stays within 1% of its
+final current, or of its current before the dip. The output capacitance is
+Im(Y) / 2 pi f at 10 MHz, where every output is capacitive, and a value that
+changes by more than 20% between 10 MHz and 100 MHz is refused.
+
+============== ================================================== ==========================================
+Bench          Conditions                                         Figures
+============== ================================================== ==========================================
+outcap         outputs held at 0.6 V, 1 mV AC on each in turn,    capacitance of each output, sink_pf and
+               1 MHz to 100 MHz                                   source_pf (largest), flat_pct
+range_step     RANGE 0 to 1 at 2 us and back at 22 us, 1 ns       settle_up_us, settle_down_us
+               edges, 3 kohm rppd loads in both ranges
+dip            VDD 200 mV down for 1 us from 2 us, 10 ns edges,   recover_us, dip_pct (fall to return),
+               through 10 ohm, outputs held at 0.6 V              return_pct (after the return)
+supply_current outputs held at 0.6 V, operating point             idd_ua, quiescent_ua (less the four
+                                                                  source currents)
+============== ================================================== ==========================================

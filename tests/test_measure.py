@@ -295,3 +295,72 @@ def test_overshoot_needs_a_step():
     t = np.linspace(0, 10e-6, 101)
     with pytest.raises(measure.MeasureError, match="moves nothing"):
         measure.overshoot_pct(t, np.full_like(t, 0.3), 2e-6)
+
+
+# ----------------------------------------------------------------------------
+# settle_time_within
+# ----------------------------------------------------------------------------
+
+# step at 2 from 0.2 to 4% over 1.0, back to 1.0 in a straight line by 4.5
+WITHIN_T = np.arange(21) * 0.5
+WITHIN_Y = np.interp(WITHIN_T, [0, 2, 2.5, 4.5, 10], [0.2, 0.2, 1.04, 1.0, 1.0])
+
+
+def test_settle_time_within_rising():
+    # leaves the upper edge 1.01 at 4.0
+    assert measure.settle_time_within(WITHIN_T, WITHIN_Y, 2.0, 10.0, 1.0, tail=2.0) == approx(2.0)
+
+
+def test_settle_time_within_falling():
+    # 4% under 0.2 at 2.5, back by 3.5: leaves the lower edge 0.198 at 3.25
+    y = np.interp(WITHIN_T, [0, 2, 2.5, 3.5, 10], [1.0, 1.0, 0.192, 0.2, 0.2])
+    assert measure.settle_time_within(WITHIN_T, y, 2.0, 10.0, 0.2) == approx(1.25)
+
+
+def test_settle_time_within_start_between_samples():
+    t = np.arange(41) * 0.25 + 0.01
+    y = np.interp(t, [0, 2, 2.5, 4.5, 10], [0.2, 0.2, 1.04, 1.0, 1.0])
+    assert measure.settle_time_within(t, y, 2.0, 10.0, 1.0) == approx(2.0)
+
+
+def test_settle_time_within_ignores_after_stop():
+    y = np.where(WITHIN_T > 6, 0.2, WITHIN_Y)
+    assert measure.settle_time_within(WITHIN_T, y, 2.0, 6.0, 1.0, tail=1.0) == approx(2.0)
+    with pytest.raises(MeasureError, match="not within 1% of 1 by 9"):
+        measure.settle_time_within(WITHIN_T, y, 2.0, 10.0, 1.0, tail=1.0)
+
+
+def test_settle_time_within_late():
+    # settles at 4.0, inside a tail that starts at 3.5
+    with pytest.raises(MeasureError, match="not within 1% of 1 by 3.5"):
+        measure.settle_time_within(WITHIN_T, WITHIN_Y, 2.0, 10.0, 1.0, tail=6.5)
+
+
+def test_settle_time_within_coverage():
+    with pytest.raises(MeasureError, match="does not cover"):
+        measure.settle_time_within(WITHIN_T, WITHIN_Y, 2.0, 12.0, 1.0)
+
+
+# ----------------------------------------------------------------------------
+# capacitance and quiescent current
+# ----------------------------------------------------------------------------
+
+def test_capacitance():
+    f = np.array([1e6, 1e7, 1e8])
+    b = 2 * np.pi * f * 1.5e-12
+    assert measure.capacitance(f, b) == approx([1.5e-12] * 3)
+    assert measure.capacitance(f, -b) == approx([-1.5e-12] * 3)
+
+
+def test_capacitance_errors():
+    with pytest.raises(MeasureError, match="frequency 0 is not positive"):
+        measure.capacitance([0.0, 1e6], [0.0, 1e-6])
+    with pytest.raises(MeasureError, match="differ in shape"):
+        measure.capacitance([1e6, 1e7], [1e-6])
+
+
+def test_quiescent_current():
+    # 70.2 uA left after 399 uA of sources, one point and two points
+    sources = [[99.8e-6], [99.7e-6], [99.9e-6], [99.6e-6]]
+    assert measure.quiescent_current([469.2e-6], sources) == approx([70.2e-6])
+    assert measure.quiescent_current([130e-6, 150e-6], [[20e-6, 30e-6]] * 4) == approx([50e-6, 30e-6])

@@ -144,6 +144,73 @@ def test_mismatch_groups_apart():
 
 
 # ----------------------------------------------------------------------------
+# outcap, range_step, dip, supply_current
+# ----------------------------------------------------------------------------
+
+def test_outcap():
+    # worst sink first, worst source last
+    found = figures(post("outcap", "outcap"))
+    expected = [0.40, 0.35, 0.33, 0.30, 4.1, 4.2, 4.3, 4.4]
+    for name, value in zip(SINKS + SOURCES, expected):
+        assert values(found, f"{name}_pf") == pytest.approx([value])
+    assert values(found, "sink_pf") == pytest.approx([0.40])
+    assert values(found, "source_pf") == pytest.approx([4.4])
+    assert values(found, "flat_pct") == pytest.approx([6.0])
+
+
+def test_outcap_not_flat():
+    assert "sink2 capacitance moves 25% over 1e+07 to 1e+08 Hz" in \
+        failure(post("outcap", "outcap_steep"))
+
+
+def test_outcap_wrong_sign():
+    assert "source2 is not capacitive" in failure(post("outcap", "broken"))
+
+
+def test_range_step():
+    # worst up edge last (source3), worst down edge first (sink0)
+    found = figures(post("range_step", "range_step"))
+    assert values(found, "settle_up_us") == pytest.approx([3.25])
+    assert values(found, "settle_down_us") == pytest.approx([4.75])
+    assert len(found) == 2
+
+
+def test_range_step_inverted():
+    assert "sink0 does not follow RANGE" in failure(post("range_step", "range_inverted"))
+
+
+def test_range_step_cut_short():
+    assert "sink0 not within 1%" in failure(post("range_step", "broken"))
+
+
+def test_dip():
+    # recovery worst first (sink0), deviations worst last (source3)
+    found = figures(post("dip", "dip"))
+    assert values(found, "recover_us") == pytest.approx([3.25])
+    assert values(found, "dip_pct") == pytest.approx([30.0])
+    assert values(found, "return_pct") == pytest.approx([5.0])
+
+
+def test_dip_not_recovered():
+    assert "source1 not within 1% of 0.0001005 by 2.002e-05" in failure(post("dip", "broken"))
+
+
+def test_supply_current():
+    found = figures(post("supply_current", "supply_current"))
+    assert values(found, "idd_ua") == pytest.approx([469.2])
+    assert values(found, "quiescent_ua") == pytest.approx([70.2])
+
+
+def test_supply_current_wrong_sign():
+    assert "must flow out of VDD" in failure(post("supply_current", "broken"))
+
+
+@pytest.mark.parametrize("bench", ["outcap", "range_step", "dip", "supply_current"])
+def test_datasheet_missing_file(bench):
+    assert f"ratio/{bench}.dat: no such file" in failure(post(bench, "ratio"))
+
+
+# ----------------------------------------------------------------------------
 # Failures
 # ----------------------------------------------------------------------------
 

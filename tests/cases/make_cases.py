@@ -8,8 +8,11 @@
 # numbers below, and must be updated with them. An output folder can be given
 # as the only argument, otherwise the files are written next to this script.
 
+import math
 import sys
 from pathlib import Path
+
+import numpy as np
 
 HERE = Path(__file__).resolve().parent
 
@@ -183,6 +186,97 @@ def mismatch(rows):
 
 
 # ----------------------------------------------------------------------------
+# outcap
+# ----------------------------------------------------------------------------
+
+# pF at 10 MHz, worst sink first and worst source last, and their change over
+# the decade above. Below 10 MHz each doubles by 1 MHz to expose a wrong point.
+CAPACITANCES = [0.40, 0.35, 0.33, 0.30, 4.1, 4.2, 4.3, 4.4]
+CAP_SLOPES   = [0.03, 0.0, 0.0, -0.02, 0.0, 0.01, 0.0, -0.06]
+
+
+def outcap(slopes, signs):
+    rows = []
+    for step in range(41):
+        decades = step / 20 - 1
+        f = 10 ** (7 + decades)
+        susceptances = []
+        for picofarads, slope, sign in zip(CAPACITANCES, slopes, signs):
+            shape = 1 + slope * decades if decades >= 0 else 1 - decades
+            susceptances.append(sign * 2 * math.pi * f * picofarads * 1e-12 * shape)
+        rows.append([f, *susceptances])
+    return table(["frequency", *[f"b{name}" for name in OUTPUTS]], rows)
+
+
+# ----------------------------------------------------------------------------
+# range_step
+# ----------------------------------------------------------------------------
+
+# Each output is 4% past its new level 0.25 us after an edge and returns in a
+# straight line over the time below, so it settles 0.25 + 0.75 times that
+# time after the edge. Worst up edge last (source3), worst down edge first (sink0).
+RISE_RETURN = [1.0, 2.0, 1.0, 2.0, 1.0, 1.0, 2.0, 4.0]     # us
+FALL_RETURN = [6.0, 2.0, 1.0, 1.0, 2.0, 2.0, 1.0, 2.0]     # us
+
+
+def range_step(end, inverted=False):
+    rows = []
+    for step in range(int(round(end / 0.25)) + 1):
+        t = 0.25 * step
+        currents = []
+        for index, (rise, fall) in enumerate(zip(RISE_RETURN, FALL_RETURN)):
+            low, high = 20e-6 * (1 + 0.01 * index), 100e-6 * (1 - 0.01 * index)
+            if inverted:
+                low, high = high, low
+            knots = [0, 2.0, 2.25, 2.25 + rise, 22.0, 22.25, 22.25 + fall, 50]
+            levels = [low, low, 1.04 * high, high, high, 0.96 * low, low, low]
+            currents.append(np.interp(t, knots, levels))
+        rows.append([t * 1e-6, 1.2 if 2 < t <= 22 else 0.0, *currents])
+    return table(["time", "range", *OUTPUTS], rows)
+
+
+# ----------------------------------------------------------------------------
+# dip
+# ----------------------------------------------------------------------------
+
+# Sinks fall and sources rise while VDD is down (deviation below, %), then
+# overshoot the other way after the return at 3.02 us and come back in a
+# straight line over the time below.
+DIP_LEVELS    = [100, 99, 101, 98, 99.5, 100.5, 99, 101]      # uA
+DIP_DEVIATION = [12, 20, 8, 5, 3, 4, 2, 30]                   # %, worst last
+DIP_OVERSHOOT = [4, 2, 4, 2, 4, 2, 4, 5]                      # %, worst last
+DIP_RECOVERY  = [4.0, 2.0, 1.0, 1.0, 2.0, 1.0, 1.0, 2.0]     # us, worst first
+
+
+def dip(offsets=(0,) * 8):
+    times = [0, 0.5, 1.0, 1.5, 2.0, 2.01, 2.5, 3.01, 3.02]
+    times += [3.27 + 0.25 * step for step in range(88)]
+    rows = []
+    for t in times:
+        currents = []
+        for index, level in enumerate(DIP_LEVELS):
+            sign = -1 if index < 4 else 1
+            deviation = sign * DIP_DEVIATION[index] / 100
+            overshoot = -sign * DIP_OVERSHOOT[index] / 100
+            knots = [0, 2.0, 2.5, 3.01, 3.02, 3.27, 3.27 + DIP_RECOVERY[index], 30]
+            shares = [0, 0, deviation, deviation / 2, 0, overshoot, offsets[index], offsets[index]]
+            currents.append(level * 1e-6 * (1 + np.interp(t, knots, shares)))
+        vdd = 1.0 if 2.01 <= t <= 3.01 else 1.2
+        rows.append([t * 1e-6, vdd, *currents])
+    return table(["time", "vdd", *OUTPUTS], rows)
+
+
+# ----------------------------------------------------------------------------
+# supply_current
+# ----------------------------------------------------------------------------
+
+# 70.2 uA left after 399 uA of sources
+def supply_current(supply):
+    sources = [99.8e-6, 99.7e-6, 99.9e-6, 99.6e-6]
+    return table(["v-sweep", "isupply", *SOURCES], [[0.6, supply, *sources]])
+
+
+# ----------------------------------------------------------------------------
 # tables for read_table
 # ----------------------------------------------------------------------------
 
@@ -220,21 +314,31 @@ def files():
     no_vdd = CHAIN_LAST.replace(" vdd            ", " vdd_pin        ", 1)
 
     found = {
-        "chain/chain.dat":             CHAIN_LAST,
-        "chain_first/chain.dat":       CHAIN_FIRST,
-        "ratio/ratio.dat":             ratio([1, 0]),
-        "compliance/compliance.dat":   compliance(25),
-        "supply/supply.dat":           supply(-6, 6),
-        "ripple/ripple.dat":           ripple(),
-        "startup/startup.dat":         startup(),
-        "mismatch/mismatch.dat":       mismatch(1),
-        "broken/chain.dat":            no_vdd,
-        "broken/ratio.dat":            ratio([0]),
-        "broken/compliance.dat":       compliance(21),
-        "broken/supply.dat":           supply(-5, 5),
-        "broken/ripple.dat":           "".join(garbled_ripple),
-        "broken/startup.dat":          duplicate_startup,
-        "broken/mismatch.dat":         mismatch(2),
+        "chain/chain.dat":                     CHAIN_LAST,
+        "chain_first/chain.dat":               CHAIN_FIRST,
+        "ratio/ratio.dat":                     ratio([1, 0]),
+        "compliance/compliance.dat":           compliance(25),
+        "supply/supply.dat":                   supply(-6, 6),
+        "ripple/ripple.dat":                   ripple(),
+        "startup/startup.dat":                 startup(),
+        "mismatch/mismatch.dat":               mismatch(1),
+        "outcap/outcap.dat":                   outcap(CAP_SLOPES, [1] * 8),
+        "outcap_steep/outcap.dat":             outcap([0.03, 0.0, 0.25, 0.0, 0.0, 0.0, 0.0, 0.0], [1] * 8),
+        "range_step/range_step.dat":           range_step(42.0),
+        "range_inverted/range_step.dat":       range_step(42.0, inverted=True),
+        "dip/dip.dat":                         dip(),
+        "supply_current/supply_current.dat":   supply_current(469.2e-6),
+        "broken/chain.dat":                    no_vdd,
+        "broken/ratio.dat":                    ratio([0]),
+        "broken/compliance.dat":               compliance(21),
+        "broken/supply.dat":                   supply(-5, 5),
+        "broken/ripple.dat":                   "".join(garbled_ripple),
+        "broken/startup.dat":                  duplicate_startup,
+        "broken/mismatch.dat":                 mismatch(2),
+        "broken/outcap.dat":                   outcap(CAP_SLOPES, [1, 1, 1, 1, 1, 1, -1, 1]),
+        "broken/range_step.dat":               range_step(28.0),
+        "broken/dip.dat":                      dip((0, 0, 0, 0, 0, -0.03, 0, 0)),
+        "broken/supply_current.dat":           supply_current(-469.2e-6),
     }
     found.update({f"table/{name}": text for name, text in TABLES.items()})
     return found

@@ -1,0 +1,45 @@
+* cinchbias supply dip bench
+* ----------------------------------------------------------------------------
+* dip.sp   200 mV supply dip of 1 us, output recovery
+* ----------------------------------------------------------------------------
+.include cells/cinchbias.spice
+.include cells/cinchbias_wires.spice
+
+* VDD less 200 mV from 2 us, 1 us low, 10 ns edges, through 10 ohm
+Vsup    SUP    0      pulse({vdd} {vdd - 0.2} 2u 10n 10n 1u 100u)
+Rsup    SUP    VDD    10
+Erange  RIN    0      VDD  0  {range}
+Rrange  RIN    RANGE  1k
+
+xdut VDD 0 RANGE SINK0 SINK1 SINK2 SINK3 SOURCE0 SOURCE1 SOURCE2 SOURCE3 cinchbias
+
+* outputs held at 0.6 V
+Vhold  HOLD  0  0.6
+Vms0   SINK0    HOLD  0
+Vms1   SINK1    HOLD  0
+Vms2   SINK2    HOLD  0
+Vms3   SINK3    HOLD  0
+Vmq0   SOURCE0  HOLD  0
+Vmq1   SOURCE1  HOLD  0
+Vmq2   SOURCE2  HOLD  0
+Vmq3   SOURCE3  HOLD  0
+
+.control
+save v(VDD) i(Vms0) i(Vms1) i(Vms2) i(Vms3) i(Vmq0) i(Vmq1) i(Vmq2) i(Vmq3)
+tran 5n 25u 0 20n
+
+let vdd     = v(VDD)
+let sink0   = -i(Vms0)
+let sink1   = -i(Vms1)
+let sink2   = -i(Vms2)
+let sink3   = -i(Vms3)
+let source0 = i(Vmq0)
+let source1 = i(Vmq1)
+let source2 = i(Vmq2)
+let source3 = i(Vmq3)
+
+set wr_singlescale
+set wr_vecnames
+wrdata dip.dat vdd sink0 sink1 sink2 sink3 source0 source1 source2 source3
+.endc
+.end
