@@ -77,11 +77,13 @@ The drawn array is signed off on its own by `signoff run signoff/cb_array.toml`
 
 The Verilog-A model (models/cinchbias.va) takes its parameters from block
 runs at each corner, and its agreement with the chain is the row
-model_agreement. signoff/pending, which CI prints, still lists the datasheet
-figures not yet made, the estimate of the whole macro's area, and the PMOS
-master cascode, which is out of saturation when hot. The datasheet is
-doc/datasheet.rst. Runs outside CI at the crossings and with 300 mismatch
-samples are recorded in doc/corners.rst.
+model_agreement. Both configurations end in SIGNOFF PASS, with the two stretch
+rows printed as missed. signoff/pending, which CI prints, lists what is still
+open: the datasheet plots and the PMOS master cascode, which is out of
+saturation when hot (design notes, note 24). The datasheet is
+doc/datasheet.rst, with the area of the whole macro estimated at 26,362 um2.
+Runs outside CI at the crossings and with 300 mismatch samples are recorded
+in doc/corners.rst.
 
 ## 2 Set-up
 
