@@ -21,12 +21,15 @@ MAGIC       := magic -dnull -noconsole \
 CROSSINGS := ss_cold_high,ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs
 ONE_OFF   := array ratio step startup_zero
 
+DATASHEET := build/datasheet
+SIM_PLOT  := signoff sim signoff/cinchbias.toml -j 3
+
 # drawn area of cb_array from its LVS (signoff run signoff/cb_array.toml)
 ARRAY_AREA := 14646
 
 export PDK_ROOT
 
-.PHONY: all netlist layout model pictures chain check test signoff crossings mismatch area clean
+.PHONY: all netlist layout model pictures chain check test signoff crossings mismatch area datasheet clean
 
 all: chain
 
@@ -112,6 +115,23 @@ mismatch: netlist layout model
 	signoff sim signoff/cinchbias.toml mismatch --samples 300 --corner tt,ss_cold \
 	  | tee build/mismatch/mismatch.txt
 	cp build/signoff/cinchbias.sim.mismatch/spec/values.csv build/mismatch/values.csv
+
+# ----------------------------------------------------------------------------
+# Datasheet figures and plots
+# ----------------------------------------------------------------------------
+# The figures and plots are made outside CI, and make check never calls this
+# target. Only the PNGs in doc/ are committed, never the runs under build/.
+
+datasheet: netlist layout model area
+	signoff sim signoff/datasheet/datasheet.toml -j 3 outcap range_step dip supply_current \
+	  --out $(DATASHEET)/figures
+	$(SIM_PLOT) compliance --out $(DATASHEET)/compliance
+	$(SIM_PLOT) supply     --out $(DATASHEET)/supply
+	$(SIM_PLOT) model      --out $(DATASHEET)/model
+	$(SIM_PLOT) ripple     --out $(DATASHEET)/ripple   --corner ss_cold
+	$(SIM_PLOT) startup    --out $(DATASHEET)/startup  --at ramp=1e-6
+	$(SIM_PLOT) mismatch   --out $(DATASHEET)/mismatch --corner tt --samples 300 --at range=1
+	$(PYTHON) tools/datasheet.py
 
 # floorplan estimate of the whole macro, scaled by the drawn array's overhead
 area: netlist
