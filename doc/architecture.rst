@@ -196,6 +196,8 @@ mismatch      outputs at 0.6 V, 40 seeded samples                 dev_pct of eac
 rout          1 kHz AC on the source holding each output          rout_mohm
 array         outputs at 0.6 V, operating point                   Vds less Vdsat of every array device,
                                                                   sat_margin_mv (row array_saturation)
+model         block runs fitted into the Verilog-A model, then    the model's parameters, error_pct against
+              the model and the chain at 0.6 V                    the chain (row model_agreement)
 ============= =================================================== ==========================================
 
 The datasheet benches below are run outside CI from

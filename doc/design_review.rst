@@ -33,8 +33,9 @@ DR4          Bottom devices of 50 um2 and 20 um2 miss the 1% mismatch     seriou
 DR5          The source drains couple the supply edges into the outputs   serious   4 pF from each SOURCE pin to VSS (0.5 pF was too little, 2   ripple at every corner in both ranges, with gate-line and
                                                                                     pF enough on the schematic but not on the extracted array),  output-node ripple printed (2.13% worst, ss_cold, extracted
                                                                                     4 pF on each bottom-gate line, lines filtered to own rails   array)
-DR6          The model's I0 taken from the array equals the chain's own   serious   I0 is to come from the master-branch current of the          not built yet; the model and its fault are pending
-             current, so its agreement row cannot fail                              reference, bank and generator run
+DR6          The model's I0 taken from the array equals the chain's own   serious   I0 is ten times the master-branch current of a run of        model at every corner in both ranges (model_agreement, 0.96%
+             current, so its agreement row cannot fail                              cb_reference, cb_bank and cb_biasgen, never the array's own  worst at ff_hot); fault master_finger_wide moves it to 24%
+                                                                                    output                                                       and is caught
 DR7          Subtracting the load power instead of the source currents    minor     Quiescent power is VDD times the supply current less the     chain at tt; tests/test_post.py and test_measure.py check
              fails the power row                                                    four source currents, with the sink loads on their own       the measure on unequal currents
                                                                                     supply
@@ -61,8 +62,8 @@ R2           Each leaf schematic is a grid of symbols joined only by net  seriou
 R3           supply.line_pct at 1.82% of 2% at ss_cold in the 100 uA      serious   The reference mirror device feeding every NMOS bank unit is  supply at every corner in both ranges, 1.35% worst (ss_cold,
              range, from the plain PMOS units feeding the NMOS master and           cascoded, and the PMOS units are 4 fingers of 8u/8u          100 uA, extracted array)
              replica
-R4           With each sink's load returned to the aggressed VDD, as a    note      None in the circuit: no current source with this output      output-capacitance bench of the datasheet, not built yet
-             CML stage's would be, the load current ripples 29% to 64%,             capacitance can hold 3% there, so the ripple row keeps its   (signoff/pending, datasheet)
+R4           With each sink's load returned to the aggressed VDD, as a    note      None in the circuit: no current source with this output      outcap bench of the datasheet (sink 0.33 to 0.42 pF, source
+             CML stage's would be, the load current ripples 29% to 64%,             capacitance can hold 3% there, so the ripple row keeps its   3.8 to 4.7 pF with its 4 pF capacitor), datasheet section 5
              through the load and the sink's own output capacitance                 loads on a quiet supply, and the datasheet will give each
                                                                                     output's capacitance
 R5           The stretch rows are far off: sinks at 0.47 MOhm against 3   open      None before the specification is built; a regulated cascode  rout_stretch (0.47 MOhm, ff_hot, 100 uA) and ripple_stretch
@@ -102,6 +103,7 @@ C12          The master cascode headroom depends on the follower size,    low   
              which the plan did not give
 C13          CI time was estimated above 30 minutes from the ripple and   low       None needed: measured on 8 cores, the chain's sign-off takes wall times in the README
              start-up runs on an extracted array                                    338 s and the array's 107 s
-C14          The plan gave no area section                                low       The area is reported: the array is 14,646 um2 from its LVS;  cb_array.area_um2 in signoff run signoff/cb_array.toml;
-                                                                                    the macro's floorplan estimate comes with the datasheet      signoff/pending, macro_area
+C14          The plan gave no area section                                low       The area is reported: the array is 14,646 um2 from its LVS,  cb_array.area_um2 in signoff run signoff/cb_array.toml; make
+                                                                                    and the whole macro is estimated at 26,362 um2 from the      area, datasheet section 7
+                                                                                    device areas of the other blocks
 ============ ============================================================ ========= ============================================================ ============================================================
