@@ -79,8 +79,8 @@ The Verilog-A model (models/cinchbias.va) takes its parameters from block
 runs at each corner, and its agreement with the chain is the row
 model_agreement. Both configurations end in SIGNOFF PASS, with the two stretch
 rows printed as missed. signoff/pending, which CI prints, lists what is still
-open: the datasheet plots and the PMOS master cascode, which is out of
-saturation when hot (design notes, note 24). The datasheet is
+open: the PMOS master cascode, which is out of saturation when hot (design
+notes, note 24). The datasheet is
 doc/datasheet.rst, with the area of the whole macro estimated at 26,362 um2.
 Runs outside CI at the crossings and with 300 mismatch samples are recorded
 in doc/corners.rst.
@@ -111,8 +111,10 @@ took most.
 
 Outside CI, `make crossings` runs the array, ratio, step and startup_zero
 benches at the crossings outside the sign-off corners, `make mismatch` runs
-300 mismatch samples at tt and ss_cold, and `make pictures` exports the
-schematics to doc/.
+300 mismatch samples at tt and ss_cold, `make pictures` exports the
+schematics to doc/, `make area` prints the floorplan estimate, and
+`make datasheet` runs the datasheet benches (signoff/datasheet/datasheet.toml)
+and the runs behind the plots, and draws the plots into doc/.
 
 ## 3 Files
 
@@ -127,8 +129,9 @@ The files below make up the design and its verification.
 | models/cinchbias.va | Verilog-A model of the outputs |
 | tools/rules.py | LU.b and wide-metal spacing measured on the array's GDS |
 | tools/area.py | floorplan estimate of the macro's area |
+| tools/datasheet.py | datasheet plots from named runs |
 | benches/*.sp | ngspice testbenches, one per bench |
 | cinchbias/ | Python post-processing of the bench tables and the model fit |
-| signoff/ | sign-off configurations, locked limits, the crossing corners and the pending list |
+| signoff/ | sign-off configurations, locked limits, the crossing corners, the datasheet benches and the pending list |
 | tests/ | pytest tests, their input cases and the planted faults |
 | doc/ | datasheet, architecture, design review table, design notes, corner records, plots and schematic pictures |
