@@ -284,10 +284,17 @@ The operating point of the chain with outputs at 0.6 V (schematic) gives the
 PMOS master cascode XMPC a Vds 38 mV to 132 mV short of its Vdsat at ss_hot
 and ff_hot, in both ranges, because the plain master holds it at the bottom
 device's Vsg less VX, and the lv PMOS Vsg is low when hot. The master's VX
-then differs a little from the outputs', and the range ratio (4.943 at
-ff_hot) and the function rows are still met. The fix, a PMOS follower like
-the NMOS master's, changes the ports between cb_bank and cb_biasgen and is
-listed as open in signoff/pending.
+then differs a little from the outputs', and the range ratio (4.945 at
+ff_hot) and the function rows are still met. A run with an ideal level shift
+between the cascode drain and VBPR, in a copy of the netlist outside the
+repository (array bench, schematic), gave the cascode 50 mV of margin at
+every corner from a shift of about 0.22 V, and moved VBPR by 0.46 mV at ff_hot
+in the 20 uA range, which is about the 0.96% that model_agreement reports
+there. A PMOS follower like the NMOS master's would give that shift, but it
+also lowers the node from which the bank's NMOS units draw the master current
+by its own Vsg, about 0.45 V at ss_cold, where those units (unit, cascode and
+two switches) now see only 0.62 V. The fix therefore needs the bank's NMOS
+units reworked too, and it is listed as open in signoff/pending.
 
 25 Wide Metal1 space at the NMOS and PMOS boundary
 ==================================================
