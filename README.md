@@ -102,12 +102,12 @@ make check    # pytest, then signoff run on every configuration in signoff/
 
 `.ci/run` installs make, numpy and pytest, prints signoff/pending and calls
 `make check`, which draws the array with Magic into build/layout first. On
-8 cores `signoff run signoff/cinchbias.toml`, with its two planted faults,
-took 338 s of wall time, and its longest bench, ripple at ss_hot in the
-100 uA range, took 254 s with the other benches sharing the cores.
-`signoff run signoff/cb_array.toml`, with DRC, LVS, extraction, the spread
-bench and its planted layout fault, took 107 s, of which the spread bench
-took most.
+8 cores, in the last run of `.ci/run` on a clean clone (8 min 15 s in all),
+`signoff run signoff/cinchbias.toml`, with its three planted faults, took
+386 s of wall time, and its longest bench, ripple in the 100 uA range, took
+213 s with the other benches sharing the cores. `signoff run
+signoff/cb_array.toml`, with DRC, LVS, extraction, the spread and rules
+benches and its planted layout fault, took 81 s.
 
 Outside CI, `make crossings` runs the array, ratio, step and startup_zero
 benches at the crossings outside the sign-off corners, `make mismatch` runs
