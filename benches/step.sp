@@ -19,8 +19,7 @@ xfilt  VDD 0 VBNR VCNR VBPR VCPR VBN VCN VBP VCP
 +      SOURCE0 SOURCE1 SOURCE2 SOURCE3                   cb_filter
 xarray VDD 0 VBN VCN VBP VCP SINK0 SINK1 SINK2 SINK3
 +      SOURCE0 SOURCE1 SOURCE2 SOURCE3                   cb_array
-xwires VDD 0 PREF NREF DBN VCNR VCPR VBNR VBPR VBN VCN VBP VCP
-+      SINK0 SINK1 SINK2 SINK3 SOURCE0 SOURCE1 SOURCE2 SOURCE3 cinchbias_wires
+xwires VDD 0 PREF NREF DBN VCNR VCPR VBNR VBPR cinchbias_wires
 
 * 2% step of the master current at 2 us, 1 ns edge
 Istep   VDD    DBN    pulse(0 {istep} 2u 1n 1n 1 2)

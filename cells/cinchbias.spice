@@ -10,6 +10,5 @@ xfilt  VDD VSS VBNR VCNR VBPR VCPR VBN VCN VBP VCP
 +      SOURCE0 SOURCE1 SOURCE2 SOURCE3                    cb_filter
 xarray VDD VSS VBN VCN VBP VCP SINK0 SINK1 SINK2 SINK3
 +      SOURCE0 SOURCE1 SOURCE2 SOURCE3                    cb_array
-xwires VDD VSS PREF NREF DBN VCNR VCPR VBNR VBPR VBN VCN VBP VCP
-+      SINK0 SINK1 SINK2 SINK3 SOURCE0 SOURCE1 SOURCE2 SOURCE3 cinchbias_wires
+xwires VDD VSS PREF NREF DBN VCNR VCPR VBNR VBPR cinchbias_wires
 .ends

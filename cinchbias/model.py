@@ -95,6 +95,17 @@ wrdata {table} vout sink0 sink1 sink2 sink3 source0 source1 source2 source3
 .end
 """
 
+# one sink and one source of the model, held at 0.6 V, and the model loaded
+MODEL_INSTANCE = """\
+Nout   SINK    SOURCE  VDD  0  RANGE  cbout
+Vms    SINK    HOLD    0
+Vmq    SOURCE  HOLD    0
+Vout   HOLD    0       {hold}
+
+.control
+pre_osdi {osdi}
+"""
+
 MODEL = """\
 * cinchbias model outputs
 .include {header}
@@ -105,14 +116,7 @@ MODEL = """\
 + sink_conductance={sink_conductance} source_conductance={source_conductance}
 + sink_knee={sink_knee} source_knee={source_knee}
 {supply}
-Nout   SINK SOURCE VDD 0 RANGE cbout
-Vms    SINK    HOLD  0
-Vmq    SOURCE  HOLD  0
-Vout   HOLD    0     {hold}
-
-.control
-pre_osdi {osdi}
-op
+""" + MODEL_INSTANCE + """op
 let sink   = -i(Vms)
 let source = i(Vmq)
 set wr_singlescale

@@ -97,27 +97,29 @@ cb_array     four sinks and four sources, each a bottom device and a          VD
 Each replica is a diode copy of one output cascode finger, run at two (NMOS)
 or five (PMOS) times the finger's current density (the NMOS replica is one
 10u/3u finger at 10 uA against 5 uA in an output finger, the PMOS replica one
-8u/0.3u finger at 10 uA against 2.5 uA in a 10u finger), standing on a resistor
-string that carries the replica current. VX is then the string's drop plus a
-small diode term. The constant-gm current rises faster than absolute
+8u/0.3u finger at 10 uA against 2.5 uA in a 10u finger), standing on a
+resistor string that carries the replica current. VX is then the string's drop
+plus a small diode term. The constant-gm current rises faster than absolute
 temperature, so a string of rppd alone gave VX a ratio of 2.1 between 125 C
-and -40 C, where the bottom Vdsat changes by only 1.7. Part of each string is
-rhigh, whose negative temperature coefficient brings the ratio down. In the
-100 uA range an NMOS or PMOS switch shorts the longer part of the string, so
-that VX is nearly the same in both ranges, and the part left in that range is
-mostly rhigh (4.8 um of rhigh over 1.6 um of rppd on the NMOS side, 3.2 um
-over 1.5 um on the PMOS side, all 0.5 um wide), because the cold corners with low-resistance
-passives and the hot corners with slow PMOS pull VX in opposite directions.
-In the 20 uA range the whole string carries the replica current (NMOS
-18.5 um rhigh, 16.5 um rppd, 4.8 um rhigh and 1.6 um rppd; PMOS 1.5 um rppd,
-3.2 um rhigh, 36 um rppd and 12.6 um rhigh). The switches sit inside
-cb_biasgen, away from any output path. The follower MNF is 1u/2u and carries
-4 uA.
+and -40 C, where the bottom Vdsat changes by only 1.7 (array bench at ss_hot
+and ss_cold, schematic, with an earlier all-rppd string, design notes, note
+13). Part of each string is rhigh, whose negative temperature coefficient
+brings the ratio down. In the 100 uA range an NMOS or PMOS switch shorts the
+longer part of the string, so that VX is nearly the same in both ranges, and
+the part left in that range is mostly rhigh (4.8 um of rhigh over 1.6 um of
+rppd on the NMOS side, 3.2 um over 1.5 um on the PMOS side, all 0.5 um wide),
+because the cold corners with low-resistance passives and the hot corners with
+slow PMOS pull VX in opposite directions. In the 20 uA range the whole string
+carries the replica current (NMOS 18.5 um rhigh, 16.5 um rppd, 4.8 um rhigh
+and 1.6 um rppd; PMOS 1.5 um rppd, 3.2 um rhigh, 36 um rppd and 12.6 um
+rhigh). The switches sit inside cb_biasgen, away from any output path. The
+follower MNF is 1u/2u and carries 4 uA.
 
-The reference's output mirror device XMP1, whose drain at NREF sets every NMOS
-bank unit, is cascoded by a short wide PMOS. Its gate sits one Vgs of a small
+The reference's output mirror device XMP1, which feeds NREF and so sets every
+NMOS bank unit, is cascoded by a short wide PMOS. Its gate sits one Vgs of a small
 diode below VDD (2 um x 8 um at 2 uA, sixteen times the unit density), so the
-drain of XMP1 stays about 0.25 V below VDD over the whole supply range.
+drain of XMP1 follows VDD at a fixed distance, the diode's Vgs less the
+cascode's, over the whole supply range.
 
 4 Sizes and budgets
 ===================
@@ -143,7 +145,8 @@ The bottom NMOS runs at W/L 133 for a low Vdsat, and both NMOS devices are
 DIBL. The source cascode is forty
 fingers wide, so its Vdsat at ss_hot in the 100 uA range is close to the weak
 inversion floor, and the 0.48 V left across a source at 1.08 V holds both
-devices 50 mV inside saturation.
+devices 50 mV inside saturation (array bench in `signoff run
+signoff/cinchbias.toml`, extracted array, 51.7 mV at least).
 
 The array is drawn in Magic (layout/cb_array.tcl). Each output's devices are
 split into unit fingers that are interdigitated across the four outputs of

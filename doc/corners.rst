@@ -85,4 +85,4 @@ n-well tie 0.06 um up (design notes, note 25) and no device. The 300-sample
 run at tt behind the datasheet's mismatch plot (`make datasheet`), made after
 it, gave 0.18% to 0.20% for the sinks and 0.30% for the sources,
 because the extracted devices, and so their draws, are numbered anew. CI keeps
-40 samples at tt, which gave 0.19% to 0.33% in its last run.
+40 samples at tt, which gave 0.18% to 0.33% in its last run.

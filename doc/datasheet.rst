@@ -95,12 +95,12 @@ Range ratio, 100 uA over 20 uA     4.90 to 5.10 4.986 to 5.002   4.945 (ff_hot) 
 Sink compliance, 0.4 V to VDD      1 % max      0.81 %           0.89 % (ff_hot, 20 uA)       extracted array
 Source compliance                  1 % max      0.14 %           0.21 % (ss_cold, 100 uA)     extracted array
 Supply, 1.08 V to 1.32 V           2 % max      1.16 %           1.35 % (ss_cold, 100 uA)     extracted array
-Ripple, 50 mV at 100 MHz on VDD    3 % max      1.50 %           2.13 % (ss_cold, 20 uA)      extracted array
-Ripple, stretch                    1 % max      1.50 %           2.13 %, missed               extracted array
+Ripple, 50 mV at 100 MHz on VDD    3 % max      1.50 %           2.14 % (ss_cold, 20 uA)      extracted array
+Ripple, stretch                    1 % max      1.50 %           2.14 %, missed               extracted array
 Start-up after a ramp              5 us max     1.37 us          2.03 us (ss_hot, 1 us ramp)  extracted array
 Output after start-up over nominal 0.5 min      0.998            0.623 (ss_cold)              extracted array
 Quiescent power, 100 uA range      150 uW max   84.1 uW          tt only                      extracted array
-Mismatch, sinks, sigma of 40       1 % max      0.19 to 0.25 %   tt only                      extracted array
+Mismatch, sinks, sigma of 40       1 % max      0.18 to 0.24 %   tt only                      extracted array
 Mismatch, sources, sigma of 40     1 % max      0.29 to 0.33 %   tt only                      extracted array
 Output resistance, stretch         3 MOhm min   0.67 MOhm        0.47 MOhm (ff_hot), missed   extracted array
 Model agreement at 0.6 V           2 % max      0.03 to 0.15 %   0.96 % (ff_hot, 20 uA)       model against
@@ -112,8 +112,8 @@ Array saturation margin at 0.6 V   50 mV min    81.8 mV          51.7 mV (ss_hot
 
 The two stretch rows are printed as missed. The sinks' output resistance is set
 by the DIBL of the lv NMOS, and the sources' ripple by the coupling of VDD into
-the cascode drains. With 300 mismatch samples (`make mismatch`) the sigma is
-0.18% to 0.33% at tt and 0.25% to 0.45% at ss_cold.
+the cascode drains. With 300 mismatch samples (`make mismatch`, extracted
+array) the sigma is 0.18% to 0.33% at tt and 0.25% to 0.45% at ss_cold.
 
 5 Dynamic and supply figures
 ============================
@@ -160,7 +160,7 @@ ff_hot    2.15 us         2.88 us
 ========= =============== ===============
 
 The absolute current follows the reference over the corners. The chain bench
-of `signoff run signoff/cinchbias.toml` gives 0.623 times nominal at ss_cold
+of `signoff run signoff/cinchbias.toml` (extracted array) gives 0.623 times nominal at ss_cold
 (about 12.5 uA and 62 uA) and 1.745 times at ff_hot (about 35 uA and 175 uA), with
 0.997 to 1.001 at tt.
 
@@ -180,8 +180,8 @@ own parameters. The bench `model` fits the parameters at each corner from
 block runs: I_range is ten times the master-branch current of a run of
 cb_reference, cb_bank and cb_biasgen, k_supply comes from the same run swept
 from 1.08 V to 1.32 V, and g and V_knee come from an output sweep of the chain
-with the extracted array. The table gives the fitted parameters in the 100 uA
-range.
+with the extracted array. The table gives the parameters fitted in the 100 uA
+range by the model bench of `signoff run signoff/cinchbias.toml`.
 
 ========== ========== ========== ============== ============== ========== ==========
 Corner     I sink     I source   k_supply sink  k_supply src   g sink     V_knee sink
@@ -192,7 +192,8 @@ ss_hot     126.6 uA   127.6 uA   4.9 %/V        5.1 %/V        1.1 %/V    71 mV
 ff_hot     169.2 uA   172.1 uA   3.9 %/V        4.8 %/V        0.9 %/V    72 mV
 ========== ========== ========== ============== ============== ========== ==========
 
-The model agrees with the chain within 0.96% at every corner in both ranges.
+The model agrees with the chain (extracted array) within 0.96% at every
+corner in both ranges, in the same run.
 A master bottom device drawn one finger wider (planted fault
 master_finger_wide) moves the figure to 24%, which the row catches.
 

@@ -2,12 +2,15 @@
 cinchbias design notes
 ==========================
 
-Each note below is a design failure met while the first circuit was built, with
-its cause and fix. Every figure is from the schematic. A figure of a bench row
-comes from `signoff sim signoff/cinchbias.toml BENCH --corner CORNER` at the
-corner the note gives, or from the whole `signoff run`. A figure of a single
-device, a single block or a broken loop comes from an ngspice deck kept outside
-the repository, as the note says.
+Each note below is a design failure met while the circuit and the array were
+built, with its cause and fix. Notes 1 to 20 and every figure marked
+schematic come from the schematic netlists. Figures marked extracted array
+come from runs in which cb_array is the netlist extracted from its layout and
+the other blocks are schematics. A figure of a bench row comes from
+`signoff sim signoff/cinchbias.toml BENCH --corner CORNER` (or the crossing
+configuration for a crossing) at the corner the note gives, or from the whole
+`signoff run`. A figure of a single device, a single block or a broken loop
+comes from an ngspice deck kept outside the repository, as the note says.
 
 1 NMOS master cascode in triode at ff_hot
 =========================================
@@ -272,10 +275,11 @@ on an extrapolation. Every NMOS finger of the array and its masters is now
 10 um (bottom 40 fingers, cascode 20, master 4 + 2), and the array bench's
 probe fingers follow. With the replica strings unchanged, the bottom sink
 margin fell to 47.0 mV at ff_hot and to 40.7 mV at ss_cold_bcs in the 100 uA
-range (schematic). The NMOS string was lengthened (range part 4.8 um rhigh
-and 1.6 um rppd, long part 18.5 um rhigh and 16.5 um rppd), which brings the
-least NMOS margin to 52.3 mV (ss_cold_bcs) with sink compliance at 0.89%
-(ff_hot, 20 uA range).
+range (array bench at the corners and crossings, schematic). The NMOS string
+was lengthened (range part 4.8 um rhigh and 1.6 um rppd, long part 18.5 um
+rhigh and 16.5 um rppd), which brings the least NMOS margin to 52.3 mV
+(ss_cold_bcs, same runs) with sink compliance at 0.89% (ff_hot, 20 uA range,
+compliance bench, schematic).
 
 24 PMOS master cascode below saturation when hot
 ================================================
@@ -305,3 +309,15 @@ and the first n-well tie, both 0.5 um wide over 54 um. The kit's KLayout deck
 passed the layout, because its wide-space check misses two wide lines facing
 each other. The n-well tie now starts 0.88 um above the last row, and the
 script reports no violation and a least space of 0.22 um.
+
+26 First drawn array against DRC and LVS
+========================================
+
+The first run of the array script drew thirty PMOS cascode fingers an output
+where the schematic has forty, and its kit DRC failed on 32 Via3 endcap
+enclosures in Metal4 (M4.c1) and 4 Metal4 spaces (M4.b) where straps met
+(`signoff run signoff/cb_array.toml`). A cascode-only PMOS row now carries the
+other ten fingers of each output, every strap ends at the far edge of its
+outermost bus or tie, and straps that end on a tie stop at its edge, so DRC
+has no error and LVS matches.
+

@@ -31,7 +31,7 @@ DR4          Bottom devices of 50 um2 and 20 um2 miss the 1% mismatch     seriou
              rows near gm/Id 25                                                                                                                  array); 300 samples at tt and ss_cold in the corner records,
                                                                                                                                                  section 2
 DR5          The source drains couple the supply edges into the outputs   serious   4 pF from each SOURCE pin to VSS (0.5 pF was too little, 2   ripple at every corner in both ranges, with gate-line and
-                                                                                    pF enough on the schematic but not on the extracted array),  output-node ripple printed (2.13% worst, ss_cold, extracted
+                                                                                    pF enough on the schematic but not on the extracted array),  output-node ripple printed (2.14% worst, ss_cold, extracted
                                                                                     4 pF on each bottom-gate line, lines filtered to own rails   array)
 DR6          The model's I0 taken from the array equals the chain's own   serious   I0 is ten times the master-branch current of a run of        model at every corner in both ranges (model_agreement, 0.96%
              current, so its agreement row cannot fail                              cb_reference, cb_bank and cb_biasgen, never the array's own  worst at ff_hot); fault master_finger_wide moves it to 24%
@@ -67,7 +67,7 @@ R4           With each sink's load returned to the aggressed VDD, as a    note  
              through the load and the sink's own output capacitance                 loads on a quiet supply, and the datasheet will give each
                                                                                     output's capacitance
 R5           The stretch rows are far off: sinks at 0.47 MOhm against 3   open      None before the specification is built; a regulated cascode  rout_stretch (0.47 MOhm, ff_hot, 100 uA) and ripple_stretch
-             MOhm (lv NMOS DIBL), sources at 1.6% ripple against 1%                 on the sinks is the likely way to the output impedance and   (2.13%, ss_cold) printed as missed in every signoff run
+             MOhm (lv NMOS DIBL), sources at 1.6% ripple against 1%                 on the sinks is the likely way to the output impedance and   (2.14%, ss_cold) printed as missed in every signoff run
                                                                                     changes the array's ports
 R6           At 0.6 V the bottom NMOS devices sat 17 mV inside saturation serious   Bottom NMOS at W/L 133 (400u/3u), NMOS cascode 3 um long,    array bench, row array_saturation at every corner in both
              at ff_hot (VX 0.234 V, Vdsat 0.217 V) and the bottom PMOS 17           PMOS bottom 30 x 10u/0.5u and cascode 40 x 10u/0.3u, replica ranges (51.7 mV worst, ss_hot, 100 uA) and at the crossings
@@ -77,7 +77,7 @@ C5           Reviewer's estimate with the plan's string lengths gives a   high  
              VX of 146 mV at ff_hot, 31 mV short of the bottom Vdsat, and           sizes the plan did not give; the plan now gives them. The    corner and crossing
              1.47% of sink compliance                                               operating point of the chain holds the bottom NMOS 80.2 mV
                                                                                     inside saturation there
-C6           A first-order estimate gives 4.1% of ripple at ss_cold with  high      Found on the extracted array as well (4.52%); SOURCE         ripple at every corner, 2.13% worst on the extracted array
+C6           A first-order estimate gives 4.1% of ripple at ss_cold with  high      Found on the extracted array as well (4.52%); SOURCE         ripple at every corner, 2.14% worst on the extracted array
              2 pF on each SOURCE pin, 1.96% with 4 pF                               diffusions shared and 4 pF on each pin (design notes, note
                                                                                     21)
 C7           The plan's claim of 50 mV at 0.6 V fails for the bottom      medium    The circuit meets the claim in its own operating point; the  array_saturation at every corner and crossing (51.7 mV

@@ -28,6 +28,7 @@ sys.path.insert(0, str(ROOT))
 
 from cinchbias import measure
 from cinchbias.measure import MeasureError
+from cinchbias.model import MODEL_INSTANCE
 from cinchbias.post import (HEADROOM, OUTPUTS, RIPPLE_WINDOW, SINKS, SOURCES,
                             V_REFERENCE, VDD_HIGH, VDD_LOW, VDD_NOMINAL)
 
@@ -85,13 +86,7 @@ Vdd     VDD    0      {vdd}
 Erange  RIN    0      VDD  0  {range}
 Rrange  RIN    RANGE  1k
 
-Nout   SINK    SOURCE  VDD  0  RANGE  cbout
-Vms    SINK    HOLD    0
-Vmq    SOURCE  HOLD    0
-Vout   HOLD    0       {hold}
-
-.control
-pre_osdi {osdi}
+""" + MODEL_INSTANCE + """\
 set wr_singlescale
 set wr_vecnames
 

@@ -47,12 +47,12 @@ blocks are their schematics with estimated wire loads. The corners are tt
 | compliance_sink | at most 1 % | 0.81 % | 0.89 % (ff_hot, 20 uA) | met, extracted array |
 | compliance_source | at most 1 % | 0.14 % | 0.21 % (ss_cold, 100 uA) | met, extracted array |
 | supply, 1.08 to 1.32 V | at most 2 % | 1.16 % | 1.35 % (ss_cold, 100 uA) | met, extracted array |
-| ripple | at most 3 % | 1.50 % | 2.13 % (ss_cold, 20 uA) | met, extracted array |
-| ripple_stretch | at most 1 % | 1.50 % | 2.13 % (ss_cold, 20 uA) | missed, stretch |
+| ripple | at most 3 % | 1.50 % | 2.14 % (ss_cold, 20 uA) | met, extracted array |
+| ripple_stretch | at most 1 % | 1.50 % | 2.14 % (ss_cold, 20 uA) | missed, stretch |
 | startup, settling after the ramp | at most 5 us | 1.37 us | 2.03 us (ss_hot, 1 us ramp) | met, extracted array |
 | startup_alive | at least 0.5 | 0.998 | 0.623 (ss_cold) | met, extracted array |
 | power, 100 uA range | at most 150 uW | 84.1 uW | tt only | met, extracted array |
-| mismatch, sinks, sigma of 40 | at most 1 % | 0.19 to 0.25 % | tt only | met, extracted array |
+| mismatch, sinks, sigma of 40 | at most 1 % | 0.18 to 0.24 % | tt only | met, extracted array |
 | mismatch, sources, sigma of 40 | at most 1 % | 0.29 to 0.33 % | tt only | met, extracted array |
 | rout_stretch | at least 3 MOhm | 0.67 MOhm | 0.47 MOhm (ff_hot) | missed, stretch |
 | model_agreement, model against the chain at 0.6 V | at most 2 % | 0.03 to 0.15 % | 0.96 % (ff_hot, 20 uA) | met, model against extracted array |
@@ -81,7 +81,8 @@ model_agreement. Both configurations end in SIGNOFF PASS, with the two stretch
 rows printed as missed. signoff/pending, which CI prints, lists what is still
 open: the PMOS master cascode, which is out of saturation when hot (design
 notes, note 24). The datasheet is
-doc/datasheet.rst, with the area of the whole macro estimated at 26,362 um2.
+doc/datasheet.rst, with the area of the whole macro estimated at 26,362 um2
+by `make area` from the drawn array and the schematic device areas.
 Runs outside CI at the crossings and with 300 mismatch samples are recorded
 in doc/corners.rst.
 
