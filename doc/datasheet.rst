@@ -118,26 +118,27 @@ array) the sigma is 0.18% to 0.33% at tt and 0.25% to 0.45% at ss_cold.
 5 Dynamic and supply figures
 ============================
 
-The figures below come from the datasheet benches, run outside CI by
-`signoff sim signoff/datasheet/datasheet.toml outcap range_step dip
-supply_current` at the four corners, with the array extracted from its
-layout. The first table gives the figures that depend on the range.
+The figures below come from the datasheet benches, run outside CI by `make
+datasheet` (`signoff sim signoff/datasheet/datasheet.toml outcap range_step
+dip supply_current --out build/datasheet/figures`) at the four corners, with
+the array extracted from its layout. The first table gives the figures that
+depend on the range.
 
 ========= ===== ============ ============ ============ ============ ============
 Corner    Range Sink C       Source C     Dip recovery IDD          Quiescent
 ========= ===== ============ ============ ============ ============ ============
-tt        20    0.34 pF      4.24 pF      0.41 us      117.9 uA     38.1 uA
-tt        100   0.38 pF      4.25 pF      0.21 us      469.2 uA     70.1 uA
-ss_cold   20    0.33 pF      4.63 pF      0.64 us      73.8 uA      24.0 uA
-ss_cold   100   0.37 pF      4.65 pF      0.50 us      293.0 uA     44.1 uA
-ss_hot    20    0.37 pF      4.64 pF      0.49 us      150.1 uA     47.8 uA
-ss_hot    100   0.42 pF      4.66 pF      1.22 us      599.8 uA     89.0 uA
-ff_hot    20    0.36 pF      3.84 pF      0.27 us      202.2 uA     62.6 uA
-ff_hot    100   0.41 pF      3.87 pF      0.12 us      810.8 uA     119.4 uA
+tt        20    0.32 pF      4.22 pF      0.39 us      117.9 uA     38.1 uA
+tt        100   0.36 pF      4.23 pF      0.20 us      469.2 uA     70.1 uA
+ss_cold   20    0.31 pF      4.61 pF      0.64 us      73.8 uA      24.0 uA
+ss_cold   100   0.35 pF      4.63 pF      0.47 us      293.0 uA     44.1 uA
+ss_hot    20    0.35 pF      4.62 pF      0.49 us      150.1 uA     47.8 uA
+ss_hot    100   0.40 pF      4.64 pF      1.22 us      599.8 uA     89.0 uA
+ff_hot    20    0.34 pF      3.82 pF      0.26 us      202.2 uA     62.6 uA
+ff_hot    100   0.39 pF      3.85 pF      0.11 us      810.8 uA     119.4 uA
 ========= ===== ============ ============ ============ ============ ============
 
 The output capacitance is the largest of the four outputs of each kind, held at
-0.6 V and read as Im(Y) / 2 pi f at 10 MHz (it changes by at most 9.3% up to
+0.6 V and read as Im(Y) / 2 pi f at 10 MHz (it changes by at most 10.0% up to
 100 MHz). Each SOURCE pin includes its 4 pF filter capacitor. IDD is the whole
 supply current with every output at 0.6 V, and the quiescent current is IDD
 less the four source currents, which the loads carry. Dip recovery is the
@@ -153,16 +154,16 @@ within 1% of its final current.
 ========= =============== ===============
 Corner    RANGE rising    RANGE falling
 ========= =============== ===============
-tt        1.93 us         3.00 us
+tt        1.92 us         3.00 us
 ss_cold   1.85 us         3.27 us
 ss_hot    2.45 us         3.48 us
 ff_hot    2.15 us         2.88 us
 ========= =============== ===============
 
 The absolute current follows the reference over the corners. The chain bench
-of `signoff run signoff/cinchbias.toml` (extracted array) gives 0.623 times nominal at ss_cold
-(about 12.5 uA and 62 uA) and 1.745 times at ff_hot (about 35 uA and 175 uA), with
-0.997 to 1.001 at tt.
+of `signoff run signoff/cinchbias.toml` (extracted array) gives 0.623 times
+nominal at ss_cold (about 12.5 uA and 62 uA) and 1.745 times at ff_hot (about
+35 uA and 175 uA), with 0.997 to 1.001 at tt.
 
 6 Model
 =======
