@@ -62,8 +62,8 @@ R2           Each leaf schematic is a grid of symbols joined only by net  seriou
 R3           supply.line_pct at 1.82% of 2% at ss_cold in the 100 uA      serious   The reference mirror device feeding every NMOS bank unit is  supply at every corner in both ranges, 1.35% worst (ss_cold,
              range, from the plain PMOS units feeding the NMOS master and           cascoded, and the PMOS units are 4 fingers of 8u/8u          100 uA, extracted array)
              replica
-R4           With each sink's load returned to the aggressed VDD, as a    note      None in the circuit: no current source with this output      outcap bench of the datasheet (sink 0.33 to 0.42 pF, source
-             CML stage's would be, the load current ripples 29% to 64%,             capacitance can hold 3% there, so the ripple row keeps its   3.8 to 4.7 pF with its 4 pF capacitor), datasheet section 5
+R4           With each sink's load returned to the aggressed VDD, as a    note      None in the circuit: no current source with this output      outcap bench of the datasheet (sink 0.31 to 0.40 pF, source
+             CML stage's would be, the load current ripples 29% to 64%,             capacitance can hold 3% there, so the ripple row keeps its   3.8 to 4.6 pF with its 4 pF capacitor), datasheet section 5
              through the load and the sink's own output capacitance                 loads on a quiet supply, and the datasheet will give each
                                                                                     output's capacitance
 R5           The stretch rows are far off: sinks at 0.47 MOhm against 3   open      None before the specification is built; a regulated cascode  rout_stretch (0.47 MOhm, ff_hot, 100 uA) and ripple_stretch
