@@ -102,7 +102,7 @@ C11          The start-up can stall if it acts above the PMOS cascode     medium
 C12          The master cascode headroom depends on the follower size,    low       The plan now gives MNF as 1u/2u at 4 uA                      step and the operating point of the chain
              which the plan did not give
 C13          CI time was estimated above 30 minutes from the ripple and   low       None needed: measured on 8 cores in .ci/run, the chain's     wall times in the README
-             start-up runs on an extracted array                                    sign-off takes 386 s and the array's 81 s, 8 min 15 s in all
+             start-up runs on an extracted array                                    sign-off takes 358 s and the array's 83 s, 7 min 54 s in all
 C14          The plan gave no area section                                low       The area is reported: the array is 14,646 um2 from its LVS,  cb_array.area_um2 in signoff run signoff/cb_array.toml; make
                                                                                     and the whole macro is estimated at 26,362 um2 from the      area, datasheet section 7
                                                                                     device areas of the other blocks

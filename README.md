@@ -103,12 +103,12 @@ make check    # pytest, then signoff run on every configuration in signoff/
 
 `.ci/run` installs make, numpy and pytest, prints signoff/pending and calls
 `make check`, which draws the array with Magic into build/layout first. On
-8 cores, in the last run of `.ci/run` on a clean clone (8 min 15 s in all),
+8 cores, in the last run of `.ci/run` on a clean clone (7 min 54 s in all),
 `signoff run signoff/cinchbias.toml`, with its three planted faults, took
-386 s of wall time, and its longest bench, ripple in the 100 uA range, took
-213 s with the other benches sharing the cores. `signoff run
+358 s of wall time, and its longest bench, ripple in the 100 uA range, took
+200 s with the other benches sharing the cores. `signoff run
 signoff/cb_array.toml`, with DRC, LVS, extraction, the spread and rules
-benches and its planted layout fault, took 81 s.
+benches and its planted layout fault, took 83 s.
 
 Outside CI, `make crossings` runs the array, ratio, step and startup_zero
 benches at the crossings outside the sign-off corners, `make mismatch` runs
