@@ -5,7 +5,7 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
 
-CELLS    := cb_reference cb_bank cb_biasgen cb_filter cb_array
+CELLS    := cb_reference cb_bank cb_biasgen cb_filter cb_array cb_boostn cb_boostp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PICTURES := $(CELLS:%=doc/%.png)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

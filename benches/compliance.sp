@@ -31,8 +31,8 @@ dc Vsweep 0 $&top 5m
 
 let vsink      = v(HS)
 let vsource    = v(HQ)
-let vx_sink0   = v(xdut.xarray.XS0)
-let vx_source0 = v(xdut.xarray.XP0)
+let vx_sink0   = v(xdut.XS0)
+let vx_source0 = v(xdut.XP0)
 let vdd        = v(VDD)
 let sink0   = -i(Vms0)
 let sink1   = -i(Vms1)

@@ -1,10 +1,10 @@
 * cinchbias master loop step bench
 * ----------------------------------------------------------------------------
-* step.sp   NMOS master loop, current step into DBN
+* step.sp   master loops, current step into DBN or out of DBP
 * ----------------------------------------------------------------------------
+.include cells/cinchbias.spice
 .include cells/cinchbias_wires.spice
 
-* The leaves are wired as in the top level, so that the step can enter DBN.
 .param istep = {range > 0.5 ? 0.2u : 0.04u}
 
 * supply and range
@@ -12,17 +12,15 @@ Vdd     VDD    0      {vdd}
 Erange  RIN    0      VDD  0  {range}
 Rrange  RIN    RANGE  1k
 
-xref   VDD 0 PREF NREF                                   cb_reference
-xbank  VDD 0 RANGE PREF NREF DBN VCNR VBNR VBPR VCPR     cb_bank
-xgen   VDD 0 RANGE DBN VCNR VBNR VBPR VCPR               cb_biasgen
-xfilt  VDD 0 VBNR VCNR VBPR VCPR VBN VCN VBP VCP
-+      SOURCE0 SOURCE1 SOURCE2 SOURCE3                   cb_filter
-xarray VDD 0 VBN VCN VBP VCP SINK0 SINK1 SINK2 SINK3
-+      SOURCE0 SOURCE1 SOURCE2 SOURCE3                   cb_array
-xwires VDD 0 PREF NREF DBN VCNR VCPR VBNR VBPR cinchbias_wires
+xdut VDD 0 RANGE SINK0 SINK1 SINK2 SINK3 SOURCE0 SOURCE1 SOURCE2 SOURCE3 cinchbias
 
-* 2% step of the master current at 2 us, 1 ns edge
-Istep   VDD    DBN    pulse(0 {istep} 2u 1n 1n 1 2)
+* 2% step of the master current at 2 us, 1 ns edge, into the NMOS master
+* (side = 0) or out of the PMOS master (side = 1)
+.param side  = 0
+.param stepn = {side > 0.5 ? 0 : istep}
+.param stepp = {side > 0.5 ? istep : 0}
+Istepn  VDD       xdut.DBN  pulse(0 {stepn} 2u 1n 1n 1 2)
+Istepp  xdut.DBP  0         pulse(0 {stepp} 2u 1n 1n 1 2)
 
 * outputs held at 0.6 V
 Vhold  HOLD  0  0.6
@@ -36,13 +34,14 @@ Vmq2   SOURCE2  HOLD  0
 Vmq3   SOURCE3  HOLD  0
 
 .control
-save v(VBNR)
+save v(xdut.VBNR) v(xdut.VBPR)
 tran 1n 6u 0 2n
 
-let vbnr = v(VBNR)
+let vbnr = v(xdut.VBNR)
+let vbpr = v(xdut.VBPR)
 
 set wr_singlescale
 set wr_vecnames
-wrdata step.dat vbnr
+wrdata step.dat vbnr vbpr
 .endc
 .end

@@ -11,9 +11,9 @@ W/L 600 for a low Vdsat} 400 40 0 0 0.25 0.25 {}
 T {forty 10u fingers
 weak inversion keeps
 the Vdsat low when hot} 400 145 0 0 0.25 0.25 {}
-T {twenty 10u fingers
-L = 3u holds VX against
-the output swing} 400 405 0 0 0.25 0.25 {}
+T {twenty 10u fingers, gate
+driven by the output's own
+booster from VCN} 400 405 0 0 0.25 0.25 {}
 T {forty 10u fingers
 W/L 133 for a low Vdsat,
 L = 3u against DIBL} 400 500 0 0 0.25 0.25 {}
@@ -29,14 +29,6 @@ N 40 0 220 0 {}
 N 220 0 640 0 {}
 N 640 0 1060 0 {}
 N 1060 0 1480 0 {}
-N 40 215 220 215 {}
-N 220 215 640 215 {}
-N 640 215 1060 215 {}
-N 1060 215 1480 215 {}
-N 40 355 220 355 {}
-N 220 355 640 355 {}
-N 640 355 1060 355 {}
-N 1060 355 1480 355 {}
 N 40 575 220 575 {}
 N 220 575 640 575 {}
 N 640 575 1060 575 {}
@@ -108,9 +100,7 @@ N 1480 520 1480 575 {}
 C {devices/iopin.sym} 40 -20 0 1 {name=p1 lab=VDD sim_pinnumber=1}
 C {devices/iopin.sym} 40 640 0 1 {name=p2 lab=VSS sim_pinnumber=2}
 C {devices/iopin.sym} 40 575 0 1 {name=p3 lab=VBN sim_pinnumber=3}
-C {devices/iopin.sym} 40 355 0 1 {name=p4 lab=VCN sim_pinnumber=4}
-C {devices/iopin.sym} 40 0 0 1 {name=p5 lab=VBP sim_pinnumber=5}
-C {devices/iopin.sym} 40 215 0 1 {name=p6 lab=VCP sim_pinnumber=6}
+C {devices/iopin.sym} 40 0 0 1 {name=p5 lab=VBP sim_pinnumber=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 60 0 0 {name=MP0
 l=0.5u
 w=300u
@@ -125,8 +115,8 @@ ng=40
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/iopin.sym} 260 260 0 0 {name=p11 lab=SOURCE0 sim_pinnumber=11}
-C {devices/iopin.sym} 260 330 0 0 {name=p7 lab=SINK0 sim_pinnumber=7}
+C {devices/iopin.sym} 260 260 0 0 {name=p11 lab=SOURCE0 sim_pinnumber=25}
+C {devices/iopin.sym} 260 330 0 0 {name=p7 lab=SINK0 sim_pinnumber=21}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 420 0 0 {name=MC0
 l=3u
 w=200u
@@ -155,8 +145,8 @@ ng=40
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/iopin.sym} 680 260 0 0 {name=p12 lab=SOURCE1 sim_pinnumber=12}
-C {devices/iopin.sym} 680 330 0 0 {name=p8 lab=SINK1 sim_pinnumber=8}
+C {devices/iopin.sym} 680 260 0 0 {name=p12 lab=SOURCE1 sim_pinnumber=26}
+C {devices/iopin.sym} 680 330 0 0 {name=p8 lab=SINK1 sim_pinnumber=22}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 420 0 0 {name=MC1
 l=3u
 w=200u
@@ -185,8 +175,8 @@ ng=40
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/iopin.sym} 1100 260 0 0 {name=p13 lab=SOURCE2 sim_pinnumber=13}
-C {devices/iopin.sym} 1100 330 0 0 {name=p9 lab=SINK2 sim_pinnumber=9}
+C {devices/iopin.sym} 1100 260 0 0 {name=p13 lab=SOURCE2 sim_pinnumber=27}
+C {devices/iopin.sym} 1100 330 0 0 {name=p9 lab=SINK2 sim_pinnumber=23}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 420 0 0 {name=MC2
 l=3u
 w=200u
@@ -215,8 +205,8 @@ ng=40
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/iopin.sym} 1520 260 0 0 {name=p14 lab=SOURCE3 sim_pinnumber=14}
-C {devices/iopin.sym} 1520 330 0 0 {name=p10 lab=SINK3 sim_pinnumber=10}
+C {devices/iopin.sym} 1520 260 0 0 {name=p14 lab=SOURCE3 sim_pinnumber=28}
+C {devices/iopin.sym} 1520 330 0 0 {name=p10 lab=SINK3 sim_pinnumber=24}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 420 0 0 {name=MC3
 l=3u
 w=200u
@@ -231,19 +221,27 @@ ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 260 110 0 1 {name=l0 sig_type=std_logic lab=XP0}
+C {devices/iopin.sym} 260 110 0 1 {name=p0x lab=XP0 sim_pinnumber=17}
 C {devices/lab_pin.sym} 340 160 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 340 420 0 1 {name=l2 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 260 470 0 1 {name=l3 sig_type=std_logic lab=XS0}
-C {devices/lab_pin.sym} 680 110 0 1 {name=l4 sig_type=std_logic lab=XP1}
+C {devices/iopin.sym} 260 470 0 1 {name=p3x lab=XS0 sim_pinnumber=13}
+C {devices/iopin.sym} 680 110 0 1 {name=p4x lab=XP1 sim_pinnumber=18}
 C {devices/lab_pin.sym} 760 160 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 760 420 0 1 {name=l6 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 680 470 0 1 {name=l7 sig_type=std_logic lab=XS1}
-C {devices/lab_pin.sym} 1100 110 0 1 {name=l8 sig_type=std_logic lab=XP2}
+C {devices/iopin.sym} 680 470 0 1 {name=p7x lab=XS1 sim_pinnumber=14}
+C {devices/iopin.sym} 1100 110 0 1 {name=p8x lab=XP2 sim_pinnumber=19}
 C {devices/lab_pin.sym} 1180 160 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1180 420 0 1 {name=l10 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1100 470 0 1 {name=l11 sig_type=std_logic lab=XS2}
-C {devices/lab_pin.sym} 1520 110 0 1 {name=l12 sig_type=std_logic lab=XP3}
+C {devices/iopin.sym} 1100 470 0 1 {name=p11x lab=XS2 sim_pinnumber=15}
+C {devices/iopin.sym} 1520 110 0 1 {name=p12x lab=XP3 sim_pinnumber=20}
 C {devices/lab_pin.sym} 1600 160 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1600 420 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1520 470 0 1 {name=l15 sig_type=std_logic lab=XS3}
+C {devices/iopin.sym} 1520 470 0 1 {name=p15x lab=XS3 sim_pinnumber=16}
+C {devices/iopin.sym} 220 215 1 0 {name=pq0 lab=VCP0 sim_pinnumber=9}
+C {devices/iopin.sym} 220 355 3 0 {name=pc0 lab=VCN0 sim_pinnumber=5}
+C {devices/iopin.sym} 640 215 1 0 {name=pq1 lab=VCP1 sim_pinnumber=10}
+C {devices/iopin.sym} 640 355 3 0 {name=pc1 lab=VCN1 sim_pinnumber=6}
+C {devices/iopin.sym} 1060 215 1 0 {name=pq2 lab=VCP2 sim_pinnumber=11}
+C {devices/iopin.sym} 1060 355 3 0 {name=pc2 lab=VCN2 sim_pinnumber=7}
+C {devices/iopin.sym} 1480 215 1 0 {name=pq3 lab=VCP3 sim_pinnumber=12}
+C {devices/iopin.sym} 1480 355 3 0 {name=pc3 lab=VCN3 sim_pinnumber=8}

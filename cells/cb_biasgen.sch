@@ -5,12 +5,24 @@ V {}
 S {}
 E {}
 T {cb_biasgen
-wide-swing cascode bias, master and replica} 1040 1225 0 0 0.5 0.5 {}
+regulated masters and VX references} 1040 1225 0 0 0.5 0.5 {}
 T {range inverter for
 the PMOS replica
 switch} 60 500 0 0 0.3 0.3 {}
 T {one tenth of an output,
-plain wide-swing master} 500 430 0 1 0.3 0.3 {}
+cascode gate from its booster} 500 430 0 1 0.3 0.3 {}
+T {NMOS then PMOS follower
+hold VBPR over DBP by a
+shift that grows when hot,
+so MPC stays saturated} 130 410 0 0 0.3 0.3 {}
+T {1 uA, a tenth
+of the reference} 480 60 0 0 0.25 0.25 {}
+T {PTAT drop of
+the shift} 480 175 0 0 0.25 0.25 {}
+T {1 uA, half a
+bank unit} 170 330 0 0 0.25 0.25 {}
+T {1.5 pF, dominant pole
+of the PMOS master loop} 700 585 0 0 0.3 0.3 {}
 T {Follower holds DBN one Vgs
 above VBNR, so MNC stays
 saturated when hot.} 300 565 0 0 0.3 0.3 {}
@@ -24,12 +36,12 @@ T {shorts RN2 and RP4
 in the 100 uA range} 620 950 0 0 0.3 0.3 {}
 T {shorts RP2 and RH2
 in the 100 uA range} 690 150 0 0 0.3 0.3 {}
-T {cascode finger copy at
-five times its density} 1140 455 0 0 0.3 0.3 {}
+T {VXP reference, VDD less
+the string's drop} 1040 455 0 0 0.3 0.3 {}
 T {same VX scheme as the NMOS replica,
 resistors over n-well at VDD} 1150 228 0 0 0.3 0.3 {}
-T {cascode finger copy at
-twice its density} 1140 765 0 0 0.3 0.3 {}
+T {VXN reference, the
+string's drop over VSS} 1040 765 0 0 0.3 0.3 {}
 T {rppd plus rhigh sets VX. The rhigh share cancels the part
 of the constant-gm current rising faster than T, so VX keeps
 50 mV or more over the bottom Vdsat at both temperature ends.} 1150 933 0 0 0.3 0.3 {}
@@ -38,10 +50,7 @@ N 1000 100 1000 140 {}
 N 1000 200 1000 240 {}
 N 1000 300 1000 340 {}
 N 1000 400 1000 440 {}
-N 1000 470 1070 470 {}
 N 1000 500 1000 530 {}
-N 1000 530 960 530 {}
-N 960 530 960 470 {}
 N 830 200 1000 200 {}
 N 830 260 830 400 {}
 N 830 400 1000 400 {}
@@ -50,15 +59,9 @@ N 790 230 760 230 {}
 N 670 380 670 0 {}
 N 670 410 670 440 {}
 N 670 470 600 470 {}
-N 710 470 960 470 {}
 N 670 500 670 540 {}
-N 670 540 520 540 {}
-N 520 540 520 380 {}
 N 520 380 630 380 {}
-N 1000 780 1070 780 {}
 N 1000 750 1000 720 {}
-N 1000 720 960 720 {}
-N 960 720 960 780 {}
 N 1000 810 1000 850 {}
 N 1000 910 1000 950 {}
 N 1000 1010 1000 1050 {}
@@ -69,7 +72,6 @@ N 830 910 830 1010 {}
 N 830 1010 1000 1010 {}
 N 830 880 900 880 {}
 N 790 880 760 880 {}
-N 600 780 960 780 {}
 N 560 780 490 780 {}
 N 560 810 560 840 {}
 N 560 870 560 1300 {}
@@ -94,7 +96,7 @@ N 40 0 1000 0 {}
 N 40 1300 1000 1300 {}
 C {sg13g2_pr/rppd.sym} 1000 70 0 0 {name=RP1
 w=0.5u
-l=1.5u
+l=2.1u
 b=0
 m=1
 model=rppd
@@ -102,7 +104,7 @@ body=VDD
 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1000 170 0 0 {name=RH1
 w=0.5u
-l=3.2u
+l=4.5u
 b=0
 m=1
 model=rhigh
@@ -110,7 +112,7 @@ body=VDD
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1000 270 0 0 {name=RP2
 w=0.5u
-l=36u
+l=51.1u
 b=0
 m=1
 model=rppd
@@ -118,26 +120,16 @@ body=VDD
 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1000 370 0 0 {name=RH2
 w=0.5u
-l=12.6u
+l=17.9u
 b=0
 m=1
 model=rhigh
 body=VDD
 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 470 0 0 {name=MPR
-l=0.3u
-w=8u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
 C {devices/lab_pin.sym} 1000 120 0 0 {name=l1 sig_type=std_logic lab=XPB}
 C {devices/lab_pin.sym} 1000 220 0 0 {name=l2 sig_type=std_logic lab=XPA}
 C {devices/lab_pin.sym} 1000 320 0 0 {name=l3 sig_type=std_logic lab=XPC}
-C {devices/lab_pin.sym} 1000 420 0 0 {name=l4 sig_type=std_logic lab=XPR}
-C {devices/lab_pin.sym} 1070 470 0 1 {name=l5 sig_type=std_logic lab=VDD}
-C {devices/iopin.sym} 1000 530 0 0 {name=p1 lab=VCPR sim_pinnumber=8}
+C {devices/iopin.sym} 1000 530 0 0 {name=p1 lab=VXPR sim_pinnumber=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 810 230 0 0 {name=SP
 l=0.5u
 w=4u
@@ -164,21 +156,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 670 425 0 0 {name=l8 sig_type=std_logic lab=XPM}
+C {devices/iopin.sym} 670 425 0 1 {name=p10 lab=XPM sim_pinnumber=12}
 C {devices/lab_pin.sym} 600 470 0 0 {name=l9 sig_type=std_logic lab=VDD}
-C {devices/iopin.sym} 670 540 0 0 {name=p2 lab=VBPR sim_pinnumber=7}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 780 0 0 {name=MNR
-l=3u
-w=10u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1070 780 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {devices/iopin.sym} 670 540 0 0 {name=p2 lab=DBP sim_pinnumber=13}
 C {sg13g2_pr/rhigh.sym} 1000 880 0 0 {name=RN2
 w=0.5u
-l=18.5u
+l=24.4u
 b=0
 m=1
 model=rhigh
@@ -186,7 +169,7 @@ body=VSS
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1000 980 0 0 {name=RP4
 w=0.5u
-l=16.5u
+l=21.8u
 b=0
 m=1
 model=rppd
@@ -194,7 +177,7 @@ body=VSS
 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1000 1080 0 0 {name=RH3
 w=0.5u
-l=4.8u
+l=6.3u
 b=0
 m=1
 model=rhigh
@@ -202,14 +185,13 @@ body=VSS
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1000 1180 0 0 {name=RP3
 w=0.5u
-l=1.6u
+l=2.1u
 b=0
 m=1
 model=rppd
 body=VSS
 spiceprefix=X}
-C {devices/iopin.sym} 1000 720 0 0 {name=p3 lab=VCNR sim_pinnumber=5}
-C {devices/lab_pin.sym} 1000 830 0 0 {name=l11 sig_type=std_logic lab=XNR}
+C {devices/iopin.sym} 1000 720 0 0 {name=p3 lab=VXNR sim_pinnumber=5}
 C {devices/lab_pin.sym} 1000 930 0 0 {name=l12 sig_type=std_logic lab=XND}
 C {devices/lab_pin.sym} 1000 1030 0 0 {name=l13 sig_type=std_logic lab=XNA}
 C {devices/lab_pin.sym} 1000 1130 0 0 {name=l14 sig_type=std_logic lab=XNB}
@@ -240,7 +222,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 490 780 0 0 {name=l17 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 560 825 0 1 {name=l18 sig_type=std_logic lab=XNM}
+C {devices/iopin.sym} 560 825 0 0 {name=p12 lab=XNM sim_pinnumber=10}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 1 {name=MNF
 l=2u
 w=1u
@@ -279,3 +261,91 @@ C {devices/iopin.sym} -20 620 0 1 {name=p6 lab=RANGE sim_pinnumber=3}
 C {devices/lab_pin.sym} 80 670 0 1 {name=l21 sig_type=std_logic lab=RANGEB}
 C {devices/iopin.sym} 40 0 0 1 {name=p7 lab=VDD sim_pinnumber=1}
 C {devices/iopin.sym} 40 1300 0 1 {name=p8 lab=VSS sim_pinnumber=2}
+N 1000 440 1000 500 {}
+N 1000 750 1000 810 {}
+N 710 470 760 470 {}
+N 600 780 650 780 {}
+C {devices/iopin.sym} 760 470 0 0 {name=p9 lab=VCPM sim_pinnumber=11}
+C {devices/iopin.sym} 650 780 0 0 {name=p11 lab=VCNM sim_pinnumber=9}
+N 460 70 460 0 {}
+N 460 130 460 160 {}
+N 460 100 500 100 {}
+N 460 220 460 250 {}
+N 460 280 490 280 {}
+N 490 280 490 250 {}
+N 490 250 460 250 {}
+N 460 310 460 340 {}
+N 520 380 520 145 {}
+N 520 145 460 145 {}
+N 520 380 520 400 {}
+N 360 170 360 0 {}
+N 360 230 360 270 {}
+N 360 250 400 250 {}
+N 400 250 400 280 {}
+N 400 280 420 280 {}
+N 360 330 360 350 {}
+N 360 200 380 200 {}
+N 360 300 380 300 {}
+N 300 200 320 200 {}
+N 300 300 320 300 {}
+N 420 100 400 100 {}
+N 670 540 670 570 {}
+N 670 630 670 650 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 100 0 0 {name=MPS
+l=8u
+w=16u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/rppd.sym} 460 190 0 0 {name=RL
+w=0.5u
+l=240u
+b=0
+m=1
+model=rppd
+body=VSS
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 280 0 0 {name=MPL
+l=1u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 200 0 0 {name=MNL
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 300 0 0 {name=MNS
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 670 600 0 0 {name=CDP
+w=32u
+l=32u
+m=1
+model=cap_cmim
+spiceprefix=X}
+C {devices/lab_pin.sym} 500 100 0 1 {name=l30 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 460 340 0 0 {name=l31 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 380 200 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 380 300 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 360 350 0 0 {name=l34 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 200 0 0 {name=l35 sig_type=std_logic lab=DBP}
+C {devices/lab_pin.sym} 670 650 0 0 {name=l36 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 380 250 0 0 {name=l37 sig_type=std_logic lab=SL}
+C {devices/lab_wire.sym} 480 250 0 0 {name=l38 sig_type=std_logic lab=SP}
+C {devices/iopin.sym} 520 400 0 0 {name=p13 lab=VBPR sim_pinnumber=7}
+C {devices/iopin.sym} 400 100 0 1 {name=p14 lab=PREF sim_pinnumber=14}
+C {devices/iopin.sym} 300 300 0 1 {name=p15 lab=NREF sim_pinnumber=15}

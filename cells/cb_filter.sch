@@ -29,11 +29,11 @@ N 900 100 900 120 {lab=VBN}
 N 900 180 900 200 {lab=VSS}
 N 0 200 900 200 {lab=VSS}
 N 900 200 900 220 {lab=VSS}
-N 900 280 900 360 {lab=VCN}
-N 0 260 720 260 {lab=VCNR}
-N 720 260 720 300 {lab=VCNR}
-N 720 360 900 360 {lab=VCN}
-N 900 360 1300 360 {lab=VCN}
+N 900 280 900 360 {lab=VXN}
+N 0 260 720 260 {lab=VXNR}
+N 720 260 720 300 {lab=VXNR}
+N 720 360 900 360 {lab=VXN}
+N 900 360 1300 360 {lab=VXN}
 N 0 460 720 460 {lab=VBPR}
 N 720 460 720 500 {lab=VBPR}
 N 720 560 900 560 {lab=VBP}
@@ -42,11 +42,11 @@ N 900 560 900 580 {lab=VBP}
 N 900 640 900 660 {lab=VDD}
 N 0 660 900 660 {lab=VDD}
 N 900 660 900 680 {lab=VDD}
-N 900 740 900 820 {lab=VCP}
-N 0 720 720 720 {lab=VCPR}
-N 720 720 720 760 {lab=VCPR}
-N 720 820 900 820 {lab=VCP}
-N 900 820 1300 820 {lab=VCP}
+N 900 740 900 820 {lab=VXP}
+N 0 720 720 720 {lab=VXPR}
+N 720 720 720 760 {lab=VXPR}
+N 720 820 900 820 {lab=VXP}
+N 900 820 1300 820 {lab=VXP}
 N 1300 920 900 920 {lab=SOURCE0}
 N 900 980 900 1000 {lab=VSS}
 N 900 1000 780 1000 {lab=VSS}
@@ -66,13 +66,13 @@ N 780 1240 780 1360 {lab=VSS}
 C {devices/iopin.sym} 0 660 0 1 {name=p1 lab=VDD sim_pinnumber=1}
 C {devices/iopin.sym} 0 200 0 1 {name=p2 lab=VSS sim_pinnumber=2}
 C {devices/iopin.sym} 0 0 0 1 {name=p3 lab=VBNR sim_pinnumber=3}
-C {devices/iopin.sym} 0 260 0 1 {name=p4 lab=VCNR sim_pinnumber=4}
+C {devices/iopin.sym} 0 260 0 1 {name=p4 lab=VXNR sim_pinnumber=4}
 C {devices/iopin.sym} 0 460 0 1 {name=p5 lab=VBPR sim_pinnumber=5}
-C {devices/iopin.sym} 0 720 0 1 {name=p6 lab=VCPR sim_pinnumber=6}
+C {devices/iopin.sym} 0 720 0 1 {name=p6 lab=VXPR sim_pinnumber=6}
 C {devices/iopin.sym} 1300 100 0 0 {name=p7 lab=VBN sim_pinnumber=7}
-C {devices/iopin.sym} 1300 360 0 0 {name=p8 lab=VCN sim_pinnumber=8}
+C {devices/iopin.sym} 1300 360 0 0 {name=p8 lab=VXN sim_pinnumber=8}
 C {devices/iopin.sym} 1300 560 0 0 {name=p9 lab=VBP sim_pinnumber=9}
-C {devices/iopin.sym} 1300 820 0 0 {name=p10 lab=VCP sim_pinnumber=10}
+C {devices/iopin.sym} 1300 820 0 0 {name=p10 lab=VXP sim_pinnumber=10}
 C {devices/iopin.sym} 1300 920 0 0 {name=p11 lab=SOURCE0 sim_pinnumber=11}
 C {devices/iopin.sym} 1300 1040 0 0 {name=p12 lab=SOURCE1 sim_pinnumber=12}
 C {devices/iopin.sym} 1300 1160 0 0 {name=p13 lab=SOURCE2 sim_pinnumber=13}

@@ -144,6 +144,24 @@ def ripple_pct(t, y, t0, t1):
     return 100 * peak_to_peak(t, y, t0, t1) / abs(mean)
 
 
+def square_pct(t, y, t0, t1, period):
+    # From a quarter to nine tenths of each half period, so the edge spikes
+    # and the samples next to the edges are left out
+    t, y = _pair(t, y)
+    inside = window(t, t0, t1)
+    mean = _time_mean(t[inside], y[inside])
+    if mean == 0:
+        raise MeasureError("zero mean, square component undefined")
+    grid = np.linspace(t0, t1, int(round((t1 - t0) / period)) * 400 + 1)
+    level = np.interp(grid, t, y)
+    phase = np.mod(grid - t0, period) / period
+    high = level[(phase > 0.25) & (phase < 0.45)]
+    low = level[(phase > 0.75) & (phase < 0.95)]
+    if len(high) == 0 or len(low) == 0:
+        raise MeasureError(f"window {t0:g} to {t1:g} holds no whole period")
+    return float(100 * abs(np.mean(high) - np.mean(low)) / abs(mean))
+
+
 def settle_time(t, y, t_start, band=0.01, final=None):
     t, y = _pair(t, y)
     slack = _slack(t)
@@ -205,6 +223,25 @@ def overshoot_pct(t, y, t_step):
     # furthest excursion past the final value, in the direction of the step
     beyond = (y[after] - final) / change
     return float(max(100 * np.max(beyond), 0.0))
+
+
+def rebound_pct(t, y, t_step):
+    # Swing past the final value after the largest departure from it, over
+    # that departure. A kick that dies away gives 0, ringing gives the
+    # ratio of the second peak to the first.
+    t, y = _pair(t, y)
+    after = t > t_step
+    if np.count_nonzero(after) < 2:
+        raise MeasureError(f"step at {t_step:g} leaves fewer than 2 points after it")
+    tail = t >= t[-1] - 0.1 * (t[-1] - t_step)
+    final = _time_mean(t[tail], y[tail])
+    departure = y[after] - final
+    peak = int(np.argmax(np.abs(departure)))
+    if departure[peak] == 0:
+        raise MeasureError("the step moves nothing, rebound undefined")
+    sign = np.sign(departure[peak])
+    rebound = np.max(-sign * departure[peak:])
+    return float(max(100 * rebound / abs(departure[peak]), 0.0))
 
 
 # ----------------------------------------------------------------------------

@@ -34,17 +34,22 @@ Erange  RIN    0      VDD  0  {range}
 Rrange  RIN    RANGE  1k
 """
 
-# reference, bank and generator, with the master currents brought out
+# Reference, bank, generator and the two master boosters, with the master
+# currents brought out. The boosters take the unfiltered references, which
+# carry the same DC voltage as the filtered ones.
 BLOCKS = """\
 * cinchbias model blocks
 .include {header}
 .include {netlist}
 {supply}
 xref   VDD 0 PREF NREF                                   cb_reference
-xbank  VDD 0 RANGE PREF NREF DBNB VCNR VBNR VBPRB VCPR   cb_bank
-xgen   VDD 0 RANGE DBN VCNR VBNR VBPR VCPR               cb_biasgen
+xbank  VDD 0 RANGE PREF NREF DBNB VXNR VBNR DBPB VXPR    cb_bank
+xgen   VDD 0 RANGE DBN VXNR VBNR VBPR VXPR
++      VCNM XNM VCPM XPM DBP PREF NREF                   cb_biasgen
+xbnm   VDD 0 PREF VXNR XNM VCNM                          cb_boostn
+xbpm   VDD 0 PREF NREF VXPR XPM VCPM                     cb_boostp
 Vmn    DBNB  DBN    0
-Vmp    VBPR  VBPRB  0
+Vmp    DBP   DBPB   0
 
 .control
 dc Vdd {low} {high} 0.01

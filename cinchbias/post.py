@@ -21,13 +21,14 @@ from cinchbias.measure import MeasureError
 SINKS   = [f"sink{index}" for index in range(4)]
 SOURCES = [f"source{index}" for index in range(4)]
 OUTPUTS = SINKS + SOURCES
-GATES   = ["vbn", "vcn", "vbp", "vcp"]
+GATES   = ["vbn", "vbp", "vcn0", "vcp0"]
 
 NOMINAL         = {0: 20e-6, 1: 100e-6}     # A per output, by RANGE
 STARTUP_NOMINAL = 100e-6                    # A, startup bench runs in RANGE=1
 
 CHAIN_WINDOW    = 5e-6                      # s
 RIPPLE_WINDOW   = 100e-9                    # s
+RIPPLE_PERIOD   = 10e-9                     # s, supply square
 STARTUP_WINDOW  = 1e-6                      # s
 SETTLE_BAND     = 0.01
 STEP_TIME       = 2e-6                      # s
@@ -70,7 +71,7 @@ class Run:
         self.path = self.folder / f"{options.bench}.dat"
 
     def parameter(self, name):
-        value = getattr(self.options, name)
+        value = getattr(self.options, name, None)
         if value is None:
             value = os.environ.get(f"SIGNOFF_{name.upper()}")
         if value is None or not value.strip():
@@ -83,6 +84,12 @@ class Run:
         if not math.isfinite(number):
             raise SetupError(f"parameter {name} = '{value}' is not a number")
         return number
+
+    def option(self, name, default):
+        if getattr(self.options, name, None) is None and \
+                os.environ.get(f"SIGNOFF_{name.upper()}") is None:
+            return default
+        return self.parameter(name)
 
     def nominal(self):
         value = self.parameter("range")
@@ -177,13 +184,29 @@ def ripple(run):
     data = run.columns("time", *OUTPUTS, *GATES, "vsource0")
     t = data["time"]
     t0, t1 = last(t, RIPPLE_WINDOW)
+    middle = 0.5 * (t0 + t1)
 
-    figures = [("ripple_pct", measure.ripple_pct(t, data[name], t0, t1))
-               for name in OUTPUTS]
-    figures += [(f"gate_ripple_mv_{name}", 1e3 * measure.peak_to_peak(t, data[name], t0, t1))
-                for name in GATES]
-    figures.append(("node_ripple_mv_source0",
-                    1e3 * measure.peak_to_peak(t, data["vsource0"], t0, t1)))
+    # Held outputs see the edges of their own output capacitance, so their
+    # figures are kept apart from the rppd-loaded ripple of the row.
+    if run.option("held", 0) > 0.5:
+        figures = [("held_ripple_pct", measure.ripple_pct(t, data[name], t0, t1))
+                   for name in OUTPUTS]
+        figures += [("held_square_pct", measure.square_pct(t, data[name], t0, t1, RIPPLE_PERIOD))
+                    for name in OUTPUTS]
+    else:
+        figures = [("ripple_pct", measure.ripple_pct(t, data[name], t0, t1))
+                   for name in OUTPUTS]
+        figures += [(f"gate_ripple_mv_{name}", 1e3 * measure.peak_to_peak(t, data[name], t0, t1))
+                    for name in GATES]
+        figures.append(("node_ripple_mv_source0",
+                        1e3 * measure.peak_to_peak(t, data["vsource0"], t0, t1)))
+
+    # drift of each output across the window, first half against second
+    for name in OUTPUTS:
+        level = measure.window_mean(t, data[name], t0, t1)
+        change = (measure.window_mean(t, data[name], middle, t1)
+                  - measure.window_mean(t, data[name], t0, middle))
+        figures.append(("drift_pct", 100 * abs(change) / abs(level)))
     return figures
 
 
@@ -197,14 +220,26 @@ def startup(run):
 
     settle = measure.settle_time(t, data["vref"], ramp, band=SETTLE_BAND)
     figures = [("settle_us", 1e6 * settle)]
-    figures += [("iout_norm", measure.window_mean(t, data[name], t0, t1) / STARTUP_NOMINAL)
-                for name in OUTPUTS]
+    finals = {name: measure.window_mean(t, data[name], t0, t1) for name in OUTPUTS}
+    figures += [("iout_norm", finals[name] / STARTUP_NOMINAL) for name in OUTPUTS]
+
+    # outputs against their own final current, slowest last
+    outputs = [measure.settle_time(t, data[name], ramp, band=SETTLE_BAND, final=finals[name])
+               for name in OUTPUTS]
+    figures.append(("out_settle_us", 1e6 * max(outputs)))
     return figures
 
 
 def step(run):
-    data = run.columns("time", "vbnr")
-    return [("overshoot_pct", measure.overshoot_pct(data["time"], data["vbnr"], STEP_TIME))]
+    line = "vbpr" if run.option("side", 0) > 0.5 else "vbnr"
+    data = run.columns("time", line)
+    return [("overshoot_pct", measure.overshoot_pct(data["time"], data[line], STEP_TIME))]
+
+
+def boost_loop(run):
+    data = run.columns("time", "vcn0", "vcp0")
+    return [("rebound_pct", measure.rebound_pct(data["time"], data[name], STEP_TIME))
+            for name in ("vcn0", "vcp0")]
 
 
 def mismatch(run):
@@ -325,6 +360,7 @@ BENCHES = {
     "startup":        startup,
     "mismatch":       mismatch,
     "step":           step,
+    "boost_loop":     boost_loop,
     "outcap":         outcap,
     "range_step":     range_step,
     "dip":            dip,
@@ -344,6 +380,8 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder (default SIGNOFF_DIR)")
     parser.add_argument("--range", help="0 or 1 (default SIGNOFF_RANGE)")
     parser.add_argument("--ramp", help="supply ramp in s (default SIGNOFF_RAMP)")
+    parser.add_argument("--held", help="1 for held outputs in ripple (default SIGNOFF_HELD or 0)")
+    parser.add_argument("--side", help="1 for the PMOS master in step (default SIGNOFF_SIDE or 0)")
     options = parser.parse_args(argv)
 
     # Every figure is computed before the first is printed, so a failed bench prints none

@@ -291,6 +291,31 @@ def test_overshoot_of_damped_step_is_zero():
     assert measure.overshoot_pct(t, y, 2e-6) == 0.0
 
 
+@pytest.mark.parametrize("kick", [0.004, -0.004])
+def test_rebound_of_kicked_second_order(kick):
+    # a kick that rings down as zeta 0.4 swings back past the final value by
+    # sqrt(1 - zeta^2) exp(-zeta (pi - atan(zeta / sqrt(1 - zeta^2))) / sqrt(1 - zeta^2)), 27.8%
+    t = np.linspace(0, 10e-6, 20001)
+    tau = np.clip(t - 2e-6, 0, None)
+    zeta, omega = 0.4, 2 * np.pi * 2e6
+    root = np.sqrt(1 - zeta ** 2)
+    ring = kick * np.exp(-zeta * omega * tau) * np.cos(omega * root * tau)
+    y = 0.4 + 0.001 + np.where(t > 2e-6, ring, -0.001)
+    assert measure.rebound_pct(t, y, 2e-6) == pytest.approx(27.85, abs=0.1)
+
+
+def test_rebound_of_decaying_kick_is_zero():
+    t = np.linspace(0, 10e-6, 2001)
+    y = 0.4 + np.where(t > 2e-6, 0.003 * np.exp(-(t - 2e-6) / 0.2e-6) - 0.0005, 0.0)
+    assert measure.rebound_pct(t, y, 2e-6) == 0.0
+
+
+def test_rebound_needs_a_record_after_the_step():
+    t = np.linspace(0, 2e-6, 101)
+    with pytest.raises(measure.MeasureError, match="fewer than 2 points"):
+        measure.rebound_pct(t, np.full_like(t, 0.3), 2e-6)
+
+
 def test_overshoot_needs_a_step():
     t = np.linspace(0, 10e-6, 101)
     with pytest.raises(measure.MeasureError, match="moves nothing"):

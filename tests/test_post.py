@@ -118,10 +118,33 @@ def test_ripple():
     found = figures(post("ripple", "ripple"))
     assert values(found, "ripple_pct") == pytest.approx([1, 2, 3, 4, 0.5, 1, 1.5, 2])
     assert values(found, "gate_ripple_mv_vbn") == pytest.approx([2.0])
-    assert values(found, "gate_ripple_mv_vcn") == pytest.approx([1.0])
     assert values(found, "gate_ripple_mv_vbp") == pytest.approx([4.0])
-    assert values(found, "gate_ripple_mv_vcp") == pytest.approx([0.5])
+    assert values(found, "gate_ripple_mv_vcn0") == pytest.approx([1.0])
+    assert values(found, "gate_ripple_mv_vcp0") == pytest.approx([0.5])
     assert values(found, "node_ripple_mv_source0") == pytest.approx([8.0])
+
+    # whole pattern periods in each half of the window
+    assert values(found, "drift_pct") == pytest.approx([0.0] * 8, abs=1e-9)
+    assert values(found, "held_ripple_pct") == []
+
+
+def test_ripple_held():
+    found = figures(post("ripple", "ripple_held", held="1"))
+    square = [1, 2, 3, 4, 5, 6, 7, 8]
+    drift = [0.016, 0.014, 0.012, 0.010, 0.008, 0.006, 0.004, 0.002]
+
+    # square of 2a less the drift between the two sampled spans, 0.05 d
+    assert values(found, "held_square_pct") == pytest.approx(
+        [100 * (0.02 * a - 0.05 * d) for a, d in zip(square, drift)], abs=2e-3)
+
+    # drift of d per 100 ns over 50 ns between the two halves
+    assert values(found, "drift_pct") == pytest.approx([50 * d for d in drift], abs=1e-3)
+
+    # spikes included: 2a + 0.4 of swing, plus the drift between the falling
+    # spike at 405 ns and the rising one at 500 ns
+    assert values(found, "held_ripple_pct") == pytest.approx(
+        [100 * (0.02 * a + 0.4 + 0.95 * d) for a, d in zip(square, drift)], abs=0.01)
+    assert values(found, "ripple_pct") == []
 
 
 def test_startup():
@@ -129,6 +152,14 @@ def test_startup():
     assert values(found, "settle_us") == pytest.approx([1.8])
     assert values(found, "iout_norm") == pytest.approx(
         [1.01, 0.99, 1.02, 0.98, 1.005, 0.995, 1.015, 0.985])
+
+    # sink0 last leaves the band at 8 us and enters it two thirds of a step on
+    assert values(found, "out_settle_us") == pytest.approx([8 + 1 / 3 - 1])
+
+
+def test_startup_slowest_last():
+    found = figures(post("startup", "startup_last", ramp="1e-06"))
+    assert values(found, "out_settle_us") == pytest.approx([8 + 1 / 3 - 1])
 
 
 def test_startup_constant_supply():
@@ -303,6 +334,41 @@ def test_step_overshoot(tmp_path):
     (tmp_path / "step.dat").write_text("\n".join(["time vbnr", *rows]) + "\n")
     found = figures(post("step", None, "--dir", str(tmp_path)))
     assert values(found, "overshoot_pct") == pytest.approx([25.0], abs=1e-6)
+
+
+def test_step_side(tmp_path):
+    # the PMOS line falls 10 mV and overshoots by 1 mV, the NMOS line is flat
+    times = [0, 1e-6, 2e-6, 2.5e-6, 3e-6, 4e-6, 5e-6, 6e-6]
+    falling = [0.8, 0.8, 0.8, 0.789, 0.79, 0.79, 0.79, 0.79]
+    rows = [f"{t:.6e} 3.000000e-01 {v:.6e}" for t, v in zip(times, falling)]
+    (tmp_path / "step.dat").write_text("\n".join(["time vbnr vbpr", *rows]) + "\n")
+    found = figures(post("step", None, "--dir", str(tmp_path), side="1"))
+    assert values(found, "overshoot_pct") == pytest.approx([10.0], abs=1e-6)
+    assert "step moves nothing" in failure(post("step", None, "--dir", str(tmp_path)))
+
+
+def test_boost_loop(tmp_path):
+    # sink gate kicked up 4 mV, falls to 1 mV below its start and rings
+    # 0.5 mV past it: 10 %. Source gate kicked down 4 mV, recovers without
+    # passing its final value: 0 %.
+    times = [0, 1e-6, 2e-6, 2.02e-6, 2.5e-6, 3e-6, 4e-6, 5e-6, 6e-6]
+    sink = [0.4, 0.4, 0.4, 0.404, 0.3985, 0.399, 0.399, 0.399, 0.399]
+    source = [0.7, 0.7, 0.7, 0.696, 0.6995, 0.6999, 0.7, 0.7, 0.7]
+    rows = [f"{t:.6e} {a:.6e} {b:.6e}" for t, a, b in zip(times, sink, source)]
+    (tmp_path / "boost_loop.dat").write_text("\n".join(["time vcn0 vcp0", *rows]) + "\n")
+    found = figures(post("boost_loop", None, "--dir", str(tmp_path)))
+    assert values(found, "rebound_pct") == pytest.approx([10.0, 0.0], abs=1e-6)
+
+    # the same two gates in the other order
+    rows = [f"{t:.6e} {b:.6e} {a:.6e}" for t, a, b in zip(times, sink, source)]
+    (tmp_path / "boost_loop.dat").write_text("\n".join(["time vcn0 vcp0", *rows]) + "\n")
+    found = figures(post("boost_loop", None, "--dir", str(tmp_path)))
+    assert values(found, "rebound_pct") == pytest.approx([0.0, 10.0], abs=1e-6)
+
+
+def test_boost_loop_missing_column(tmp_path):
+    (tmp_path / "boost_loop.dat").write_text("time vcn0\n0 0.3\n1e-6 0.3\n")
+    assert "vcp0" in failure(post("boost_loop", None, "--dir", str(tmp_path)))
 
 
 def test_step_missing_column(tmp_path):

@@ -135,8 +135,8 @@ PATTERN = [3, -1, -1, -1]
 
 AMPLITUDES = [0.05e-6 * (index + 1) for index in range(4)] + \
              [0.025e-6 * (index + 1) for index in range(4)]
-GATES = {"vbn": (0.45, 0.5e-3), "vcn": (0.8, 0.25e-3),
-         "vbp": (-0.5, 1e-3), "vcp": (-0.85, 0.125e-3)}
+GATES = {"vbn": (0.45, 0.5e-3), "vbp": (-0.5, 1e-3),
+         "vcn0": (0.8, 0.25e-3), "vcp0": (-0.85, 0.125e-3)}
 
 
 def ripple():
@@ -151,6 +151,28 @@ def ripple():
     return table(names, rows)
 
 
+# Held outputs: a 10 ns square of +-a, spikes of +-20 % for the first 0.2 ns
+# after each edge, and a drift of d per 100 ns through the middle of the
+# last 100 ns.
+HELD_SQUARE = [0.01 * (index + 1) for index in range(8)]
+HELD_DRIFT  = [0.002 * (8 - index) for index in range(8)]
+
+
+def ripple_held():
+    names = ["time", *OUTPUTS, *GATES, "vsource0"]
+    rows = []
+    for step in range(3000, 5001):
+        t = step * 0.1e-9
+        phase = round(step % 100) / 100
+        square = 1 if phase < 0.5 else -1
+        spike = 0.2 if phase < 0.02 else -0.2 if 0.5 <= phase < 0.52 else 0.0
+        currents = [20e-6 * (1 + a * square + spike + d * (t - 450e-9) / 100e-9)
+                    for a, d in zip(HELD_SQUARE, HELD_DRIFT)]
+        gates = [level for level, _ in GATES.values()]
+        rows.append([t, *currents, *gates, 0.6])
+    return table(names, rows)
+
+
 # ----------------------------------------------------------------------------
 # startup
 # ----------------------------------------------------------------------------
@@ -160,15 +182,22 @@ VREF = [0.0, 0.2, 0.498, 0.55, 0.52, 0.508, 0.503, 0.501]
 STARTUP_NORMS = [1.01, 0.99, 1.02, 0.98, 1.005, 0.995, 1.015, 0.985]
 
 
-def startup():
+def startup(settle_steps):
     rows = []
     for step in range(21):
         vref = VREF[step] if step < len(VREF) else 0.5
-        # settled values from 8.5 us, off by 3 % before to expose a wrong window
-        scale = min(step / 6, 1.0) * (1.0 if step >= 17 else 0.97)
-        currents = [scale * 100e-6 * norm for norm in STARTUP_NORMS]
+        # each output off by 3 % until its own settling step, all settled
+        # from 8.5 us to expose a wrong window
+        scales = [min(step / 6, 1.0) * (1.0 if step >= settle else 0.97)
+                  for settle in settle_steps]
+        currents = [scale * 100e-6 * norm for scale, norm in zip(scales, STARTUP_NORMS)]
         rows.append([step * 0.5e-6, vref, *currents])
     return table(["time", "vref", *OUTPUTS], rows)
+
+
+# slowest output first, and slowest last
+STARTUP_FIRST = [17, 15, 15, 15, 15, 15, 15, 13]
+STARTUP_LAST  = [13, 15, 15, 15, 15, 15, 15, 17]
 
 
 # ----------------------------------------------------------------------------
@@ -310,7 +339,7 @@ TABLES = {
 def files():
     garbled_ripple = ripple().splitlines(keepends=True)
     garbled_ripple[3] = garbled_ripple[3].replace("e-05", "e-O5", 1)
-    duplicate_startup = startup().replace("vref ", "sink0", 1)
+    duplicate_startup = startup(STARTUP_FIRST).replace("vref ", "sink0", 1)
     no_vdd = CHAIN_LAST.replace(" vdd            ", " vdd_pin        ", 1)
 
     found = {
@@ -320,7 +349,9 @@ def files():
         "compliance/compliance.dat":           compliance(25),
         "supply/supply.dat":                   supply(-6, 6),
         "ripple/ripple.dat":                   ripple(),
-        "startup/startup.dat":                 startup(),
+        "ripple_held/ripple.dat":              ripple_held(),
+        "startup/startup.dat":                 startup(STARTUP_FIRST),
+        "startup_last/startup.dat":            startup(STARTUP_LAST),
         "mismatch/mismatch.dat":               mismatch(1),
         "outcap/outcap.dat":                   outcap(CAP_SLOPES, [1] * 8),
         "outcap_steep/outcap.dat":             outcap([0.03, 0.0, 0.25, 0.0, 0.0, 0.0, 0.0, 0.0], [1] * 8),
