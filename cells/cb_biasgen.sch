@@ -19,10 +19,13 @@ T {1 uA, a tenth
 of the reference} 480 60 0 0 0.25 0.25 {}
 T {PTAT drop of
 the shift} 480 175 0 0 0.25 0.25 {}
+T {4 pF bypass, so the
+followers drive VBPR
+at loop frequencies} 580 170 0 0 0.25 0.25 {}
 T {1 uA, half a
 bank unit} 170 330 0 0 0.25 0.25 {}
-T {1.5 pF, dominant pole
-of the PMOS master loop} 700 585 0 0 0.3 0.3 {}
+T {0.6 pF, a larger DBP
+cap slows the loop} 700 585 0 0 0.3 0.3 {}
 T {Follower holds DBN one Vgs
 above VBNR, so MNC stays
 saturated when hot.} 300 565 0 0 0.3 0.3 {}
@@ -30,8 +33,9 @@ T {tenth of an output
 cascode} 300 735 0 0 0.3 0.3 {}
 T {tenth of an output
 bottom device} 300 815 0 0 0.3 0.3 {}
-T {1.5 pF, dominant pole
-of the follower loop} 760 635 0 0 0.3 0.3 {}
+T {1.8 pF over 21 kohm, dominant
+pole and a zero of the
+follower loop} 760 635 0 0 0.3 0.3 {}
 T {shorts RN2 and RP4
 in the 100 uA range} 620 950 0 0 0.3 0.3 {}
 T {shorts RP2 and RH2
@@ -81,6 +85,7 @@ N 560 700 560 620 {}
 N 560 620 680 620 {}
 N 680 620 680 640 {}
 N 680 700 680 720 {}
+N 680 780 680 800 {}
 N 280 670 280 0 {}
 N 280 700 210 700 {}
 N 280 730 280 870 {}
@@ -233,12 +238,12 @@ spiceprefix=X
 }
 C {devices/iopin.sym} 680 620 0 0 {name=p4 lab=DBN sim_pinnumber=4}
 C {sg13g2_pr/cap_cmim.sym} 680 670 0 1 {name=CD
-w=32u
-l=32u
+w=35u
+l=35u
 m=1
 model=cap_cmim
 spiceprefix=X}
-C {devices/lab_pin.sym} 680 720 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 800 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 210 700 0 0 {name=l20 sig_type=std_logic lab=VSS}
 C {devices/iopin.sym} 280 870 0 1 {name=p5 lab=VBNR sim_pinnumber=6}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 620 0 0 {name=MI1
@@ -332,8 +337,8 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 670 600 0 0 {name=CDP
-w=32u
-l=32u
+w=20u
+l=20u
 m=1
 model=cap_cmim
 spiceprefix=X}
@@ -349,3 +354,22 @@ C {devices/lab_wire.sym} 480 250 0 0 {name=l38 sig_type=std_logic lab=SP}
 C {devices/iopin.sym} 520 400 0 0 {name=p13 lab=VBPR sim_pinnumber=7}
 C {devices/iopin.sym} 400 100 0 1 {name=p14 lab=PREF sim_pinnumber=14}
 C {devices/iopin.sym} 300 300 0 1 {name=p15 lab=NREF sim_pinnumber=15}
+N 520 145 560 145 {}
+N 560 145 560 160 {}
+N 560 220 560 235 {}
+N 560 235 460 235 {}
+C {sg13g2_pr/cap_cmim.sym} 560 190 0 0 {name=CRL
+w=52u
+l=52u
+m=1
+model=cap_cmim
+spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 680 750 0 0 {name=RD
+w=0.5u
+l=40u
+b=0
+m=1
+model=rppd
+body=VSS
+spiceprefix=X}
+C {devices/lab_wire.sym} 680 710 0 0 {name=l39 sig_type=std_logic lab=DBNZ}

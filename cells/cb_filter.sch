@@ -134,26 +134,26 @@ m=1
 model=cap_cmim
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 900 950 0 1 {name=CS0
-w=51u
-l=51u
+w=40u
+l=40u
 m=1
 model=cap_cmim
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 900 1070 0 1 {name=CS1
-w=51u
-l=51u
+w=40u
+l=40u
 m=1
 model=cap_cmim
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 900 1190 0 1 {name=CS2
-w=51u
-l=51u
+w=40u
+l=40u
 m=1
 model=cap_cmim
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 900 1310 0 1 {name=CS3
-w=51u
-l=51u
+w=40u
+l=40u
 m=1
 model=cap_cmim
 spiceprefix=X}

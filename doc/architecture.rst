@@ -163,7 +163,98 @@ couple to VDD through their n-well, their Cgd and the wiring beside the
 cascode source strips, so each SOURCE pin is held by 4 pF. The capacitors may
 lie over the devices.
 
-5 Corners and benches
+5 Regulated outputs
+===================
+
+The plain cascode of the first version left every sink with the lv NMOS's own
+output resistance, 0.47 MOhm at ff_hot in the 100 uA range, and a compliance
+error of 1.06% at ss, 125 C and 1.32 V. Every output cascode is therefore
+driven by its own booster amplifier, which holds the cascode's source (XS0..3
+for the sinks, XP0..3 for the sources) at a reference voltage, VXN for the
+sinks and VXP for the sources. The masters hold their own cascode sources at
+the same references through boosters of the same cells, so master and outputs
+see the same bottom-device drain voltage at every corner.
+
+.. code-block:: text
+
+                           RANGE
+                             |
+   +------------+ PREF +---------+ DBN DBP   +------------+
+   |cb_reference|----->| cb_bank |---------->| cb_biasgen |
+   | beta-mult. | NREF | 1x / 5x | VXNR VXPR |  masters,  |
+   +------------+      +---------+ VBNR      | VX strings |
+         | PREF NREF                         +-----+------+
+         |                                         | VBNR VBPR VXNR VXPR
+         |                                   +-----v------+
+         |                                   | cb_filter  |
+         |                                   +-----+------+
+         |                                         | VBN VBP VXN VXP
+         |   +-----------+  VCN0..3 VCP0..3  +-----v------+
+         +-->| cb_boostn |------------------>|  cb_array  |--> SINK0..3
+             | cb_boostp |<------------------| 4 N + 4 P  |--> SOURCE0..3
+             |  5 + 5    |  XS0..3 XP0..3    +------------+
+             +-----------+
+
+The references are the drops of the resistor strings of the first version's
+replicas, which now end in the bank's replica current directly: VXN is the
+string's drop over VSS and VXP VDD less the string's drop. The strings are 1.32
+(NMOS) and 1.42 (PMOS) times their first lengths, so that every bottom device
+keeps 50 mV over its Vdsat at the four corners while every cascode keeps its
+compliance at 0.4 V. Each reference is filtered to its own rail, as the
+cascode lines were.
+
+======================= ==================================================================
+Cell                    Contents
+======================= ==================================================================
+cb_boostn, five         sink booster: PMOS pair (1u/12u) in an n-well tied to its common
+                        source, NMOS mirror load (4u/24u), 1 uA tail from PREF, 1 pF from
+                        the tail to VSS, 1 pF compensation from the output to VSS
+cb_boostp, five         source booster: NMOS pair (1u/4u) with a 0.5 uA tail from NREF,
+                        folded into two 0.5 uA PMOS sources from PREF and two PMOS
+                        common-gate devices whose gates sit on the pair's tail, NMOS mirror
+                        (2u/16u) at the bottom, 1 pF compensation from the output to VDD
+======================= ==================================================================
+
+A sink cascode gate must span 0.30 V (ff_hot, 20 uA range) to 0.53 V (ss_hot,
+100 uA range), which a PMOS pair with an NMOS mirror load reaches down to one
+NMOS saturation voltage. The pair is long and narrow, so its common source
+sits high enough to keep the pair saturated at the top of that span. The
+booster's tail follows VDD through the tail device and couples into the
+pair's gates, and so into VXN and the cascode source. The 1 pF from the tail to
+VSS brought the worst sink ripple from 6.0% to 0.13% at ss_hot (ripple bench,
+schematic).
+
+The source cascode gate sits 0.40 V to 0.59 V below VDD. A plain NMOS pair
+with a PMOS mirror load cannot reach it, because its output cannot fall below
+the pair's common source, one NMOS Vgs under the 0.12 V to 0.25 V of VXP, and
+the NMOS Vgs is smaller than the PMOS cascode's Vsg at every corner (design
+notes, note 27). The source booster therefore folds the pair's currents into
+PMOS common-gate devices whose gates sit on the pair's own tail, so that the
+fold nodes stay one Vsg over the tail without a bias line, and takes its
+output from an NMOS mirror that reaches down to 0.15 V.
+
+The booster bias comes from PREF and NREF, so it does not follow the range.
+Each booster draws 1 uA, 10 uA for the ten. Every booster output carries its
+compensation capacitor to the rail of its own cascode, so the cascode gates
+follow that rail at 100 MHz, where the boosters have no gain.
+
+The PMOS master cannot keep its cascode saturated with its bottom gate on the
+cascode drain, because the PMOS bottom Vsg falls to 0.21 V at ff_hot while the
+bottom device and the cascode each need about 0.14 V. Its drain DBP now drives
+the bottom gate line VBPR through an NMOS follower (MNL) and a PMOS follower
+(MPL) in series, with a 125 kohm rppd (RL) in the PMOS follower's source
+carrying 1 uA from PREF. The shift from DBP up to VBPR is the PMOS Vsg less the
+NMOS Vgs plus the PTAT drop across RL, 0.20 V at ss_cold and 0.29 V to 0.32 V
+when hot, so the master cascode keeps at least 51 mV at every corner while DBP
+stays 0.43 V or more above VSS for the cascoded bank units that sink the
+master current. A 1.5 pF capacitor on DBP makes it the loop's dominant pole,
+as on DBN.
+
+Each SOURCE pin carries 2.4 pF to VSS, the smallest cap_cmim that holds the
+source ripple at 2.0% at ss_cold in the 20 uA range, 30% inside the 3% row
+(ripple bench, schematic, with 1 pF, 2 pF, 2.4 pF and 4 pF).
+
+6 Corners and benches
 =====================
 
 CI runs the four corners below. Crossings outside them are run once outside CI
