@@ -113,16 +113,28 @@ XMPB  PXPM   PVBPR  VDD    VDD  sg13_lv_pmos  w=30u  l=0.5u  ng=3
 XMPC  PDBP   PVCPM  PXPM   VDD  sg13_lv_pmos  w=40u  l=0.3u  ng=4
 
 * booster input pairs, reference side and sensing side
-XINm  PN1Nm  PVXN  PTNm  PTNm  sg13_lv_pmos  w=1u  l=12u  ng=1
-XSNm  PVCNM  PXNM  PTNm  PTNm  sg13_lv_pmos  w=1u  l=12u  ng=1
-XIN0  PN1N0  PVXN  PTN0  PTN0  sg13_lv_pmos  w=1u  l=12u  ng=1
-XSN0  PVCN0  PXS0  PTN0  PTN0  sg13_lv_pmos  w=1u  l=12u  ng=1
-XIN1  PN1N1  PVXN  PTN1  PTN1  sg13_lv_pmos  w=1u  l=12u  ng=1
-XSN1  PVCN1  PXS1  PTN1  PTN1  sg13_lv_pmos  w=1u  l=12u  ng=1
-XIN2  PN1N2  PVXN  PTN2  PTN2  sg13_lv_pmos  w=1u  l=12u  ng=1
-XSN2  PVCN2  PXS2  PTN2  PTN2  sg13_lv_pmos  w=1u  l=12u  ng=1
-XIN3  PN1N3  PVXN  PTN3  PTN3  sg13_lv_pmos  w=1u  l=12u  ng=1
-XSN3  PVCN3  PXS3  PTN3  PTN3  sg13_lv_pmos  w=1u  l=12u  ng=1
+* Each sink booster device is a stack of two, and the drain-side one is the
+* one that must stay saturated.
+XINmA PINm   PVXN  PTNm  PTNm  sg13_lv_pmos  w=1u  l=6u  ng=1
+XINmB PN1Nm  PVXN  PINm  PTNm  sg13_lv_pmos  w=1u  l=6u  ng=1
+XSNmA PSNm   PXNM  PTNm  PTNm  sg13_lv_pmos  w=1u  l=6u  ng=1
+XSNmB PVCNM  PXNM  PSNm  PTNm  sg13_lv_pmos  w=1u  l=6u  ng=1
+XIN0A PIN0   PVXN  PTN0  PTN0  sg13_lv_pmos  w=1u  l=6u  ng=1
+XIN0B PN1N0  PVXN  PIN0  PTN0  sg13_lv_pmos  w=1u  l=6u  ng=1
+XSN0A PSN0   PXS0  PTN0  PTN0  sg13_lv_pmos  w=1u  l=6u  ng=1
+XSN0B PVCN0  PXS0  PSN0  PTN0  sg13_lv_pmos  w=1u  l=6u  ng=1
+XIN1A PIN1   PVXN  PTN1  PTN1  sg13_lv_pmos  w=1u  l=6u  ng=1
+XIN1B PN1N1  PVXN  PIN1  PTN1  sg13_lv_pmos  w=1u  l=6u  ng=1
+XSN1A PSN1   PXS1  PTN1  PTN1  sg13_lv_pmos  w=1u  l=6u  ng=1
+XSN1B PVCN1  PXS1  PSN1  PTN1  sg13_lv_pmos  w=1u  l=6u  ng=1
+XIN2A PIN2   PVXN  PTN2  PTN2  sg13_lv_pmos  w=1u  l=6u  ng=1
+XIN2B PN1N2  PVXN  PIN2  PTN2  sg13_lv_pmos  w=1u  l=6u  ng=1
+XSN2A PSN2   PXS2  PTN2  PTN2  sg13_lv_pmos  w=1u  l=6u  ng=1
+XSN2B PVCN2  PXS2  PSN2  PTN2  sg13_lv_pmos  w=1u  l=6u  ng=1
+XIN3A PIN3   PVXN  PTN3  PTN3  sg13_lv_pmos  w=1u  l=6u  ng=1
+XIN3B PN1N3  PVXN  PIN3  PTN3  sg13_lv_pmos  w=1u  l=6u  ng=1
+XSN3A PSN3   PXS3  PTN3  PTN3  sg13_lv_pmos  w=1u  l=6u  ng=1
+XSN3B PVCN3  PXS3  PSN3  PTN3  sg13_lv_pmos  w=1u  l=6u  ng=1
 XIPm  PF1Pm  PVXP  PTPm  0  sg13_lv_nmos  w=1u  l=4u  ng=1
 XSPm  PF2Pm  PXPM  PTPm  0  sg13_lv_nmos  w=1u  l=4u  ng=1
 XIP0  PF1P0  PVXP  PTP0  0  sg13_lv_nmos  w=1u  l=4u  ng=1
@@ -164,16 +176,16 @@ let master_sink_mv = min(m0, m1)
 let m0 = 1000 * (abs(@n.xmpb.nsg13_lv_pmos[vds]) - abs(@n.xmpb.nsg13_lv_pmos[vdss]))
 let m1 = 1000 * (abs(@n.xmpc.nsg13_lv_pmos[vds]) - abs(@n.xmpc.nsg13_lv_pmos[vdss]))
 let master_source_mv = min(m0, m1)
-let m0 = 1000 * (abs(@n.xinm.nsg13_lv_pmos[vds]) - abs(@n.xinm.nsg13_lv_pmos[vdss]))
-let m1 = 1000 * (abs(@n.xsnm.nsg13_lv_pmos[vds]) - abs(@n.xsnm.nsg13_lv_pmos[vdss]))
-let m2 = 1000 * (abs(@n.xin0.nsg13_lv_pmos[vds]) - abs(@n.xin0.nsg13_lv_pmos[vdss]))
-let m3 = 1000 * (abs(@n.xsn0.nsg13_lv_pmos[vds]) - abs(@n.xsn0.nsg13_lv_pmos[vdss]))
-let m4 = 1000 * (abs(@n.xin1.nsg13_lv_pmos[vds]) - abs(@n.xin1.nsg13_lv_pmos[vdss]))
-let m5 = 1000 * (abs(@n.xsn1.nsg13_lv_pmos[vds]) - abs(@n.xsn1.nsg13_lv_pmos[vdss]))
-let m6 = 1000 * (abs(@n.xin2.nsg13_lv_pmos[vds]) - abs(@n.xin2.nsg13_lv_pmos[vdss]))
-let m7 = 1000 * (abs(@n.xsn2.nsg13_lv_pmos[vds]) - abs(@n.xsn2.nsg13_lv_pmos[vdss]))
-let m8 = 1000 * (abs(@n.xin3.nsg13_lv_pmos[vds]) - abs(@n.xin3.nsg13_lv_pmos[vdss]))
-let m9 = 1000 * (abs(@n.xsn3.nsg13_lv_pmos[vds]) - abs(@n.xsn3.nsg13_lv_pmos[vdss]))
+let m0 = 1000 * (abs(@n.xinmb.nsg13_lv_pmos[vds]) - abs(@n.xinmb.nsg13_lv_pmos[vdss]))
+let m1 = 1000 * (abs(@n.xsnmb.nsg13_lv_pmos[vds]) - abs(@n.xsnmb.nsg13_lv_pmos[vdss]))
+let m2 = 1000 * (abs(@n.xin0b.nsg13_lv_pmos[vds]) - abs(@n.xin0b.nsg13_lv_pmos[vdss]))
+let m3 = 1000 * (abs(@n.xsn0b.nsg13_lv_pmos[vds]) - abs(@n.xsn0b.nsg13_lv_pmos[vdss]))
+let m4 = 1000 * (abs(@n.xin1b.nsg13_lv_pmos[vds]) - abs(@n.xin1b.nsg13_lv_pmos[vdss]))
+let m5 = 1000 * (abs(@n.xsn1b.nsg13_lv_pmos[vds]) - abs(@n.xsn1b.nsg13_lv_pmos[vdss]))
+let m6 = 1000 * (abs(@n.xin2b.nsg13_lv_pmos[vds]) - abs(@n.xin2b.nsg13_lv_pmos[vdss]))
+let m7 = 1000 * (abs(@n.xsn2b.nsg13_lv_pmos[vds]) - abs(@n.xsn2b.nsg13_lv_pmos[vdss]))
+let m8 = 1000 * (abs(@n.xin3b.nsg13_lv_pmos[vds]) - abs(@n.xin3b.nsg13_lv_pmos[vdss]))
+let m9 = 1000 * (abs(@n.xsn3b.nsg13_lv_pmos[vds]) - abs(@n.xsn3b.nsg13_lv_pmos[vdss]))
 let booster_sink_mv = min(min(min(min(min(min(min(min(min(m0, m1), m2), m3), m4), m5), m6), m7), m8), m9)
 let m0 = 1000 * (abs(@n.xipm.nsg13_lv_nmos[vds]) - abs(@n.xipm.nsg13_lv_nmos[vdss]))
 let m1 = 1000 * (abs(@n.xspm.nsg13_lv_nmos[vds]) - abs(@n.xspm.nsg13_lv_nmos[vdss]))
@@ -193,9 +205,12 @@ let vx_sink_master   = v(xdut.XNM)
 let vx_source_master = v(VDD) - v(xdut.XPM)
 let gate_sink0   = v(xdut.VCN0)
 let gate_source0 = v(VDD) - v(xdut.VCP0)
+let master_drain_p = v(xdut.DBP)
+let master_shift_p = v(xdut.VBPR) - v(xdut.DBP)
 print bottom_sink_mv cascode_sink_mv bottom_source_mv cascode_source_mv
 print master_sink_mv master_source_mv booster_sink_mv booster_source_mv
 print vx_sink0 vx_source0 vx_sink_master vx_source_master gate_sink0 gate_source0
+print master_drain_p master_shift_p
 print sat_margin_mv
 .endc
 .end

@@ -5,11 +5,6 @@
 .include cells/cinchbias.spice
 .include cells/cinchbias_wires.spice
 
-* The final change of a booster output is under a millivolt, so the run is
-* solved tighter than the sign-off default to keep the figure out of the
-* solver's noise.
-.option reltol=1e-6 vntol=1e-9 abstol=1e-13
-
 .param lload = {range > 0.5 ? 11.4u : 58.1u}
 
 * supply and range

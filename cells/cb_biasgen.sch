@@ -6,26 +6,6 @@ S {}
 E {}
 T {cb_biasgen
 regulated masters and VX references} 1040 1225 0 0 0.5 0.5 {}
-T {range inverter for
-the PMOS replica
-switch} 60 500 0 0 0.3 0.3 {}
-T {one tenth of an output,
-cascode gate from its booster} 500 430 0 1 0.3 0.3 {}
-T {NMOS then PMOS follower
-hold VBPR over DBP by a
-shift that grows when hot,
-so MPC stays saturated} 130 410 0 0 0.3 0.3 {}
-T {1 uA, a tenth
-of the reference} 480 60 0 0 0.25 0.25 {}
-T {PTAT drop of
-the shift} 480 175 0 0 0.25 0.25 {}
-T {4 pF bypass, so the
-followers drive VBPR
-at loop frequencies} 580 170 0 0 0.25 0.25 {}
-T {1 uA, half a
-bank unit} 170 330 0 0 0.25 0.25 {}
-T {0.6 pF, a larger DBP
-cap slows the loop} 700 585 0 0 0.3 0.3 {}
 T {Follower holds DBN one Vgs
 above VBNR, so MNC stays
 saturated when hot.} 300 565 0 0 0.3 0.3 {}
@@ -33,22 +13,41 @@ T {tenth of an output
 cascode} 300 735 0 0 0.3 0.3 {}
 T {tenth of an output
 bottom device} 300 815 0 0 0.3 0.3 {}
-T {1.8 pF over 21 kohm, dominant
-pole and a zero of the
-follower loop} 760 635 0 0 0.3 0.3 {}
 T {shorts RN2 and RP4
 in the 100 uA range} 620 950 0 0 0.3 0.3 {}
 T {shorts RP2 and RH2
 in the 100 uA range} 690 150 0 0 0.3 0.3 {}
 T {VXP reference, VDD less
 the string's drop} 1040 455 0 0 0.3 0.3 {}
-T {same VX scheme as the NMOS replica,
-resistors over n-well at VDD} 1150 228 0 0 0.3 0.3 {}
 T {VXN reference, the
 string's drop over VSS} 1040 765 0 0 0.3 0.3 {}
 T {rppd plus rhigh sets VX. The rhigh share cancels the part
 of the constant-gm current rising faster than T, so VX keeps
 50 mV or more over the bottom Vdsat at both temperature ends.} 1150 933 0 0 0.3 0.3 {}
+T {range inverter for
+the VXP string
+switch} 60 500 0 0 0.3 0.3 {}
+T {VXP string, resistors over n-well at VDD} 1150 228 0 0 0.3 0.3 {}
+T {one tenth of an output,
+cascode gate from its booster} 580 400 0 1 0.3 0.3 {}
+T {0.6 pF to VDD, a larger DBP
+cap slows the loop} 520 510 0 1 0.3 0.3 {}
+T {1.8 pF over 21 kohm, dominant
+pole and a zero of the
+follower loop} 740 718 0 0 0.3 0.3 {}
+T {1 uA, a tenth
+of the reference} -555 58 0 0 0.25 0.25 {}
+T {PTAT drop of
+the shift} -530 180 0 0 0.25 0.25 {}
+T {4 pF bypass, so the
+followers drive VBPR
+at loop frequencies} -975 150 0 0 0.25 0.25 {}
+T {1 uA, half a
+bank unit} -280 415 0 0 0.25 0.25 {}
+T {NMOS then PMOS follower
+hold VBPR over DBP by a
+shift that grows when hot,
+so MPC stays saturated} -750 445 0 0 0.3 0.3 {}
 N 1000 0 1000 40 {}
 N 1000 100 1000 140 {}
 N 1000 200 1000 240 {}
@@ -63,8 +62,6 @@ N 790 230 760 230 {}
 N 670 380 670 0 {}
 N 670 410 670 440 {}
 N 670 470 600 470 {}
-N 670 500 670 540 {}
-N 520 380 630 380 {}
 N 1000 750 1000 720 {}
 N 1000 810 1000 850 {}
 N 1000 910 1000 950 {}
@@ -82,10 +79,6 @@ N 560 870 560 1300 {}
 N 560 750 560 700 {}
 N 560 700 320 700 {}
 N 560 700 560 620 {}
-N 560 620 680 620 {}
-N 680 620 680 640 {}
-N 680 700 680 720 {}
-N 680 780 680 800 {}
 N 280 670 280 0 {}
 N 280 700 210 700 {}
 N 280 730 280 870 {}
@@ -99,6 +92,44 @@ N -20 720 0 720 {}
 N 40 670 80 670 {}
 N 40 0 1000 0 {}
 N 40 1300 1000 1300 {}
+N 1000 440 1000 500 {}
+N 1000 750 1000 810 {}
+N 710 470 760 470 {}
+N 600 780 650 780 {}
+N 670 500 670 520 {}
+N 670 520 670 540 {}
+N 600 520 670 520 {}
+N 600 580 600 600 {}
+N 580 380 630 380 {}
+N 560 620 635 620 {}
+N 635 620 680 620 {}
+N 635 620 635 630 {}
+N 635 690 635 705 {}
+N 635 705 970 705 {}
+N 970 645 970 625 {}
+N -650 20 -650 50 {}
+N -650 50 -650 80 {}
+N -690 80 -730 80 {}
+N -650 110 -650 140 {}
+N -650 140 -650 170 {}
+N -650 140 -990 140 {}
+N -990 140 -990 170 {}
+N -650 140 -550 140 {}
+N -650 230 -650 260 {}
+N -990 230 -990 260 {}
+N -990 260 -650 260 {}
+N -650 260 -650 330 {}
+N -650 330 -650 360 {}
+N -650 390 -650 420 {}
+N -610 360 -390 360 {}
+N -390 280 -390 265 {}
+N -430 310 -470 310 {}
+N -390 310 -300 310 {}
+N -390 340 -390 360 {}
+N -390 360 -390 400 {}
+N -390 430 -390 460 {}
+N -390 460 -390 490 {}
+N -430 430 -470 430 {}
 C {sg13g2_pr/rppd.sym} 1000 70 0 0 {name=RP1
 w=0.5u
 l=2.1u
@@ -237,13 +268,6 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/iopin.sym} 680 620 0 0 {name=p4 lab=DBN sim_pinnumber=4}
-C {sg13g2_pr/cap_cmim.sym} 680 670 0 1 {name=CD
-w=35u
-l=35u
-m=1
-model=cap_cmim
-spiceprefix=X}
-C {devices/lab_pin.sym} 680 800 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 210 700 0 0 {name=l20 sig_type=std_logic lab=VSS}
 C {devices/iopin.sym} 280 870 0 1 {name=p5 lab=VBNR sim_pinnumber=6}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 620 0 0 {name=MI1
@@ -266,37 +290,9 @@ C {devices/iopin.sym} -20 620 0 1 {name=p6 lab=RANGE sim_pinnumber=3}
 C {devices/lab_pin.sym} 80 670 0 1 {name=l21 sig_type=std_logic lab=RANGEB}
 C {devices/iopin.sym} 40 0 0 1 {name=p7 lab=VDD sim_pinnumber=1}
 C {devices/iopin.sym} 40 1300 0 1 {name=p8 lab=VSS sim_pinnumber=2}
-N 1000 440 1000 500 {}
-N 1000 750 1000 810 {}
-N 710 470 760 470 {}
-N 600 780 650 780 {}
 C {devices/iopin.sym} 760 470 0 0 {name=p9 lab=VCPM sim_pinnumber=11}
 C {devices/iopin.sym} 650 780 0 0 {name=p11 lab=VCNM sim_pinnumber=9}
-N 460 70 460 0 {}
-N 460 130 460 160 {}
-N 460 100 500 100 {}
-N 460 220 460 250 {}
-N 460 280 490 280 {}
-N 490 280 490 250 {}
-N 490 250 460 250 {}
-N 460 310 460 340 {}
-N 520 380 520 145 {}
-N 520 145 460 145 {}
-N 520 380 520 400 {}
-N 360 170 360 0 {}
-N 360 230 360 270 {}
-N 360 250 400 250 {}
-N 400 250 400 280 {}
-N 400 280 420 280 {}
-N 360 330 360 350 {}
-N 360 200 380 200 {}
-N 360 300 380 300 {}
-N 300 200 320 200 {}
-N 300 300 320 300 {}
-N 420 100 400 100 {}
-N 670 540 670 570 {}
-N 670 630 670 650 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 100 0 0 {name=MPS
+C {sg13g2_pr/sg13_lv_pmos.sym} -670 80 0 0 {name=MPS
 l=8u
 w=16u
 ng=1
@@ -304,7 +300,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/rppd.sym} 460 190 0 0 {name=RL
+C {sg13g2_pr/rppd.sym} -650 200 0 0 {name=RL
 w=0.5u
 l=240u
 b=0
@@ -312,7 +308,13 @@ m=1
 model=rppd
 body=VSS
 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 280 0 0 {name=MPL
+C {sg13g2_pr/cap_cmim.sym} -990 200 0 1 {name=CRL
+w=52u
+l=52u
+m=1
+model=cap_cmim
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -630 360 0 1 {name=MPL
 l=1u
 w=8u
 ng=1
@@ -320,7 +322,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 200 0 0 {name=MNL
+C {sg13g2_pr/sg13_lv_nmos.sym} -410 310 0 0 {name=MNL
 l=1u
 w=4u
 ng=1
@@ -328,7 +330,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 300 0 0 {name=MNS
+C {sg13g2_pr/sg13_lv_nmos.sym} -410 430 0 0 {name=MNS
 l=2u
 w=4u
 ng=1
@@ -336,35 +338,32 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} 670 600 0 0 {name=CDP
+C {devices/lab_pin.sym} -650 20 0 0 {name=l30 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -390 265 0 0 {name=l40 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -650 420 0 0 {name=l31 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -300 310 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -390 490 0 0 {name=l34 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -470 310 0 0 {name=l35 sig_type=std_logic lab=DBP}
+C {devices/lab_wire.sym} -500 360 0 0 {name=l37 sig_type=std_logic lab=SL}
+C {devices/lab_wire.sym} -810 260 0 0 {name=l38 sig_type=std_logic lab=SP}
+C {devices/iopin.sym} -550 140 0 0 {name=p13 lab=VBPR sim_pinnumber=7}
+C {devices/iopin.sym} -730 80 0 1 {name=p14 lab=PREF sim_pinnumber=14}
+C {devices/iopin.sym} -470 430 0 1 {name=p15 lab=NREF sim_pinnumber=15}
+C {devices/lab_pin.sym} 580 380 0 0 {name=l41 sig_type=std_logic lab=VBPR}
+C {sg13g2_pr/cap_cmim.sym} 600 550 0 1 {name=CDP
 w=20u
 l=20u
 m=1
 model=cap_cmim
 spiceprefix=X}
-C {devices/lab_pin.sym} 500 100 0 1 {name=l30 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 460 340 0 0 {name=l31 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 380 200 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 380 300 0 1 {name=l33 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 360 350 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 300 200 0 0 {name=l35 sig_type=std_logic lab=DBP}
-C {devices/lab_pin.sym} 670 650 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {devices/lab_wire.sym} 380 250 0 0 {name=l37 sig_type=std_logic lab=SL}
-C {devices/lab_wire.sym} 480 250 0 0 {name=l38 sig_type=std_logic lab=SP}
-C {devices/iopin.sym} 520 400 0 0 {name=p13 lab=VBPR sim_pinnumber=7}
-C {devices/iopin.sym} 400 100 0 1 {name=p14 lab=PREF sim_pinnumber=14}
-C {devices/iopin.sym} 300 300 0 1 {name=p15 lab=NREF sim_pinnumber=15}
-N 520 145 560 145 {}
-N 560 145 560 160 {}
-N 560 220 560 235 {}
-N 560 235 460 235 {}
-C {sg13g2_pr/cap_cmim.sym} 560 190 0 0 {name=CRL
-w=52u
-l=52u
+C {devices/lab_pin.sym} 600 600 0 0 {name=l36 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 635 660 0 1 {name=CD
+w=35u
+l=35u
 m=1
 model=cap_cmim
 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 680 750 0 0 {name=RD
+C {sg13g2_pr/rppd.sym} 970 675 2 1 {name=RD
 w=0.5u
 l=40u
 b=0
@@ -372,4 +371,5 @@ m=1
 model=rppd
 body=VSS
 spiceprefix=X}
-C {devices/lab_wire.sym} 680 710 0 0 {name=l39 sig_type=std_logic lab=DBNZ}
+C {devices/lab_wire.sym} 900 705 0 0 {name=l39 sig_type=std_logic lab=DBNZ}
+C {devices/lab_pin.sym} 970 625 0 0 {name=l19 sig_type=std_logic lab=VSS}

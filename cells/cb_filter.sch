@@ -19,7 +19,7 @@ ripple under 0.8 mV} 1000 125 0 0 0.3 0.3 {}
 T {2 pF} 1000 240 0 0 0.3 0.3 {}
 T {4 pF} 1000 595 0 0 0.3 0.3 {}
 T {2 pF} 1000 700 0 0 0.3 0.3 {}
-T {4 pF against the cascode
+T {5.4 pF against the cascode
 drain's coupling to VDD} 520 1100 0 0 0.3 0.3 {}
 N 0 0 720 0 {lab=VBNR}
 N 720 0 720 40 {lab=VBNR}
@@ -134,26 +134,26 @@ m=1
 model=cap_cmim
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 900 950 0 1 {name=CS0
-w=40u
-l=40u
+w=60u
+l=60u
 m=1
 model=cap_cmim
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 900 1070 0 1 {name=CS1
-w=40u
-l=40u
+w=60u
+l=60u
 m=1
 model=cap_cmim
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 900 1190 0 1 {name=CS2
-w=40u
-l=40u
+w=60u
+l=60u
 m=1
 model=cap_cmim
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 900 1310 0 1 {name=CS3
-w=40u
-l=40u
+w=60u
+l=60u
 m=1
 model=cap_cmim
 spiceprefix=X}

@@ -321,3 +321,121 @@ other ten fingers of each output, every strap ends at the far edge of its
 outermost bus or tie, and straps that end on a tie stop at its edge, so DRC
 has no error and LVS matches.
 
+
+27 Source booster that could not reach its gate
+===============================================
+
+The first source booster mirrored the sink's, an NMOS pair (8u/1u) with a PMOS
+mirror load. Its output cannot fall below the pair's common source, which sits
+one NMOS Vgs under VXP, and the PMOS cascode gate must sit one cascode Vsg
+under it. The NMOS Vgs was the smaller of the two at every corner, so the pair
+ran out of saturation by 50 mV to 140 mV, the booster gain fell to between 0.6
+and 9 and the sources were not regulated (operating point of the chain at the
+four corners, schematic, with the boosters in a netlist outside the
+repository). A narrower pair (0.5u/12u) gained about 0.1 V of Vgs, not enough.
+The pair's currents are now folded into PMOS common-gate devices whose gates
+sit on the pair's tail, and the output is taken from an NMOS mirror that
+reaches down to 0.15 V. Its gain is 43 to 107 at the four corners from the
+devices' gm and gds in the same operating point.
+
+28 Sink booster gain when hot
+=============================
+
+The sink booster is a five-transistor amplifier, because a folded output needs
+about 0.35 V at 125 C and the sink cascode gate falls to 0.30 V at ff_hot in
+the 20 uA range. Its gain, gm of the pair over the sum of the pair's and the
+load's gds in the chain's operating point, is 25 to 41 at tt and the cold
+corners but 12 to 22 at ss_hot and ff_hot, because the lv NMOS load keeps a
+DIBL of about 10 mV/V even at L = 24 um in weak inversion (same runs as note
+27). A folded sink booster reached gains of 170 to 1100 at tt and the hot
+corners, but its common-gate devices left saturation at ss_cold. The
+five-transistor booster stays, and the plan's 30 dB budget is missed by up to
+8 dB when hot. The rows it serves are met with margin: rout_stretch is 5.8
+MOhm or more and sink compliance 0.07% or less.
+
+29 VX references without the replica diodes
+===========================================
+
+The references are the drops of the first version's replica resistor strings.
+Those strings had set VX together with the difference between a replica
+diode's Vgs and the output cascode's, and without that term VX fell by 40 mV
+to 70 mV. The bottom margins then fell to 1 mV (sources) and 3 mV (sinks) at
+ff_hot in the 100 uA range (array bench at the four corners, schematic). The
+strings are now 1.32 times (NMOS) and 1.42 times (PMOS) their first lengths,
+which holds every bottom device 51 mV or more inside saturation, with sink and
+source compliance at 0.07% and 0.09% at the worst corner and supply end.
+
+30 PMOS master level shift
+==========================
+
+With VX held by the booster, the PMOS master cascode (XMPC) was still 100 mV to
+530 mV out of saturation at ss_hot and ff_hot, because the cascode only gets
+the bottom device's Vsg less VX. Three shifts between the master drain and
+VBPR were tried in netlists outside the repository (operating point of the
+chain at the four corners and both supply ends, schematic).
+
+1. A PMOS follower from the drain to VBPR, with the bank's units unchanged.
+   The master drain fell to 0.19 V to 0.41 V at 1.08 V, where the stacked-diode
+   cascoded NMOS units that sink the master current need about 0.55 V.
+2. The same follower with those units given a wide-swing cascode bias. The
+   units then ran at 0.12 V of drain voltage against the 0.4 V of the
+   reference's diode, and the lv NMOS DIBL made them copy 7% (tt) to 17%
+   (ss_cold) less than the other units.
+3. The same with a matched wide-swing input for those units. Its input
+   cascode left saturation by 26 mV to 183 mV at tt and hot, because the unit's
+   Vgs falls to 0.2 V at ff_hot, and the sources ran 10% high there.
+
+A follower's shift is largest when cold, where none is needed, and smallest
+when hot. The shift now in cb_biasgen is an NMOS follower followed by a PMOS
+follower, whose Vsg less Vgs grows with temperature, plus the drop of a
+PTAT current across a 125 kohm rppd. It lifts VBPR over the master drain by
+0.20 V at ss_cold and up to 0.37 V when hot, so the master cascode keeps
+51 mV or more at every corner and the bank units keep their own bias.
+
+31 Master loops after the boosters
+==================================
+
+With the boosters in place the NMOS master loop overshot by 9.6% (step bench,
+ff_hot, 100 uA range, schematic) and the new PMOS master loop by 18% to 35%,
+because the 125 kohm shift resistor and the VBPR filter made a slow pole. A
+4 pF cap_cmim across the shift resistor lets the followers drive VBPR at the
+loop's frequencies, and the DBP capacitor was cut to 0.6 pF, because a larger
+one moved its pole onto that of VBPR (38% with 4 pF on DBP and no bypass).
+The NMOS master's 1.8 pF on DBN now returns through 21 kohm of rppd, whose
+zero took the worst overshoot from 9.7% to 7.2%. The PMOS loop overshoots by
+5.7% at most (same bench, side 1).
+
+32 Sink ripple through the booster tail
+=======================================
+
+The first run of the ripple bench with the boosters gave 6.0% on the sinks at
+ss_hot in the 20 uA range (schematic). The booster's tail follows VDD through
+the tail device, 36 mV of the 50 mV aggressor, and couples through the long
+input pair's gate capacitance into VXN (6.4 mV) and into each cascode source
+(4.3 mV), which the cascode turns into current at every edge. A 0.4 pF
+capacitor from the tail to VSS halved the tail's movement and gave 2.8%, and
+1 pF gives 0.13% on the sinks.
+
+33 Overshoot of a booster after an output step
+==============================================
+
+A 100 mV step of an output voltage changes its booster's output by under a
+millivolt in the end, while the cascode's Cgd first kicks it by several
+millivolts the other way. The step overshoot of the master loops, taken over
+that final change, read 13.8% at ff_hot for a response that settles without
+ringing, because a 76 uV bump is 14% of 0.55 mV. The boost_loop row therefore
+takes the swing past the final value over the largest departure from it,
+which for a second-order loop is the same figure as the step overshoot. It is
+0.9% at most (boost_loop bench, schematic).
+
+34 SOURCE pin capacitors
+========================
+
+With the gate path held by the regulated cascode and the filtered VBP line
+(0.4 mV to 0.5 mV against VDD), the source ripple comes from the drain path,
+VDD coupling into the source cascode drains. At ss_cold in the 20 uA range it
+was 1.40% with 4 pF on each pin, 2.02% with 2.4 pF, 2.39% with 2 pF and 4.95%
+with 1 pF (ripple bench, schematic). 2.4 pF is the smallest of these that
+keeps the 30% margin to the 3% row. The ripple_stretch row was tried with the
+4 pF pins, 1.40%, and is printed as missed. Its 1% would need about 6 pF a pin
+by the same trend.
