@@ -115,26 +115,26 @@ XMPC  PDBP   PVCPM  PXPM   VDD  sg13_lv_pmos  w=40u  l=0.3u  ng=4
 * booster input pairs, reference side and sensing side
 * Each sink booster device is a stack of two, and the drain-side one is the
 * one that must stay saturated.
-XINmA PINm   PVXN  PTNm  PTNm  sg13_lv_pmos  w=1u  l=6u  ng=1
-XINmB PN1Nm  PVXN  PINm  PTNm  sg13_lv_pmos  w=1u  l=6u  ng=1
-XSNmA PSNm   PXNM  PTNm  PTNm  sg13_lv_pmos  w=1u  l=6u  ng=1
-XSNmB PVCNM  PXNM  PSNm  PTNm  sg13_lv_pmos  w=1u  l=6u  ng=1
-XIN0A PIN0   PVXN  PTN0  PTN0  sg13_lv_pmos  w=1u  l=6u  ng=1
-XIN0B PN1N0  PVXN  PIN0  PTN0  sg13_lv_pmos  w=1u  l=6u  ng=1
-XSN0A PSN0   PXS0  PTN0  PTN0  sg13_lv_pmos  w=1u  l=6u  ng=1
-XSN0B PVCN0  PXS0  PSN0  PTN0  sg13_lv_pmos  w=1u  l=6u  ng=1
-XIN1A PIN1   PVXN  PTN1  PTN1  sg13_lv_pmos  w=1u  l=6u  ng=1
-XIN1B PN1N1  PVXN  PIN1  PTN1  sg13_lv_pmos  w=1u  l=6u  ng=1
-XSN1A PSN1   PXS1  PTN1  PTN1  sg13_lv_pmos  w=1u  l=6u  ng=1
-XSN1B PVCN1  PXS1  PSN1  PTN1  sg13_lv_pmos  w=1u  l=6u  ng=1
-XIN2A PIN2   PVXN  PTN2  PTN2  sg13_lv_pmos  w=1u  l=6u  ng=1
-XIN2B PN1N2  PVXN  PIN2  PTN2  sg13_lv_pmos  w=1u  l=6u  ng=1
-XSN2A PSN2   PXS2  PTN2  PTN2  sg13_lv_pmos  w=1u  l=6u  ng=1
-XSN2B PVCN2  PXS2  PSN2  PTN2  sg13_lv_pmos  w=1u  l=6u  ng=1
-XIN3A PIN3   PVXN  PTN3  PTN3  sg13_lv_pmos  w=1u  l=6u  ng=1
-XIN3B PN1N3  PVXN  PIN3  PTN3  sg13_lv_pmos  w=1u  l=6u  ng=1
-XSN3A PSN3   PXS3  PTN3  PTN3  sg13_lv_pmos  w=1u  l=6u  ng=1
-XSN3B PVCN3  PXS3  PSN3  PTN3  sg13_lv_pmos  w=1u  l=6u  ng=1
+XINmA PINm   PVXN  PTNm  PTNm  sg13_lv_pmos  w=1u  l=10u  ng=1
+XINmB PN1Nm  PVXN  PINm  PTNm  sg13_lv_pmos  w=1u  l=10u  ng=1
+XSNmA PSNm   PXNM  PTNm  PTNm  sg13_lv_pmos  w=1u  l=10u  ng=1
+XSNmB PVCNM  PXNM  PSNm  PTNm  sg13_lv_pmos  w=1u  l=10u  ng=1
+XIN0A PIN0   PVXN  PTN0  PTN0  sg13_lv_pmos  w=1u  l=10u  ng=1
+XIN0B PN1N0  PVXN  PIN0  PTN0  sg13_lv_pmos  w=1u  l=10u  ng=1
+XSN0A PSN0   PXS0  PTN0  PTN0  sg13_lv_pmos  w=1u  l=10u  ng=1
+XSN0B PVCN0  PXS0  PSN0  PTN0  sg13_lv_pmos  w=1u  l=10u  ng=1
+XIN1A PIN1   PVXN  PTN1  PTN1  sg13_lv_pmos  w=1u  l=10u  ng=1
+XIN1B PN1N1  PVXN  PIN1  PTN1  sg13_lv_pmos  w=1u  l=10u  ng=1
+XSN1A PSN1   PXS1  PTN1  PTN1  sg13_lv_pmos  w=1u  l=10u  ng=1
+XSN1B PVCN1  PXS1  PSN1  PTN1  sg13_lv_pmos  w=1u  l=10u  ng=1
+XIN2A PIN2   PVXN  PTN2  PTN2  sg13_lv_pmos  w=1u  l=10u  ng=1
+XIN2B PN1N2  PVXN  PIN2  PTN2  sg13_lv_pmos  w=1u  l=10u  ng=1
+XSN2A PSN2   PXS2  PTN2  PTN2  sg13_lv_pmos  w=1u  l=10u  ng=1
+XSN2B PVCN2  PXS2  PSN2  PTN2  sg13_lv_pmos  w=1u  l=10u  ng=1
+XIN3A PIN3   PVXN  PTN3  PTN3  sg13_lv_pmos  w=1u  l=10u  ng=1
+XIN3B PN1N3  PVXN  PIN3  PTN3  sg13_lv_pmos  w=1u  l=10u  ng=1
+XSN3A PSN3   PXS3  PTN3  PTN3  sg13_lv_pmos  w=1u  l=10u  ng=1
+XSN3B PVCN3  PXS3  PSN3  PTN3  sg13_lv_pmos  w=1u  l=10u  ng=1
 XIPm  PF1Pm  PVXP  PTPm  0  sg13_lv_nmos  w=1u  l=4u  ng=1
 XSPm  PF2Pm  PXPM  PTPm  0  sg13_lv_nmos  w=1u  l=4u  ng=1
 XIP0  PF1P0  PVXP  PTP0  0  sg13_lv_nmos  w=1u  l=4u  ng=1

@@ -132,7 +132,7 @@ N -390 460 -390 490 {}
 N -430 430 -470 430 {}
 C {sg13g2_pr/rppd.sym} 1000 70 0 0 {name=RP1
 w=0.5u
-l=2.1u
+l=2.2u
 b=0
 m=1
 model=rppd
@@ -140,7 +140,7 @@ body=VDD
 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1000 170 0 0 {name=RH1
 w=0.5u
-l=4.5u
+l=4.7u
 b=0
 m=1
 model=rhigh
@@ -148,7 +148,7 @@ body=VDD
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1000 270 0 0 {name=RP2
 w=0.5u
-l=51.1u
+l=52.6u
 b=0
 m=1
 model=rppd
@@ -156,7 +156,7 @@ body=VDD
 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1000 370 0 0 {name=RH2
 w=0.5u
-l=17.9u
+l=18.4u
 b=0
 m=1
 model=rhigh

@@ -8,7 +8,7 @@ reviewer showed with a failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. DR1 to DR8 come from the first
 review and R1 from a second reading of the plan. C1 to C4 come from the review
 of the first changed architecture, R2 to R6 from the review of the first
-circuit, and C5 to C14 from the review of the plan with the drawn array, whose
+circuit, C5 to C14 from the review of the plan with the drawn array, R7 to R11 and DR9 to DR13 from the review of the drawn macro and of the second-version plan, and C15 to C22 from the review of the regulated outputs as built, whose
 reviewer worked from single-device runs of the kit's models and its own
 assumptions where the plan gave no value. Figures in the last column come from
 `signoff run signoff/cinchbias.toml` with the extracted array unless the row
@@ -106,4 +106,46 @@ C13          CI time was estimated above 30 minutes from the ripple and   low   
 C14          The plan gave no area section                                low       The area is reported: the array is 14,646 um2 from its LVS,  cb_array.area_um2 in signoff run signoff/cb_array.toml; make
                                                                                     and the whole macro is estimated at 26,362 um2 from the      area, datasheet section 7
                                                                                     device areas of the other blocks
+R7           Sink compliance 1.063% at ss, 125 C, 1.32 V in the 20 uA     blocker   Every output has a regulated cascode (architecture, section  compliance_sink 0.07% and compliance_source 0.09% at the
+             range (and 0.93% at tt, 1.32 V), set by the lv NMOS output             5), and the compliance rows are judged at 1.08 V and 1.32 V  worst corner and supply end; compliance at the crossings in
+             conductance                                                            at every corner                                              the corner records
+R8           Extracted with wire resistance, the array delivered 97.4 to  serious   The array's VSS and VDD are a mesh of Metal3 to TopMetal1    array_copy in cb_array's own configuration, 0.08% to 0.12%
+             98.5 uA against 100 uA masters                                         with a pin on every strap, and the masters return to the     at tt, ss_cold and ff_hot
+                                                                                    same port nodes
+R9           The 4 pF SOURCE pin capacitors hid a source gate path that   serious   VBP moves 0.4 to 1.2 mV against VDD with the regulated       ripple bench: gate-line ripple against its own rail,
+             moved 1.35 mV, and the ripple run still drifted in its                 cascodes, the source ripple comes from the drain path, and   drift_pct (row ripple_drift), held-output ripple in the
+             window                                                                 each pin carries 5.4 pF, the smallest run that keeps 30%     datasheet
+                                                                                    margin on the extracted array (design notes, note 34); the
+                                                                                    run starts at the aggressor's mean
+R10          The PMOS master cascode was 132 mV out of saturation at      serious   Both masters hold their VX at the boosters' references, and  array_saturation with the masters and every booster input
+             ff_hot, so the sources ran 1.1% to 1.6% above ten master               the PMOS master's bottom gate is lifted over its drain by    pair, 51 mV or more at every corner
+             currents                                                               two followers and a PTAT drop (design notes, note 30)
+R11          The datasheet gave the reference's settling as the outputs'  moderate  The start-up benches print out_settle_us, the slowest        startup and startup_zero at every corner; the datasheet
+                                                                                    output's entry into its 1% band                              gives both figures
+DR9          Outputs cannot reach 1% within 5 us after power-down         serious   Power-down is not built yet                                  listed in signoff/pending
+DR10         Power-down does not turn a hot sink off                      moderate  Power-down is not built yet                                  listed in signoff/pending
+DR11         A folded sink booster cannot reach 0.30 V at ff_hot          moderate  The sink booster is a PMOS pair with an NMOS mirror load;    compliance and rout at every corner; booster output voltage
+                                                                                    the source booster is folded (design notes, notes 27 and 28) in the array bench (gate_sink0, gate_source0)
+DR12         A binary resistor trim breaks the step limit at its top      moderate  Trim is not built yet                                        listed in signoff/pending
+             codes
+DR13         The power budget has no room for ten boosters                minor     Each booster draws 1 uA, and the PMOS master's shift 2 uA    power 98 uW at tt in the 100 uA range (schematic run)
+                                                                                    more                                                         against 125 uW
+C15          The PMOS master loop with a 125 kohm shift resistor has 35   serious   A 4 pF cap_cmim across the shift resistor and 0.6 pF on DBP  pmaster_loop, step bench with side = 1, 5.7% at most
+             to 47 deg of margin in the 20 uA range, and a larger DBP               (design notes, note 31)
+             capacitor makes it worse
+C16          At ss_cold, 1.08 V, 100 uA the plan's shift puts DBP at 0.40 serious   The PMOS follower's n-well is tied to its source; DBP is     array bench: master_drain_p and master_shift_p at every
+             V and, with the PMOS follower's n-well at VDD, the loop                printed and stays above the bank units' need                 corner; supply and function rows
+             cannot close
+C17          The DBP capacitor returned to VSS lets VDD move the PMOS     moderate  DBP's capacitor returns to VDD                               ripple and supply at every corner
+             master current between 0.3 and 3 MHz
+C18          No bench covered the booster loops or the PMOS master loop   serious   Added with the change                                        boost_loop (rebound 0.9% at most) and pmaster_loop
+C19          The sink booster's systematic offset takes up to 11 mV of    minor     The saturation row reads the margin at XS, not at VXN        array_saturation
+             the bottom margin if the references are sized at the margin
+C20          The sink booster tail may leave saturation at ss_hot, 1.08 V minor     Not reproduced with the 16u/8u tail in the chain; the sink   compliance and supply at ss_hot
+             with a long tail device                                                rows are met there
+C21          Booster lengths of 12 to 24 um lie outside the models' valid minor     Every longer device is a series stack of 8 um or shorter     netlist of cb_boostn and cb_boostp
+             length of 10 um                                                        devices
+C22          The plan contradicted itself on the pin capacitance and left minor     The plan gives them                                          architecture, sections 3 and 5
+             the follower bias, the follower n-well and the booster sizes
+             out
 ============ ============================================================ ========= ============================================================ ============================================================
