@@ -8,6 +8,7 @@ PYTHON   ?= python3
 CELLS    := cb_reference cb_bank cb_biasgen cb_filter cb_array cb_boostn cb_boostp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PICTURES := $(CELLS:%=doc/%.png)
+LAYOUTS  := $(addprefix build/layout/,cb_array.gds cb_boostn.gds cb_boostp.gds)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # xschem needs a ~/.xschem of its own, so it gets a home inside build/.
@@ -20,6 +21,10 @@ MAGIC       := magic -dnull -noconsole \
 
 CROSSINGS := ss_cold_high,ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs
 ONE_OFF   := array ratio step startup_zero
+
+# compliance at both supply ends, run at every temperature and process
+# crossing that the specification's ranges allow
+SUPPLY_ENDS := tt,ss_hot,ff_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot
 
 DATASHEET := build/datasheet
 SIM_PLOT  := signoff sim signoff/cinchbias.toml -j 3
@@ -44,12 +49,12 @@ build/xschem/%.spice: cells/%.sch
 	$(XSCHEM) -n -s -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
 
-layout: build/layout/cb_array.gds
+layout: $(LAYOUTS)
 
-build/layout/cb_array.gds: layout/cb_array.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	$(MAGIC) $< > build/layout/cb_array.log 2>&1 < /dev/null
-	@test -s $@ || { echo "magic wrote no $@, see build/layout/cb_array.log"; exit 1; }
+	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
 
 model: build/model/cinchbias.osdi
 
@@ -108,6 +113,9 @@ crossings: netlist layout model
 	    | tee build/crossings/$$bench.txt; \
 	  cp build/signoff/crossings.sim.$$bench/spec/values.csv build/crossings/$$bench.csv; \
 	done
+	signoff sim signoff/crossings/crossings.toml compliance --corner $(SUPPLY_ENDS) \
+	  | tee build/crossings/compliance.txt
+	cp build/signoff/crossings.sim.compliance/spec/values.csv build/crossings/compliance.csv
 
 # 300 fixed-seed samples on the extracted array
 mismatch: netlist layout model
@@ -125,7 +133,9 @@ mismatch: netlist layout model
 datasheet: netlist layout model area
 	signoff sim signoff/datasheet/datasheet.toml -j 3 outcap range_step dip supply_current \
 	  --out $(DATASHEET)/figures
+	signoff sim signoff/datasheet/datasheet.toml -j 3 ripple --at held=1 --out $(DATASHEET)/held
 	$(SIM_PLOT) compliance --out $(DATASHEET)/compliance
+	$(SIM_PLOT) rout       --out $(DATASHEET)/rout --at range=1
 	$(SIM_PLOT) supply     --out $(DATASHEET)/supply
 	$(SIM_PLOT) model      --out $(DATASHEET)/model
 	$(SIM_PLOT) ripple     --out $(DATASHEET)/ripple   --corner ss_cold

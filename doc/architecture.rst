@@ -7,33 +7,36 @@ cinchbias architecture
 
 cinchbias is a bias-current distribution macro for SG13G2 receive lanes. A
 constant-gm reference sets a 10 uA unit current. A bank of 2 uA unit mirrors
-copies it one or five times into a wide-swing cascode bias generator, whose
-replica branches place each cascode gate near Vth + 2Vov. The four bias lines
-pass through cap_cmim filters, each returned to the rail of its own devices, and
-drive four cascoded NMOS sinks and four cascoded PMOS sources. RANGE selects
-20 uA or 100 uA per output.
+copies it one or five times into the bias generator, whose masters set the
+bottom-gate lines VBN and VBP and whose resistor strings set the references
+VXN and VXP for the cascode sources. The lines pass through cap_cmim filters,
+each returned to the rail of its own devices, and drive four cascoded NMOS
+sinks and four cascoded PMOS sources. Every cascode gate is driven by its own
+booster, which holds the cascode's source at VXN or VXP (section 5). RANGE
+selects 20 uA or 100 uA per output.
 
 .. code-block:: text
 
-                          RANGE
-                            |
-   +------------+ PREF +---------+ DBN VCNR  +------------+
+                           RANGE
+                             |
+   +------------+ PREF +---------+ DBN DBP   +------------+
    |cb_reference|----->| cb_bank |---------->| cb_biasgen |
-   | beta-mult. | NREF | 1x / 5x | VBNR VBPR |  masters,  |
-   +------------+      +---------+ VCPR      |  replicas  |
-                                             +-----+------+
-                                                   | VBNR VCNR VBPR VCPR
-                                             +-----v------+
-                                             | cb_filter  |  N lines to VSS, P lines to VDD
-                                             +-----+------+
-                                                   | VBN VCN VBP VCP
-                                             +-----v------+
-                                             |  cb_array  |--> SINK0..3
-                                             | 4 N + 4 P  |--> SOURCE0..3
-                                             +------------+
+   | beta-mult. | NREF | 1x / 5x | VXNR VXPR |  masters,  |
+   +------------+      +---------+ VBNR      | VX strings |
+         | PREF NREF                         +-----+------+
+         |                                         | VBNR VBPR VXNR VXPR
+         |                                   +-----v------+
+         |                                   | cb_filter  |
+         |                                   +-----+------+
+         |                                         | VBN VBP VXN VXP
+         |   +-----------+  VCN0..3 VCP0..3  +-----v------+
+         +-->| cb_boostn |------------------>|  cb_array  |--> SINK0..3
+             | cb_boostp |<------------------| 4 N + 4 P  |--> SOURCE0..3
+             |  5 + 5    |  XS0..3 XP0..3    +------------+
+             +-----------+
 
 The generator's master branches carry 2 uA or 10 uA, and every output is a 10:1
-copy of its master branch, so the replicas run at the output's own current
+copy of its master branch, so the masters run at the outputs' own current
 density in both ranges and no switch sits in an output path.
 
 The NMOS master differs from the textbook wide-swing mirror. The lv NMOS
@@ -45,9 +48,8 @@ bottom gate line VBNR from the master drain DBN, one Vgs lower, and two fixed
 2 uA bank units bias it. The master cascode then keeps 0.22 V or more at every
 corner (operating point of the schematic chain at the four corners, held at
 0.6 V), and the master and output VX agree whether or not the bottom device is
-saturated. A 1.5 pF capacitor on DBN makes it the loop's dominant pole. The
-PMOS threshold is high enough for the plain master, whose bottom
-gate VBPR is its cascode drain.
+saturated. A capacitor on DBN makes it the loop's dominant pole. The PMOS
+master needs a level shift of its own when hot (section 5).
 
 2 Ports
 =======
@@ -75,45 +77,39 @@ that are not drawn. The budgets below are at tt in the 100 uA range.
 ============ ================================================================ ==========================================
 Cell         Function                                                         Ports
 ============ ================================================================ ==========================================
-cb_reference beta multiplier, K = 8, rppd in the wide device's source,        VDD VSS PREF NREF
-             NMOS cascode on the wide side, PMOS cascode on the NREF side
-             with its own 2 uA bias, start-up branch; 2 x 10 uA, 2 uA
-             cascode bias, start-up below 1 uA once on
-cb_bank      2 uA PMOS units into DBN and VCNR, cascoded 2 uA NMOS units out  VDD VSS RANGE PREF NREF DBN VCNR VBNR
-             of VBPR and VCPR, five per branch with four switched by RANGE;   VBPR VCPR
+cb_reference beta multiplier, K = 8, rppd in the wide device's source, NMOS   VDD VSS PREF NREF
+             cascode on the wide side, PMOS cascode on the NREF side with its
+             own 2 uA bias, start-up branch; 2 x 10 uA, 2 uA cascode bias,
+             start-up below 1 uA once on
+cb_bank      2 uA PMOS units into DBN and VXNR, cascoded 2 uA NMOS units out  VDD VSS RANGE PREF NREF DBN VXNR VBNR DBP
+             of DBP and VXPR, five per branch with four switched by RANGE;    VXPR
              two fixed NMOS units biasing the follower; own 2 uA cascode
              bias; range buffer of two inverters
-cb_biasgen   NMOS master (cascode, bottom device, follower MNF, 1.5 pF on     VDD VSS RANGE DBN VCNR VBNR VBPR VCPR
-             DBN), PMOS master (bottom gate at cascode drain), NMOS and PMOS
-             replicas (diode over an rppd and rhigh string, part of it
-             shorted by RANGE); 4 x 10 uA or 4 x 2 uA
-cb_filter    20 kohm rppd in each line, 4 pF on VBN and VBP, 2 pF on VCN and  VDD VSS VBNR VCNR VBPR VCPR VBN VCN VBP
-             VCP, N lines to VSS, P lines to VDD, 4 pF from each SOURCE pin   VCP SOURCE0..3
+cb_biasgen   NMOS master (cascode, bottom device, follower MNF, 1.8 pF over   VDD VSS RANGE DBN VXNR VBNR VBPR VXPR VCNM
+             21 kohm on DBN), PMOS master (cascode, bottom device, two        XNM VCPM XPM DBP PREF NREF
+             followers and a PTAT drop from DBP to VBPR), VXN and VXP
+             resistor strings, part of each shorted by RANGE; 4 x 10 uA or 4
+             x 2 uA
+cb_filter    20 kohm rppd in each line, 4 pF on VBN and VBP, 2 pF on VXN and  VDD VSS VBNR VXNR VBPR VXPR VBN VXN VBP
+             VXP, N lines to VSS, P lines to VDD, 5.4 pF from each SOURCE pin VXP SOURCE0..3
              to VSS
-cb_array     four sinks and four sources, each a bottom device and a          VDD VSS VBN VCN VBP VCP SINK0..3
-             cascode split into unit fingers, drawn common-centroid           SOURCE0..3
+cb_array     four sinks and four sources, each a bottom device and a cascode  VDD VSS VBN VBP VCN0..3 VCP0..3 XS0..3
+             split into unit fingers, drawn common-centroid, cascode gates    XP0..3 SINK0..3 SOURCE0..3
+             and sources brought out for the boosters
+cb_boostn    sink booster, one per sink and one for the NMOS master (section  VDD VSS PREF VREF VX GATE
+             5)
+cb_boostp    source booster, one per source and one for the PMOS master       VDD VSS PREF NREF VREF VX GATE
+             (section 5)
 ============ ================================================================ ==========================================
 
-Each replica is a diode copy of one output cascode finger, run at two (NMOS)
-or five (PMOS) times the finger's current density (the NMOS replica is one
-10u/3u finger at 10 uA against 5 uA in an output finger, the PMOS replica one
-8u/0.3u finger at 10 uA against 2.5 uA in a 10u finger), standing on a
-resistor string that carries the replica current. VX is then the string's drop
-plus a small diode term. The constant-gm current rises faster than absolute
-temperature, so a string of rppd alone gave VX a ratio of 2.1 between 125 C
-and -40 C, where the bottom Vdsat changes by only 1.7 (array bench at ss_hot
-and ss_cold, schematic, with an earlier all-rppd string, design notes, note
-13). Part of each string is rhigh, whose negative temperature coefficient
-brings the ratio down. In the 100 uA range an NMOS or PMOS switch shorts the
-longer part of the string, so that VX is nearly the same in both ranges, and
-the part left in that range is mostly rhigh (4.8 um of rhigh over 1.6 um of
-rppd on the NMOS side, 3.2 um over 1.5 um on the PMOS side, all 0.5 um wide),
-because the cold corners with low-resistance passives and the hot corners with
-slow PMOS pull VX in opposite directions. In the 20 uA range the whole string
-carries the replica current (NMOS 18.5 um rhigh, 16.5 um rppd, 4.8 um rhigh
-and 1.6 um rppd; PMOS 1.5 um rppd, 3.2 um rhigh, 36 um rppd and 12.6 um
-rhigh). The switches sit inside cb_biasgen, away from any output path. The
-follower MNF is 1u/2u and carries 4 uA.
+Each reference string carries the bank's 2 uA or 10 uA replica current. The
+constant-gm current rises faster than absolute temperature, so part of each
+string is rhigh, whose negative temperature coefficient keeps VX near a fixed
+number of thermal voltages over the bottom Vdsat (design notes, note 13). In
+the 100 uA range an NMOS or PMOS switch shorts the longer part of the string,
+so that VX is nearly the same in both ranges. The switches sit inside
+cb_biasgen, away from any output path. The follower MNF is 1u/2u and carries
+4 uA.
 
 The reference's output mirror device XMP1, which feeds NREF and so sets every
 NMOS bank unit, is cascoded by a short wide PMOS. Its gate sits one Vgs of a small
@@ -160,8 +156,8 @@ The mismatch budget is 0.7% against the 1% rows, with gate areas of 1200 um2
 (NMOS) and 150 um2 (PMOS). The ripple budget is split between the gate lines,
 whose filters are returned to their own rails, and the source drains, which
 couple to VDD through their n-well, their Cgd and the wiring beside the
-cascode source strips, so each SOURCE pin is held by 4 pF. The capacitors may
-lie over the devices.
+cascode source strips, so each SOURCE pin is held by a cap_cmim (section 5). The
+capacitors may lie over the devices.
 
 5 Regulated outputs
 ===================
@@ -175,56 +171,40 @@ sinks and VXP for the sources. The masters hold their own cascode sources at
 the same references through boosters of the same cells, so master and outputs
 see the same bottom-device drain voltage at every corner.
 
-.. code-block:: text
-
-                           RANGE
-                             |
-   +------------+ PREF +---------+ DBN DBP   +------------+
-   |cb_reference|----->| cb_bank |---------->| cb_biasgen |
-   | beta-mult. | NREF | 1x / 5x | VXNR VXPR |  masters,  |
-   +------------+      +---------+ VBNR      | VX strings |
-         | PREF NREF                         +-----+------+
-         |                                         | VBNR VBPR VXNR VXPR
-         |                                   +-----v------+
-         |                                   | cb_filter  |
-         |                                   +-----+------+
-         |                                         | VBN VBP VXN VXP
-         |   +-----------+  VCN0..3 VCP0..3  +-----v------+
-         +-->| cb_boostn |------------------>|  cb_array  |--> SINK0..3
-             | cb_boostp |<------------------| 4 N + 4 P  |--> SOURCE0..3
-             |  5 + 5    |  XS0..3 XP0..3    +------------+
-             +-----------+
-
 The references are the drops of the resistor strings of the first version's
-replicas, which now end in the bank's replica current directly: VXN is the
-string's drop over VSS and VXP VDD less the string's drop. The strings are 1.32
-(NMOS) and 1.42 (PMOS) times their first lengths, so that every bottom device
-keeps 50 mV over its Vdsat at the four corners while every cascode keeps its
-compliance at 0.4 V. Each reference is filtered to its own rail, as the
-cascode lines were.
+replicas, which now end in the bank's replica current directly. VXN is the
+string's drop over VSS and VXP is VDD less the string's drop. The strings are
+1.32 (NMOS) and 1.46 (PMOS) times their first lengths, so that every bottom
+device keeps 50 mV over its Vdsat at the four corners while every cascode
+keeps its compliance at 0.4 V. VX is then 0.20 V to 0.28 V on the sinks and
+0.17 V to 0.27 V on the sources (array bench, extracted array). Each reference
+is filtered to its own rail, as the cascode lines were.
 
 ======================= ==================================================================
 Cell                    Contents
 ======================= ==================================================================
-cb_boostn, five         sink booster: PMOS pair (1u/12u) in an n-well tied to its common
-                        source, NMOS mirror load (4u/24u), 1 uA tail from PREF, 1 pF from
-                        the tail to VSS, 1 pF compensation from the output to VSS
-cb_boostp, five         source booster: NMOS pair (1u/4u) with a 0.5 uA tail from NREF,
-                        folded into two 0.5 uA PMOS sources from PREF and two PMOS
-                        common-gate devices whose gates sit on the pair's tail, NMOS mirror
-                        (2u/16u) at the bottom, 1 pF compensation from the output to VDD
+cb_boostn, five         sink booster: PMOS pair (two 1u/10u in series each) in an n-well
+                        tied to its common source, NMOS mirror load (three 4u/8u in series
+                        each), 1 uA tail (16u/8u) from PREF, 1 pF from the tail to VSS,
+                        1 pF compensation from the output to VSS
+cb_boostp, five         source booster: NMOS pair (1u/4u) with a 0.5 uA tail (2u/2u) from
+                        NREF, folded into two 0.5 uA PMOS sources (8u/8u) from PREF and two
+                        PMOS common-gate devices (8u/1u) whose gates sit on the pair's
+                        tail, NMOS mirror (two 2u/8u in series each) at the bottom, 1 pF
+                        compensation from the output to VDD
 ======================= ==================================================================
 
-A sink cascode gate must span 0.30 V (ff_hot, 20 uA range) to 0.53 V (ss_hot,
-100 uA range), which a PMOS pair with an NMOS mirror load reaches down to one
-NMOS saturation voltage. The pair is long and narrow, so its common source
+The kit's lv models are valid up to L = 10 um, so every longer booster device
+is a series stack of equal shorter ones. A sink cascode gate spans 0.37 V
+(ff_hot, 20 uA range) to 0.59 V (ss_hot, 100 uA range), which a PMOS pair
+with an NMOS mirror load reaches down to one NMOS saturation voltage. The pair is long and narrow, so its common source
 sits high enough to keep the pair saturated at the top of that span. The
 booster's tail follows VDD through the tail device and couples into the
 pair's gates, and so into VXN and the cascode source. The 1 pF from the tail to
 VSS brought the worst sink ripple from 6.0% to 0.13% at ss_hot (ripple bench,
 schematic).
 
-The source cascode gate sits 0.40 V to 0.59 V below VDD. A plain NMOS pair
+The source cascode gate sits 0.49 V to 0.67 V below VDD. A plain NMOS pair
 with a PMOS mirror load cannot reach it, because its output cannot fall below
 the pair's common source, one NMOS Vgs under the 0.12 V to 0.25 V of VXP, and
 the NMOS Vgs is smaller than the PMOS cascode's Vsg at every corner (design
@@ -242,17 +222,23 @@ The PMOS master cannot keep its cascode saturated with its bottom gate on the
 cascode drain, because the PMOS bottom Vsg falls to 0.21 V at ff_hot while the
 bottom device and the cascode each need about 0.14 V. Its drain DBP now drives
 the bottom gate line VBPR through an NMOS follower (MNL) and a PMOS follower
-(MPL) in series, with a 125 kohm rppd (RL) in the PMOS follower's source
-carrying 1 uA from PREF. The shift from DBP up to VBPR is the PMOS Vsg less the
-NMOS Vgs plus the PTAT drop across RL, 0.20 V at ss_cold and 0.29 V to 0.32 V
-when hot, so the master cascode keeps at least 51 mV at every corner while DBP
-stays 0.43 V or more above VSS for the cascoded bank units that sink the
-master current. A 1.5 pF capacitor on DBP makes it the loop's dominant pole,
-as on DBN.
+(MPL, 8u/1u, n-well tied to its source) in series, with a 125 kohm rppd (RL)
+in the PMOS follower's source carrying 1 uA from PREF (MPS, 16u/8u). MNL
+(4u/1u) is biased by 1 uA from NREF (MNS, 4u/2u). The shift from DBP up to
+VBPR is the PMOS Vsg less the NMOS Vgs plus the PTAT drop across RL, 0.22 V
+at ss_cold and 0.25 V to 0.33 V when hot, so the master cascode keeps at least
+57 mV at every corner while DBP stays 0.36 V or more above VSS for the
+cascoded bank units that sink the master current (array bench, extracted
+array). RL alone would put a slow pole on VBPR, so a 4 pF cap_cmim bypasses
+it, and DBP carries 0.6 pF to VDD, so that DBP follows the supply as VBPR
+must. The NMOS master's 1.8 pF on DBN returns through 21 kohm of rppd, whose
+zero adds phase margin (design notes, note 31).
 
-Each SOURCE pin carries 2.4 pF to VSS, the smallest cap_cmim that holds the
-source ripple at 2.0% at ss_cold in the 20 uA range, 30% inside the 3% row
-(ripple bench, schematic, with 1 pF, 2 pF, 2.4 pF and 4 pF).
+Each SOURCE pin carries 5.4 pF to VSS, the smallest cap_cmim run that holds
+the source ripple at 2.1% at ss_cold in the 20 uA range, 30% inside the 3%
+row (ripple bench, extracted array, with 2.4 pF, 4 pF, 4.7 pF and 5.4 pF). The
+rail mesh of the drawn array couples the source drains to VDD more than the
+first array did, which doubled the ripple of the 2.4 pF pins.
 
 6 Corners and benches
 =====================
@@ -282,10 +268,15 @@ chain         1 us supply ramp, 21 us run, rppd loads             iout_norm, iou
 ratio         outputs at 0.6 V, both ranges in one DC sweep       ratio of each output
 compliance    sinks 0.4 V to VDD, sources 0 V to VDD - 0.4 V      sink_pct, source_pct, vx_sink0, vx_source0
 supply        outputs at 0.6 V, VDD 1.08 V to 1.32 V              line_pct
-ripple        50 mV square, 100 MHz, 100 ps edges, 500 ns         ripple_pct, gate-line and output ripple
-startup       0 to VDD ramp of 1 us and 100 us, 30 us after       settle_us, iout_norm
-startup_zero  VDD steady, PREF at VDD and NREF at VSS at release  settle_us, iout_norm
-step          2% current step into DBN at 2 us, leaves wired      overshoot_pct of VBNR (row master_loop)
+ripple        50 mV square, 100 MHz, 100 ps edges, 500 ns, from   ripple_pct, gate-line and output ripple,
+              the square's mean; outputs held at 0.6 V with       drift_pct (row ripple_drift);
+              held = 1                                            held_square_pct with held = 1
+startup       0 to VDD ramp of 1 us and 100 us, 30 us after       settle_us, iout_norm, out_settle_us
+startup_zero  VDD steady, PREF at VDD and NREF at VSS at release  settle_us, iout_norm, out_settle_us
+step          2% current step into DBN (side 0) or out of DBP     overshoot_pct of VBNR (row master_loop) or
+              (side 1) at 2 us                                    of VBPR (row pmaster_loop)
+boost_loop    100 mV step of the far ends of the rppd loads, pin  rebound_pct of the sink0 and source0
+              loaded by 0 or 5 pF                                 booster outputs (row boost_loop)
 mismatch      outputs at 0.6 V, 40 seeded samples                 dev_pct of each output against its group
 rout          1 kHz AC on the source holding each output          rout_mohm
 array         outputs at 0.6 V, operating point                   Vds less Vdsat of every array device,

@@ -54,6 +54,8 @@ DPI      = 100
 LIMIT_KB = 100
 
 COMPLIANCE_LIMIT = 1.0      # %
+ROUT_STRETCH     = 3.0      # MOhm
+SUPPLY_ENDS      = {"1.08": 0.8, "1.32": 1.8}   # run folders' spelling, line width
 RIPPLE_CORNER    = "ss_cold"
 STARTUP_RAMP     = "1e-06"  # s, as the run folders spell it
 STARTUP_SPAN     = 10e-6    # s shown
@@ -265,23 +267,27 @@ def plot_compliance(folder):
     curves = {}
     for range_ in RANGES:
         for corner in CORNERS:
-            where = run.case(f"{corner}_range_{range_}")
-            data = run.table(where.name, "vsink", "vsource", "vdd", *OUTPUTS)
-            vdd = float(np.mean(data["vdd"]))
-            measure.require_span(data["vsink"], HEADROOM, vdd, what=f"{where}: sink sweep")
-            for kind, node in (("sink", "vsink"), ("source", "vsource")):
-                current = group_mean(data, kind)
-                reference = measure.value_at(data[node], current, V_REFERENCE)
-                curves[range_, corner, kind] = (data[node], change_pct(current, reference, where))
+            for end in SUPPLY_ENDS:
+                where = run.case(f"{corner}_range_{range_}_vdd_{end}")
+                data = run.table(where.name, "vsink", "vsource", "vdd", *OUTPUTS)
+                vdd = float(np.mean(data["vdd"]))
+                measure.require_span(data["vsink"], HEADROOM, vdd, what=f"{where}: sink sweep")
+                for kind, node in (("sink", "vsink"), ("source", "vsource")):
+                    current = group_mean(data, kind)
+                    reference = measure.value_at(data[node], current, V_REFERENCE)
+                    curves[range_, corner, end, kind] = (data[node],
+                                                         change_pct(current, reference, where))
 
     fig, axes = figure(1, 2, sharey=True)
     for axis, (range_, label) in zip(axes, RANGES.items()):
         for corner in CORNERS:
-            for kind, style in STYLES.items():
-                axis.plot(*curves[range_, corner, kind], style, color=COLOURS[corner])
+            for end, width in SUPPLY_ENDS.items():
+                for kind, style in STYLES.items():
+                    axis.plot(*curves[range_, corner, end, kind], style,
+                              color=COLOURS[corner], linewidth=width)
         for limit in (-COMPLIANCE_LIMIT, COMPLIANCE_LIMIT):
             axis.axhline(limit, color="grey", linestyle=":", linewidth=1)
-        axis.set_title(label)
+        axis.set_title(f"{label}, thin at 1.08 V, thick at 1.32 V")
         axis.set_xlabel("output voltage (V)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("current change from its value at 0.6 V (%)")
@@ -289,6 +295,43 @@ def plot_compliance(folder):
     limit = Line2D([], [], color="grey", linestyle=":", label="limit")
     corner_legend(fig, extra=[limit])
     save(fig, run.title("Output current against output voltage"), "plot_iout_vout.png")
+
+
+def plot_rout(folder):
+    run = Run(folder, "rout")
+    figures = {}
+    for corner in CORNERS:
+        where = run.case(f"{corner}_range_1")
+        log = where / "run.log"
+        try:
+            text = log.read_text()
+        except FileNotFoundError:
+            raise DatasheetError(f"{log}: no such file") from None
+        found = [float(value) for value in re.findall(r"^rout_mohm\s*=\s*(\S+)", text, re.M)]
+        if len(found) != len(OUTPUTS):
+            raise DatasheetError(f"{log}: {len(found)} output resistances, "
+                                 f"expected {len(OUTPUTS)}")
+        run.note_source(where)
+        figures[corner] = {"sink": found[:4], "source": found[4:]}
+
+    fig, axis = figure()
+    places = np.arange(len(CORNERS))
+    for offset, (kind, hatch) in zip((-0.2, 0.2), (("sink", ""), ("source", "//"))):
+        least = [min(figures[corner][kind]) for corner in CORNERS]
+        axis.bar(places + offset, least, 0.36, hatch=hatch, edgecolor="black",
+                 color=[COLOURS[corner] for corner in CORNERS], alpha=0.8,
+                 label=f"{kind}s, least of four")
+    axis.axhline(ROUT_STRETCH, color="grey", linestyle=":", linewidth=1)
+    axis.set_yscale("log")
+    axis.set_xticks(places, CORNERS)
+    axis.set_ylabel("output resistance at 1 kHz and 0.6 V (MOhm)")
+    axis.set_title("100 uA range, stretch goal 3 MOhm dotted")
+    axis.grid(alpha=0.3, axis="y")
+    handles = [Patch(facecolor="white", edgecolor="black", label="sinks, least of four"),
+               Patch(facecolor="white", edgecolor="black", hatch="//",
+                     label="sources, least of four")]
+    fig.legend(handles=handles, loc="lower center", ncol=2, frameon=False)
+    save(fig, run.title("Output resistance"), "plot_rout.png")
 
 
 def plot_supply(folder):
@@ -578,7 +621,7 @@ def plot_layout(gds, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 tools/datasheet.py")
     parser.add_argument("plots", nargs="*", help="plots to make, all when none is named")
-    for bench in ("compliance", "supply", "model", "ripple", "startup", "mismatch"):
+    for bench in ("compliance", "rout", "supply", "model", "ripple", "startup", "mismatch"):
         parser.add_argument(f"--{bench}", default=RUNS / bench, metavar="DIR",
                             help=f"run folder of the {bench} bench")
     parser.add_argument("--records", default=RUNS / "model_curves", metavar="DIR",
@@ -588,6 +631,7 @@ def main(argv=None):
 
     plots = {
         "compliance": lambda: plot_compliance(options.compliance),
+        "rout":       lambda: plot_rout(options.rout),
         "supply":     lambda: plot_supply(options.supply),
         "model":      lambda: plot_model(options.model, options.records),
         "ripple":     lambda: plot_ripple(options.ripple),

@@ -1,13 +1,10 @@
-* cinchbias booster gain bench
+* cinchbias source booster gain bench
 * ----------------------------------------------------------------------------
-* boost_gain.sp   open-loop DC gain of one booster at a cascode gate level
+* boostp_gain.sp   open-loop DC gain of cb_boostp at a cascode gate level
 * ----------------------------------------------------------------------------
 
-* side 0 is the sink booster cb_boostn, side 1 the source booster cb_boostp
-.param side = 0
-
-.param vref  = {side > 0.5 ? vdd - 0.20 : 0.20}
-.param level = {side > 0.5 ? vdd - 0.50 : 0.40}
+.param vref  = {vdd - 0.20}
+.param level = {vdd - 0.50}
 
 * supply and references
 Vdd    VDD   0     {vdd}
@@ -24,21 +21,8 @@ XMP    PREF  PREF  VDD  VDD  sg13_lv_pmos  w=160u  l=8u  ng=20
 Inref  VDD   NREF  10u
 XMN    NREF  NREF  0    0    sg13_lv_nmos  w=40u   l=2u  ng=5
 
-* Empty stand-ins for both boosters. ngspice looks up the subcircuit of every
-* instance, even one in the branch that .if leaves out, so both names must be
-* defined. Each configuration replaces its own cell's stand-in with the
-* extracted netlist.
-.subckt cb_boostn VDD VSS PREF VREF VX GATE
-.ends
-.subckt cb_boostp VDD VSS PREF NREF VREF VX GATE
-.ends
-
 * booster under test, its output left open
-.if (side > 0.5)
 xdut   VDD  0  PREF  NREF  VREF  VX  GATE  cb_boostp
-.else
-xdut   VDD  0  PREF  VREF  VX  GATE  cb_boostn
-.endif
 
 .control
 save v(GATE) v(LEVEL)
