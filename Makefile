@@ -51,6 +51,8 @@ build/xschem/%.spice: cells/%.sch
 
 layout: $(LAYOUTS)
 
+build/layout/cb_boostn.gds build/layout/cb_boostp.gds: layout/cb_boost_common.tcl
+
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null
