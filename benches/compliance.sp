@@ -26,8 +26,11 @@ Vmq3    SOURCE3  HQ  0
 
 .csparam top = {vdd - 0.4}
 
+* The sweep starts 10 mV early. Its first point is solved from scratch and
+* came out 0.2% to 0.3% off at ss_cold, while every later point continues
+* from its neighbour, so the first point falls outside the measured span.
 .control
-dc Vsweep 0 $&top 5m
+dc Vsweep -0.01 $&top 5m
 
 let vsink      = v(HS)
 let vsource    = v(HQ)

@@ -439,3 +439,26 @@ with 1 pF (ripple bench, schematic). 2.4 pF is the smallest of these that
 keeps the 30% margin to the 3% row. The ripple_stretch row was tried with the
 4 pF pins, 1.40%, and is printed as missed. Its 1% would need about 6 pF a pin
 by the same trend.
+
+35 Rail ports of the meshed array
+=================================
+
+The array's VSS and VDD became a mesh of Metal3 buses, Metal4 strap pairs,
+Metal5 plates and TopMetal1 straps, with a label on every strap. The
+extraction takes the first label of a net as its port, and with that label
+on a 1.2 um Metal4 strap the worst output ran 0.166% from its master
+(array_spread bench, tt, wire resistance extracted). The script now draws the
+TopMetal1 labels first, so each rail's port sits on the middle TopMetal1 strap
+of its half, and the copy error is 0.08% to 0.12% at the three corners of the
+array's configuration.
+
+36 Boosters drawn
+=================
+
+The extracted sink booster gains 29.2 dB at tt and 27.1 dB at ff_hot (gain
+bench of cb_boostn's configuration), against 31.1 dB and 27.7 dB with a
+6 um input pair before the pair became two 10 um devices in series. The
+longer pair lifts the booster's common source, which took the pair's least
+saturation margin at ss_hot in the 100 uA range from 43.8 mV to 53.3 mV
+(array bench, extracted array, schematic boosters), and costs 0.7 dB to
+1.8 dB of gain. The source booster gains 36.1 dB to 42.8 dB.
