@@ -135,7 +135,7 @@ mismatch: netlist layout model
 datasheet: netlist layout model area
 	signoff sim signoff/datasheet/datasheet.toml -j 3 outcap range_step dip supply_current \
 	  --out $(DATASHEET)/figures
-	signoff sim signoff/datasheet/datasheet.toml -j 3 ripple --at held=1 --out $(DATASHEET)/held
+	signoff sim signoff/datasheet/datasheet.toml -j 3 ripple_held --out $(DATASHEET)/held
 	$(SIM_PLOT) compliance --out $(DATASHEET)/compliance
 	$(SIM_PLOT) rout       --out $(DATASHEET)/rout --at range=1
 	$(SIM_PLOT) supply     --out $(DATASHEET)/supply

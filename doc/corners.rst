@@ -94,28 +94,26 @@ row here with 1.063% at ss, 125 C and 1.32 V (review finding R7).
 ===========================
 
 `make mismatch` runs the mismatch bench with 300 samples at tt and ss_cold in
-the 100 uA range, with the array extracted from its layout, every finger of
-which draws its own mismatch. Sample k runs with ngspice seed k (1 to 300),
-the default of `signoff sim`. The figure is the sigma of each output's
-deviation from the mean of its group (four sinks or four sources), against the
-1% of the specification.
+the 100 uA range, with the array extracted from its layout and the boosters as
+schematics, every finger and booster device drawing its own mismatch. Sample
+k runs with ngspice seed k (1 to 300), the default of `signoff sim`. The
+figure is the sigma of each output's deviation from the mean of its group
+(four sinks or four sources), against the 1% of the specification.
 
 ========= ============ ============
 Output    tt           ss_cold
 ========= ============ ============
-SINK0     0.196 %      0.275 %
-SINK1     0.190 %      0.266 %
-SINK2     0.189 %      0.265 %
-SINK3     0.179 %      0.251 %
-SOURCE0   0.317 %      0.427 %
-SOURCE1   0.330 %      0.445 %
-SOURCE2   0.301 %      0.405 %
-SOURCE3   0.314 %      0.423 %
+SINK0     0.226 %      0.304 %
+SINK1     0.231 %      0.310 %
+SINK2     0.218 %      0.294 %
+SINK3     0.229 %      0.308 %
+SOURCE0   0.327 %      0.446 %
+SOURCE1   0.316 %      0.430 %
+SOURCE2   0.301 %      0.408 %
+SOURCE3   0.357 %      0.488 %
 ========= ============ ============
 
-The run was made before the last change of the layout, which moved the first
-n-well tie 0.06 um up (design notes, note 25) and no device. The 300-sample
-run at tt behind the datasheet's mismatch plot (`make datasheet`), made after
-it, gave 0.18% to 0.20% for the sinks and 0.30% for the sources,
-because the extracted devices, and so their draws, are numbered anew. CI keeps
-40 samples at tt, which gave 0.18% to 0.33% in its last run.
+The sinks rose from 0.18% to 0.20% at tt in the first version's run to 0.22%
+to 0.23%, because each sink now carries its own booster's offset. The sources
+stayed near 0.3%. CI keeps 40 samples at tt, which gave 0.21% to 0.34% in
+`signoff run signoff/cinchbias.toml` with the boosters extracted.

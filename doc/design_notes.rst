@@ -462,3 +462,16 @@ longer pair lifts the booster's common source, which took the pair's least
 saturation margin at ss_hot in the 100 uA range from 43.8 mV to 53.3 mV
 (array bench, extracted array, schematic boosters), and costs 0.7 dB to
 1.8 dB of gain. The source booster gains 36.1 dB to 42.8 dB.
+
+37 First point of the compliance sweep
+======================================
+
+With the extracted boosters, the compliance bench gave 0.24% on the sinks and
+0.45% on the sources at ss_cold, 1.08 V in the 20 uA range, against 0.05% and
+0.09% from the schematic. Both came from the sweep's first point alone (0.4 V
+on the sinks and 0 V on the sources), which ngspice solves from scratch, while
+every later point continues from its neighbour and lay within 0.02% of the
+0.6 V current. The sweep now starts 10 mV before the measured span, and the
+same corner gives 0.004% to 0.037% (compliance bench at tt and ss_cold). The
+sweep's first point was also the one that needed gmin stepping (the
+configuration's gminsteps option) to converge at ss_hot.

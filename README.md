@@ -5,27 +5,30 @@ lanes of an optical-link chip. It sinks 20 uA or 100 uA into each of four
 outputs and sources the same from four more, chosen by the RANGE pin, from a
 1.2 V supply shared with switching logic. Each output holds its current within
 1% down to 0.4 V of headroom. A constant-gm reference feeds a bank of unit
-mirrors, a wide-swing cascode bias generator sets the cascode gates from
-replica branches that follow the range, and every bias line is filtered to the
-rail of its own devices, so supply noise on VDD does not reach the outputs.
+mirrors, the bias generator's masters set the bottom-gate lines and its
+resistor strings the references for the cascode sources, and every output's
+cascode gate is driven by its own booster amplifier, which holds that
+cascode's source at the reference. Every bias line is filtered to the rail of
+its own devices, so supply noise on VDD does not reach the outputs.
 
 ```
-                        RANGE
-                          |
- +------------+ PREF +---------+ DBN VCNR  +------------+
+                         RANGE
+                           |
+ +------------+ PREF +---------+ DBN DBP   +------------+
  |cb_reference|----->| cb_bank |---------->| cb_biasgen |
- | beta-mult. | NREF | 1x / 5x | VBNR VBPR |  masters,  |
- +------------+      +---------+ VCPR      |  replicas  |
-                                           +-----+------+
-                                                 | VBNR VCNR VBPR VCPR
-                                           +-----v------+
-                                           | cb_filter  |  N lines to VSS, P lines to VDD
-                                           +-----+------+
-                                                 | VBN VCN VBP VCP
-                                           +-----v------+
-                                           |  cb_array  |--> SINK0..3
-                                           | 4 N + 4 P  |--> SOURCE0..3
-                                           +------------+
+ | beta-mult. | NREF | 1x / 5x | VXNR VXPR |  masters,  |
+ +------------+      +---------+ VBNR      | VX strings |
+       | PREF NREF                         +-----+------+
+       |                                         | VBNR VBPR VXNR VXPR
+       |                                   +-----v------+
+       |                                   | cb_filter  |  N lines to VSS, P lines to VDD
+       |                                   +-----+------+
+       |                                         | VBN VBP VXN VXP
+       |   +-----------+  VCN0..3 VCP0..3  +-----v------+
+       +-->| cb_boostn |------------------>|  cb_array  |--> SINK0..3
+           | cb_boostp |<------------------| 4 N + 4 P  |--> SOURCE0..3
+           |  5 + 5    |  XS0..3 XP0..3    +------------+
+           +-----------+
 ```
 
 ## 1 Results
@@ -33,58 +36,69 @@ rail of its own devices, so supply noise on VDD does not reach the outputs.
 The table below gives every row of the specification at the typical corner and
 at its worst corner. The figures come from the run `signoff run
 signoff/cinchbias.toml` made by `make check` (report in
-build/signoff/cinchbias/report.json), in which cb_array is the netlist
-extracted from its drawn layout, with wiring capacitance, and the other four
-blocks are their schematics with estimated wire loads. The corners are tt
-(1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot
-(1.32 V, 125 C). The rows after model_agreement are the project's own.
+build/signoff/cinchbias/report.json), in which cb_array, cb_boostn and
+cb_boostp are the netlists extracted from their drawn layouts, with wiring
+capacitance, and the other four blocks are their schematics with estimated wire
+loads. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot
+(1.08 V, 125 C) and ff_hot (1.32 V, 125 C), and the compliance rows run each
+corner at both 1.08 V and 1.32 V. The rows after model_agreement are the
+project's own.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| function_typical, error against 20 or 100 uA | at most 5 % | 0.23 to 0.25 % | tt only | met, extracted array |
-| function_corners, current over nominal | 0.5 to 2.0 | 0.997 to 1.001 | 0.623 (ss_cold), 1.745 (ff_hot) | met, extracted array |
-| range_ratio | 4.90 to 5.10 | 4.986 to 5.002 | 4.945 (ff_hot) | met, extracted array |
-| compliance_sink | at most 1 % | 0.81 % | 0.89 % (ff_hot, 20 uA) | met, extracted array |
-| compliance_source | at most 1 % | 0.14 % | 0.21 % (ss_cold, 100 uA) | met, extracted array |
-| supply, 1.08 to 1.32 V | at most 2 % | 1.16 % | 1.35 % (ss_cold, 100 uA) | met, extracted array |
-| ripple | at most 3 % | 1.50 % | 2.14 % (ss_cold, 20 uA) | met, extracted array |
-| ripple_stretch | at most 1 % | 1.50 % | 2.14 % (ss_cold, 20 uA) | missed, stretch |
-| startup, settling after the ramp | at most 5 us | 1.37 us | 2.03 us (ss_hot, 1 us ramp) | met, extracted array |
-| startup_alive | at least 0.5 | 0.998 | 0.623 (ss_cold) | met, extracted array |
-| power, 100 uA range | at most 150 uW | 84.1 uW | tt only | met, extracted array |
-| mismatch, sinks, sigma of 40 | at most 1 % | 0.18 to 0.24 % | tt only | met, extracted array |
-| mismatch, sources, sigma of 40 | at most 1 % | 0.29 to 0.33 % | tt only | met, extracted array |
-| rout_stretch | at least 3 MOhm | 0.67 MOhm | 0.47 MOhm (ff_hot) | missed, stretch |
-| model_agreement, model against the chain at 0.6 V | at most 2 % | 0.03 to 0.15 % | 0.96 % (ff_hot, 20 uA) | met, model against extracted array |
-| startup_zero, settling from rest | at most 5 us | 1.81 us | 2.12 us (ss_cold) | met, extracted array |
-| startup_zero_alive | at least 0.5 | 0.998 | 0.623 (ss_cold) | met, extracted array |
-| master_loop, VBNR overshoot after a 2% step | at most 10 % | 3.3 to 7.0 % | 7.6 % (ss_cold, 20 uA) | met, extracted array |
-| array_saturation, least Vds less Vdsat at 0.6 V | at least 50 mV | 81.8 mV | 51.7 mV (ss_hot, 100 uA) | met, extracted array |
+| function_typical, error against 20 or 100 uA | at most 5 % | 0.46 to 0.61 % | tt only | met |
+| function_corners, current over nominal | 0.5 to 2.0 | 0.994 to 0.997 | 0.620 (ss_cold), 1.725 (ff_hot) | met |
+| range_ratio | 4.90 to 5.10 | 4.991 to 4.992 | 4.959 (ff_hot) | met |
+| compliance_sink, both supply ends | at most 1 % | 0.022 to 0.037 % | 0.064 % (ff_hot, 20 uA, 1.32 V) | met |
+| compliance_source, both supply ends | at most 1 % | 0.001 to 0.004 % | 0.088 % (ss_hot, 20 uA, 1.08 V) | met |
+| supply, 1.08 to 1.32 V | at most 2 % | 0.93 to 1.28 % | 1.52 % (ss_hot, 100 uA) | met |
+| ripple | at most 3 % | 0.07 to 1.44 % | 2.20 % (ss_cold, 20 uA) | met |
+| ripple_stretch | at most 1 % | 1.44 % | 2.20 % (ss_cold, 20 uA) | missed, stretch |
+| startup, settling after the ramp | at most 5 us | 2.38 us | 2.97 us (ss_cold, 1 us ramp) | met |
+| startup_alive | at least 0.5 | 0.994 | 0.620 (ss_cold) | met |
+| power, 100 uA range | at most 150 uW | 98.0 uW | tt only | met |
+| mismatch, sinks, sigma of 40 | at most 1 % | 0.21 to 0.29 % | tt only | met |
+| mismatch, sources, sigma of 40 | at most 1 % | 0.28 to 0.34 % | tt only | met |
+| rout_stretch | at least 3 MOhm | 12.3 MOhm | 6.37 MOhm (ff_hot) | met, stretch |
+| model_agreement, model against the chain at 0.6 V | at most 2 % | 0.02 to 0.03 % | 0.08 % (ff_hot, 100 uA) | met |
+| startup_zero, settling from rest | at most 5 us | 0 us | 2.03 us (ff_hot) | met |
+| startup_zero_alive | at least 0.5 | 0.994 | 0.620 (ss_cold) | met |
+| master_loop, VBNR overshoot after a 2% step | at most 10 % | 4.1 to 7.0 % | 7.3 % (ss_hot, 20 uA) | met |
+| array_saturation, least Vds less Vdsat at 0.6 V | at least 50 mV | 71.2 mV | 53.3 mV (ss_hot, 100 uA) | met |
+| pmaster_loop, VBPR overshoot after a 2% step | at most 10 % | 1.8 to 4.6 % | 5.6 % (ss_cold, 20 uA) | met |
+| ripple_drift, across the ripple window | at most 0.3 % | 0.07 % | 0.23 % (ss_cold, 20 uA) | met |
+| boost_loop, booster rebound after an output step | at most 10 % | 0.6 % | 2.0 % (ss_hot, 20 uA, 5 pF) | met |
 
-The drawn array is signed off on its own by `signoff run signoff/cb_array.toml`
-(report in build/signoff/cb_array/report.json), with the figures below.
+The drawn leaves are signed off on their own, each by `signoff run
+signoff/NAME.toml` (reports in build/signoff/NAME/report.json), with the
+figures below. The array's configuration extracts wire resistance too.
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
-| DRC errors, kit deck | 0 | 0 | drawn layout |
-| LVS | match | 16 devices, 14 ports match | drawn layout |
+| DRC errors, kit deck | 0 | 0 on all three | drawn layouts |
+| LVS | match | all three match (array 16 devices, 28 ports) | drawn layouts |
 | cb_array.area_um2 | at most 15,000 um2 | 14,646 um2 | drawn layout |
-| cb_array.wiring_fF | none | 3,708 fF | extracted layout |
-| output_spread, four sinks or four sources at 0.6 V | at most 0.1 % | 0.088 % (ss_cold, sources) | extracted layout |
+| cb_array.wiring_fF | none | 5,891 fF | extracted layout |
+| array_copy, each output over its master at 0.6 V | at most 0.5 % | 0.08 to 0.12 % | extracted with resistance |
+| output_spread, four sinks or four sources at 0.6 V | at most 0.1 % | 0.002 to 0.003 % | extracted with resistance |
 | lub_worst, N+ distance to a substrate tie (tools/rules.py) | at most 20 um | 10.48 um | drawn layout |
-| lub_violations | 0 | 0 | drawn layout |
-| wide_space_violations, Metal1 to Metal5 and TopMetal2 | 0 | 0 (least space 0.22 um) | drawn layout |
+| lub_violations, wide_space_violations | 0 | 0, 0 (least space 0.24 um) | drawn layout |
+| cb_boostn.area_um2, cb_boostp.area_um2 | none | 3,836 um2, 2,652 um2 | drawn layouts |
+| boostn_gain, sink booster DC gain | at least 30 dB | 29.2 dB at tt, 27.1 dB at ff_hot | extracted layout, missed, in signoff/pending |
+| boostp_gain, source booster DC gain | at least 30 dB | 39.8 dB at tt, 36.1 dB at ss_cold | extracted layout |
 
 The Verilog-A model (models/cinchbias.va) takes its parameters from block
 runs at each corner, and its agreement with the chain is the row
-model_agreement. Both configurations end in SIGNOFF PASS, with the two stretch
-rows printed as missed. signoff/pending, which CI prints, lists what is still
-open: the PMOS master cascode, which is out of saturation when hot (design
-notes, note 24). The datasheet is
-doc/datasheet.rst, with the area of the whole macro estimated at 26,362 um2
-by `make area` from the drawn array and the schematic device areas.
-Runs outside CI at the crossings and with 300 mismatch samples are recorded
-in doc/corners.rst.
+model_agreement. `signoff run signoff/cinchbias.toml`, `signoff/cb_array.toml`
+and `signoff/cb_boostp.toml` end in SIGNOFF PASS, with ripple_stretch printed
+as missed. `signoff run signoff/cb_boostn.toml` ends in SIGNOFF OPEN, because
+its gain row misses the plan's 30 dB and stands in signoff/pending. Only
+SIGNOFF PASS is signed off. signoff/pending, which CI prints, lists what is
+still open: the sink booster's gain, array_saturation at four crossings
+outside the sign-off corners, the ripple stretch row, and the power-down and
+trim modes, which are not built. The datasheet is doc/datasheet.rst. Runs
+outside CI at the crossings and with 300 mismatch samples are recorded in
+doc/corners.rst.
 
 ## 2 Set-up
 
@@ -102,20 +116,22 @@ make check    # pytest, then signoff run on every configuration in signoff/
 ```
 
 `.ci/run` installs make, numpy and pytest, prints signoff/pending and calls
-`make check`, which draws the array with Magic into build/layout first. On
-8 cores, in the last run of `.ci/run` on a clean clone (7 min 54 s in all),
-`signoff run signoff/cinchbias.toml`, with its three planted faults, took
-358 s of wall time, and its longest bench, ripple in the 100 uA range, took
-200 s with the other benches sharing the cores. `signoff run
-signoff/cb_array.toml`, with DRC, LVS, extraction, the spread and rules
-benches and its planted layout fault, took 83 s.
+`make check`, which draws the array and the boosters with Magic into
+build/layout first. In the last run of `.ci/run` on a clean clone with an
+empty HOME (16 min 51 s in all, on 8 cores, while three cores ran datasheet
+benches at a lower priority), `signoff run signoff/cinchbias.toml` took 810 s
+of wall time (737 s of benches and 73 s for its three planted faults), `signoff
+run signoff/cb_array.toml`, with DRC, LVS, extraction with wire resistance,
+its benches and its planted layout fault, 163 s, and the two booster
+configurations 6 s and 5 s.
 
 Outside CI, `make crossings` runs the array, ratio, step and startup_zero
-benches at the crossings outside the sign-off corners, `make mismatch` runs
-300 mismatch samples at tt and ss_cold, `make pictures` exports the
-schematics to doc/, `make area` prints the floorplan estimate, and
-`make datasheet` runs the datasheet benches (signoff/datasheet/datasheet.toml)
-and the runs behind the plots, and draws the plots into doc/.
+benches at the crossings outside the sign-off corners and the compliance bench
+at both supply ends at every process and temperature crossing, `make
+mismatch` runs 300 mismatch samples at tt and ss_cold, `make pictures` exports
+the schematics to doc/, `make area` prints the floorplan estimate, and `make
+datasheet` runs the datasheet benches (signoff/datasheet/datasheet.toml) and
+the runs behind the plots, and draws the plots into doc/.
 
 ## 3 Files
 
@@ -123,10 +139,11 @@ The files below make up the design and its verification.
 
 | Path | Contents |
 |---|---|
-| cells/*.sch | xschem schematics of the five leaf cells, drawn by hand, with the reason for each size beside its device |
+| cells/*.sch | xschem schematics of the seven leaf cells, drawn by hand, with the reason for each size beside its device |
 | cells/cinchbias.spice | hand-written top level |
 | cells/cinchbias_wires.spice | estimated wire loads of the top level |
 | layout/cb_array.tcl | Magic script that draws the output array |
+| layout/cb_boostn.tcl, layout/cb_boostp.tcl, layout/cb_boost_common.tcl | Magic scripts that draw the two boosters, and their shared helpers |
 | models/cinchbias.va | Verilog-A model of the outputs |
 | tools/rules.py | LU.b and wide-metal spacing measured on the array's GDS |
 | tools/area.py | floorplan estimate of the macro's area |
