@@ -214,3 +214,37 @@ proc capacitor {x y top_net bottom_net bottom_tab top_tab} {
     lappend ::reach($top_net) $high
     set ::top [expr {max($::top, $y + 13.6)}]
 }
+
+# Each net's tracks meet its Metal4 spine, which runs to the top edge for a
+# port, and the cell is written out.
+proc finish {name} {
+    global tracks reach spines ports top spine_half track_half
+
+    foreach key [array names tracks] {
+        lassign [split $key ,] net middle
+        set x [spine $net]
+        rect m3 [expr {$tracks($key) - 0.15}] [expr {$middle - $track_half}] [expr {$x + 0.2}] [expr {$middle + $track_half}]
+        via via3 $x $middle
+        lappend reach($net) $middle
+    }
+
+    foreach net $spines {
+        set x [spine $net]
+        set low  [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.6}]
+        set high [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.6}]
+        if {$net in $ports} {
+            set high $top
+        }
+        rect m4 [expr {$x - $spine_half}] $low [expr {$x + $spine_half}] $high
+        if {$net in $ports} {
+            pin $net $x [expr {$top - 0.2}] m4
+        } else {
+            pin $net $x [expr {($low + $high) / 2.0}] m4
+        }
+    }
+
+    resumeall
+    select top cell
+    file mkdir build/layout
+    gds write build/layout/$name.gds
+}

@@ -84,38 +84,8 @@ capacitor [expr {-$cap_space - 13.6}] $middle VSS TAIL -10.0 8.0
 capacitor [expr {[spine N1] + $cap_space + 13.6}] $middle GATE VSS -6.0 3.0
 
 # ----------------------------------------------------------------------------
-# Tracks, spines and labels
+# Tracks, spines, labels and output
 # ----------------------------------------------------------------------------
 
-foreach key [array names tracks] {
-    lassign [split $key ,] net middle
-    set x [spine $net]
-    rect m3 [expr {$tracks($key) - 0.15}] [expr {$middle - $track_half}] [expr {$x + 0.2}] [expr {$middle + $track_half}]
-    via via3 $x $middle
-    lappend reach($net) $middle
-}
-
-foreach net $spines {
-    set x [spine $net]
-    set low  [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.6}]
-    set high [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.6}]
-    if {$net in $ports} {
-        set high $top
-    }
-    rect m4 [expr {$x - $spine_half}] $low [expr {$x + $spine_half}] $high
-    if {$net in $ports} {
-        pin $net $x [expr {$top - 0.2}] m4
-    } else {
-        pin $net $x [expr {($low + $high) / 2.0}] m4
-    }
-}
-
-# ----------------------------------------------------------------------------
-# Output
-# ----------------------------------------------------------------------------
-
-resumeall
-select top cell
-file mkdir build/layout
-gds write build/layout/cb_boostn.gds
+finish cb_boostn
 quit -noprompt
