@@ -137,7 +137,7 @@ datasheet: netlist layout model area
 	  --out $(DATASHEET)/figures
 	signoff sim signoff/datasheet/datasheet.toml -j 3 ripple_held --out $(DATASHEET)/held
 	$(SIM_PLOT) compliance --out $(DATASHEET)/compliance
-	$(SIM_PLOT) rout       --out $(DATASHEET)/rout --at range=1
+	$(SIM_PLOT) rout       --out $(DATASHEET)/rout
 	$(SIM_PLOT) supply     --out $(DATASHEET)/supply
 	$(SIM_PLOT) model      --out $(DATASHEET)/model
 	$(SIM_PLOT) ripple     --out $(DATASHEET)/ripple   --corner ss_cold

@@ -181,8 +181,10 @@ class Run:
         cells = folder / "cells.spice"
         if not cells.is_file():
             raise DatasheetError(f"{cells}: no such file, the run's netlist is unknown")
-        extracted = "* cb_array, extracted" in cells.read_text()
-        self.sources.add("extracted array" if extracted else "schematic")
+        text = cells.read_text()
+        drawn = [name for name in ("cb_array", "cb_boostn") if f"* {name}, extracted" in text]
+        self.sources.add("extracted array and boosters" if len(drawn) == 2
+                         else "extracted array" if drawn else "schematic")
 
     def source(self):
         if len(self.sources) != 1:
@@ -272,11 +274,13 @@ def plot_compliance(folder):
                 data = run.table(where.name, "vsink", "vsource", "vdd", *OUTPUTS)
                 vdd = float(np.mean(data["vdd"]))
                 measure.require_span(data["vsink"], HEADROOM, vdd, what=f"{where}: sink sweep")
-                for kind, node in (("sink", "vsink"), ("source", "vsource")):
+                # the sweep starts before the measured span, which is all that is drawn
+                for kind, node, low in (("sink", "vsink", HEADROOM), ("source", "vsource", 0.0)):
                     current = group_mean(data, kind)
                     reference = measure.value_at(data[node], current, V_REFERENCE)
-                    curves[range_, corner, end, kind] = (data[node],
-                                                         change_pct(current, reference, where))
+                    inside = data[node] >= low - 1e-9
+                    curves[range_, corner, end, kind] = (
+                        data[node][inside], change_pct(current[inside], reference, where))
 
     fig, axes = figure(1, 2, sharey=True)
     for axis, (range_, label) in zip(axes, RANGES.items()):
