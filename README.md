@@ -91,7 +91,7 @@ The Verilog-A model (models/cinchbias.va) takes its parameters from block
 runs at each corner, and its agreement with the chain is the row
 model_agreement. `signoff run signoff/cinchbias.toml`, `signoff/cb_array.toml`
 and `signoff/cb_boostp.toml` end in SIGNOFF PASS, with ripple_stretch printed
-as missed. `signoff run signoff/cb_boostn.toml` ends in SIGNOFF OPEN, because
+as missed, and `signoff run --release` passes on the first two. `signoff run signoff/cb_boostn.toml` ends in SIGNOFF OPEN, because
 its gain row misses the plan's 30 dB and stands in signoff/pending. Only
 SIGNOFF PASS is signed off. signoff/pending, which CI prints, lists what is
 still open: the sink booster's gain, array_saturation at four crossings
@@ -118,12 +118,11 @@ make check    # pytest, then signoff run on every configuration in signoff/
 `.ci/run` installs make, numpy and pytest, prints signoff/pending and calls
 `make check`, which draws the array and the boosters with Magic into
 build/layout first. In the last run of `.ci/run` on a clean clone with an
-empty HOME (16 min 51 s in all, on 8 cores, while three cores ran datasheet
-benches at a lower priority), `signoff run signoff/cinchbias.toml` took 810 s
-of wall time (737 s of benches and 73 s for its three planted faults), `signoff
-run signoff/cb_array.toml`, with DRC, LVS, extraction with wire resistance,
-its benches and its planted layout fault, 163 s, and the two booster
-configurations 6 s and 5 s.
+empty HOME (13 min 25 s in all, on 8 cores), `signoff run
+signoff/cinchbias.toml` took 619 s of wall time (552 s of benches and 67 s for
+its three planted faults), `signoff run signoff/cb_array.toml`, with DRC, LVS,
+extraction with wire resistance, its benches and its planted layout fault,
+151 s, and the two booster configurations 5 s each.
 
 Outside CI, `make crossings` runs the array, ratio, step and startup_zero
 benches at the crossings outside the sign-off corners and the compliance bench
