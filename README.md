@@ -87,18 +87,18 @@ figures below. The array's configuration extracts wire resistance too.
 | boostn_gain, sink booster DC gain | at least 30 dB | 29.2 dB at tt, 27.1 dB at ff_hot | extracted layout, missed, in signoff/pending |
 | boostp_gain, source booster DC gain | at least 30 dB | 39.8 dB at tt, 36.1 dB at ss_cold | extracted layout |
 
-The Verilog-A model (models/cinchbias.va) takes its parameters from block
-runs at each corner, and its agreement with the chain is the row
-model_agreement. `signoff run signoff/cinchbias.toml`, `signoff/cb_array.toml`
-and `signoff/cb_boostp.toml` end in SIGNOFF PASS, with ripple_stretch printed
-as missed, and `signoff run --release` passes on the first two. `signoff run signoff/cb_boostn.toml` ends in SIGNOFF OPEN, because
-its gain row misses the plan's 30 dB and stands in signoff/pending. Only
-SIGNOFF PASS is signed off. signoff/pending, which CI prints, lists what is
-still open: the sink booster's gain, array_saturation at four crossings
-outside the sign-off corners, the ripple stretch row, and the power-down and
-trim modes, which are not built. The datasheet is doc/datasheet.rst. Runs
-outside CI at the crossings and with 300 mismatch samples are recorded in
-doc/corners.rst.
+The Verilog-A model (models/cinchbias.va) takes its parameters from block runs
+at each corner, and its agreement with the chain is the row model_agreement.
+`signoff run signoff/cinchbias.toml`, `signoff/cb_array.toml` and
+`signoff/cb_boostp.toml` end in SIGNOFF PASS, with ripple_stretch printed as
+missed, and `signoff run --release` passes on the first two. `signoff run
+signoff/cb_boostn.toml` ends in SIGNOFF OPEN, because its gain row misses the
+plan's 30 dB and stands in signoff/pending. Only SIGNOFF PASS is signed off.
+signoff/pending, which CI prints, lists what is still open: the sink booster's
+gain, array_saturation at four crossings outside the sign-off corners, the
+ripple stretch row, and the power-down and trim modes, which are not built. The
+datasheet is doc/datasheet.rst. Runs outside CI at the crossings and with 300
+mismatch samples are recorded in doc/corners.rst.
 
 ## 2 Set-up
 
