@@ -12,8 +12,8 @@ T {forty 10u fingers
 weak inversion keeps
 the Vdsat low when hot} 400 145 0 0 0.25 0.25 {}
 T {twenty 10u fingers, gate
-driven by the output's own
-booster from VCN} 400 405 0 0 0.25 0.25 {}
+VCN driven by the output's
+own booster} 400 405 0 0 0.25 0.25 {}
 T {forty 10u fingers
 W/L 133 for a low Vdsat,
 L = 3u against DIBL} 400 500 0 0 0.25 0.25 {}

@@ -6,8 +6,11 @@
 * neighbours on both sides. The block-to-block nets run about 40 to 60 um,
 * the boosters sit in a row along the array's edge 30 um from the pins they
 * sense and drive, and the booster bias and reference lines run 120 um
-* along that row. The array's own nets come from its extracted layout, the
-* filter capacitors lie over the array and the output pins sit on its edge.
+* along that row. The array and the boosters are drawn, so their own nets
+* come from their extractions, and the loads below on XS, XP, VCN and VCP
+* stand only for the routes between those cells, which no layout holds yet.
+* The filter capacitors lie over the array and the output pins sit on its
+* edge.
 * No coupling between nets is modelled.
 .subckt cinchbias_wires VDD VSS PREF NREF DBN DBP VXNR VXPR VBNR VBPR VXN VXP
 + XS0 XS1 XS2 XS3 XP0 XP1 XP2 XP3 VCN0 VCN1 VCN2 VCN3 VCP0 VCP1 VCP2 VCP3

@@ -45,10 +45,9 @@ outside the repository, schematic models), so a master whose bottom gate is
 tied to its cascode drain leaves the master cascode in triode, and the output
 then copies a different VX. An NMOS source follower (MNF) therefore drives the
 bottom gate line VBNR from the master drain DBN, one Vgs lower, and two fixed
-2 uA bank units bias it. The master cascode then keeps 0.22 V or more at every
-corner (operating point of the schematic chain at the four corners, held at
-0.6 V), and the master and output VX agree whether or not the bottom device is
-saturated. A capacitor on DBN makes it the loop's dominant pole. The PMOS
+2 uA bank units bias it. The master cascode then keeps 56 mV or more over its
+Vdsat at every corner (array bench of `signoff run signoff/cinchbias.toml`,
+outputs at 0.6 V, extracted array and boosters). A capacitor on DBN makes it the loop's dominant pole. The PMOS
 master needs a level shift of its own when hot (section 5).
 
 2 Ports
@@ -142,7 +141,8 @@ DIBL. The source cascode is forty
 fingers wide, so its Vdsat at ss_hot in the 100 uA range is close to the weak
 inversion floor, and the 0.48 V left across a source at 1.08 V holds both
 devices 50 mV inside saturation (array bench in `signoff run
-signoff/cinchbias.toml`, extracted array, 51.7 mV at least).
+signoff/cinchbias.toml`, extracted array and boosters, 61 mV at least on the
+source cascodes).
 
 The array is drawn in Magic (layout/cb_array.tcl). Each output's devices are
 split into unit fingers that are interdigitated across the four outputs of
@@ -177,8 +177,10 @@ string's drop over VSS and VXP is VDD less the string's drop. The strings are
 1.32 (NMOS) and 1.46 (PMOS) times their first lengths, so that every bottom
 device keeps 50 mV over its Vdsat at the four corners while every cascode
 keeps its compliance at 0.4 V. VX is then 0.20 V to 0.28 V on the sinks and
-0.17 V to 0.27 V on the sources (array bench, extracted array). Each reference
-is filtered to its own rail, as the cascode lines were.
+0.17 V to 0.27 V on the sources (array bench of `signoff run
+signoff/cinchbias.toml`, extracted array and boosters). Each reference
+is filtered to its own rail, as the cascode lines were. The two booster cells
+are listed below.
 
 ======================= ==================================================================
 Cell                    Contents
@@ -195,16 +197,16 @@ cb_boostp, five         source booster: NMOS pair (1u/4u) with a 0.5 uA tail (2u
 ======================= ==================================================================
 
 The kit's lv models are valid up to L = 10 um, so every longer booster device
-is a series stack of equal shorter ones. A sink cascode gate spans 0.37 V
-(ff_hot, 20 uA range) to 0.59 V (ss_hot, 100 uA range), which a PMOS pair
-with an NMOS mirror load reaches down to one NMOS saturation voltage. The pair is long and narrow, so its common source
-sits high enough to keep the pair saturated at the top of that span. The
-booster's tail follows VDD through the tail device and couples into the
-pair's gates, and so into VXN and the cascode source. The 1 pF from the tail to
-VSS brought the worst sink ripple from 6.0% to 0.13% at ss_hot (ripple bench,
-schematic).
+is a series stack of equal shorter ones. In the same run a sink cascode gate
+spans 0.37 V (ff_hot, 20 uA range) to 0.59 V (ss_hot, 100 uA range), which a
+PMOS pair with an NMOS mirror load reaches down to one NMOS saturation voltage.
+The pair is long and narrow, so its common source sits high enough to keep the
+pair saturated at the top of that span. The booster's tail follows VDD through
+the tail device and couples into the pair's gates, and so into VXN and the
+cascode source. The 1 pF from the tail to VSS brought the worst sink ripple
+from 6.0% to 0.13% at ss_hot (ripple bench, schematic).
 
-The source cascode gate sits 0.49 V to 0.67 V below VDD. A plain NMOS pair
+The source cascode gate sits 0.49 V to 0.67 V below VDD in the same run. A plain NMOS pair
 with a PMOS mirror load cannot reach it, because its output cannot fall below
 the pair's common source, one NMOS Vgs under the 0.12 V to 0.25 V of VXP, and
 the NMOS Vgs is smaller than the PMOS cascode's Vsg at every corner (design
@@ -228,8 +230,8 @@ in the PMOS follower's source carrying 1 uA from PREF (MPS, 16u/8u). MNL
 VBPR is the PMOS Vsg less the NMOS Vgs plus the PTAT drop across RL, 0.22 V
 at ss_cold and 0.25 V to 0.33 V when hot, so the master cascode keeps at least
 57 mV at every corner while DBP stays 0.36 V or more above VSS for the
-cascoded bank units that sink the master current (array bench, extracted
-array). RL alone would put a slow pole on VBPR, so a 4 pF cap_cmim bypasses
+cascoded bank units that sink the master current (array bench of `signoff
+run signoff/cinchbias.toml`, extracted array and boosters). RL alone would put a slow pole on VBPR, so a 4 pF cap_cmim bypasses
 it, and DBP carries 0.6 pF to VDD, so that DBP follows the supply as VBPR
 must. The NMOS master's 1.8 pF on DBN returns through 21 kohm of rppd, whose
 zero adds phase margin (design notes, note 31).

@@ -350,7 +350,9 @@ DIBL of about 10 mV/V even at L = 24 um in weak inversion (same runs as note
 27). A folded sink booster reached gains of 170 to 1100 at tt and the hot
 corners, but its common-gate devices left saturation at ss_cold. The
 five-transistor booster stays, and the plan's 30 dB budget is missed by up to
-8 dB when hot. The rows it serves are met with margin: rout_stretch is 5.8
+8 dB when hot. PMOS sources from PREF that carried 80% of each half-tail
+current past the mirror, so that the mirror's gds would fall, lowered the gain
+instead, to 12 to 19 (same runs), and were not kept. The rows it serves are met with margin: rout_stretch is 5.8
 MOhm or more and sink compliance 0.07% or less.
 
 29 VX references without the replica diodes
@@ -435,10 +437,24 @@ With the gate path held by the regulated cascode and the filtered VBP line
 (0.4 mV to 0.5 mV against VDD), the source ripple comes from the drain path,
 VDD coupling into the source cascode drains. At ss_cold in the 20 uA range it
 was 1.40% with 4 pF on each pin, 2.02% with 2.4 pF, 2.39% with 2 pF and 4.95%
-with 1 pF (ripple bench, schematic). 2.4 pF is the smallest of these that
-keeps the 30% margin to the 3% row. The ripple_stretch row was tried with the
-4 pF pins, 1.40%, and is printed as missed. Its 1% would need about 6 pF a pin
-by the same trend.
+with 1 pF (ripple bench, schematic), and 2.4 pF was the first choice.
+
+The first full run with the meshed array (`signoff run
+signoff/cinchbias.toml`, extracted array, schematic boosters) then missed the
+ripple row with 4.06% at ss_cold, because the mesh's VDD plates over the
+PMOS rows couple the source drains to VDD more than the first array did (node
+ripple of SOURCE0 8.0 mV against 4.8 mV on the schematic). The same ripple
+deck, copied with the pin caps changed, gave 2.74% with 4 pF, 2.37% with
+4.7 pF and 2.14% with 5.4 pF. Each pin now carries 5.4 pF, the smallest of
+these that keeps 30% margin to the 3% row, and the sign-off run gives 2.20%
+(extracted array and boosters). A 2 pF source booster compensation capacitor
+in the same copied deck gave 29% and was dropped, and 6 pF on VBP gave 4.17%
+with the 2.4 pF pins, no better.
+
+The ripple_stretch row was tried with the 4 pF pins on the schematic, 1.40%,
+and is printed as missed. Its 1% would need more than 6 pF a pin, and a mesh
+that keeps VDD plates off the source drains would lower the coupling that the
+pins must hide. Neither was tried.
 
 35 Rail ports of the meshed array
 =================================
@@ -472,6 +488,7 @@ With the extracted boosters, the compliance bench gave 0.24% on the sinks and
 on the sinks and 0 V on the sources), which ngspice solves from scratch, while
 every later point continues from its neighbour and lay within 0.02% of the
 0.6 V current. The sweep now starts 10 mV before the measured span, and the
-same corner gives 0.004% to 0.037% (compliance bench at tt and ss_cold). The
+same corner gives 0.004% to 0.037% (compliance bench at tt and ss_cold,
+extracted array and boosters). The
 sweep's first point was also the one that needed gmin stepping (the
 configuration's gminsteps option) to converge at ss_hot.

@@ -112,10 +112,11 @@ R7           Sink compliance 1.063% at ss, 125 C, 1.32 V in the 20 uA     blocke
 R8           Extracted with wire resistance, the array delivered 97.4 to  serious   The array's VSS and VDD are a mesh of Metal3 to TopMetal1    array_copy in cb_array's own configuration, 0.08% to 0.12%
              98.5 uA against 100 uA masters                                         with a pin on every strap, and the masters return to the     at tt, ss_cold and ff_hot
                                                                                     same port nodes
-R9           The 4 pF SOURCE pin capacitors hid a source gate path that   serious   VBP moves 0.4 to 1.2 mV against VDD with the regulated       ripple bench: gate-line ripple against its own rail,
-             moved 1.35 mV, and the ripple run still drifted in its                 cascodes, the source ripple comes from the drain path, and   drift_pct (row ripple_drift), held-output ripple in the
-             window                                                                 each pin carries 5.4 pF, the smallest run that keeps 30%     datasheet
-                                                                                    margin on the extracted array (design notes, note 34); the
+R9           The 4 pF SOURCE pin capacitors hid a source gate path that   serious   Not repaired on the gate side: VBP still moves 0.8 to 1.4 mV ripple bench: gate-line ripple against its own rail,
+             moved 1.35 mV, and the ripple run still drifted in its                 against VDD on the extracted layouts, and a 6 pF VBP filter  drift_pct (row ripple_drift, 0.23% at most), held-output
+             window                                                                 did not lower the source ripple, which the drain path sets.  ripple in the datasheet
+                                                                                    Each pin carries 5.4 pF, the smallest run that keeps 30%
+                                                                                    margin on the extracted layouts (design notes, note 34). The
                                                                                     run starts at the aggressor's mean
 R10          The PMOS master cascode was 132 mV out of saturation at      serious   Both masters hold their VX at the boosters' references, and  array_saturation with the masters and every booster input
              ff_hot, so the sources ran 1.1% to 1.6% above ten master               the PMOS master's bottom gate is lifted over its drain by    pair, 51 mV or more at every corner
@@ -128,9 +129,9 @@ DR11         A folded sink booster cannot reach 0.30 V at ff_hot          modera
                                                                                     the source booster is folded (design notes, notes 27 and 28) in the array bench (gate_sink0, gate_source0)
 DR12         A binary resistor trim breaks the step limit at its top      moderate  Trim is not built yet                                        listed in signoff/pending
              codes
-DR13         The power budget has no room for ten boosters                minor     Each booster draws 1 uA, and the PMOS master's shift 2 uA    power 98 uW at tt in the 100 uA range (schematic run)
-                                                                                    more                                                         against 125 uW
-C15          The PMOS master loop with a 125 kohm shift resistor has 35   serious   A 4 pF cap_cmim across the shift resistor and 0.6 pF on DBP  pmaster_loop, step bench with side = 1, 5.7% at most
+DR13         The power budget has no room for ten boosters                minor     Each booster draws 1 uA, and the PMOS master's shift 2 uA    power 98 uW at tt in the 100 uA range against 125 uW
+                                                                                    more
+C15          The PMOS master loop with a 125 kohm shift resistor has 35   serious   A 4 pF cap_cmim across the shift resistor and 0.6 pF on DBP  pmaster_loop, step bench with side = 1, 5.6% at most
              to 47 deg of margin in the 20 uA range, and a larger DBP               (design notes, note 31)
              capacitor makes it worse
 C16          At ss_cold, 1.08 V, 100 uA the plan's shift puts DBP at 0.40 serious   The PMOS follower's n-well is tied to its source; DBP is     array bench: master_drain_p and master_shift_p at every

@@ -96,10 +96,10 @@ signoff/cb_boostn.toml` ends in SIGNOFF OPEN, because its gain row misses the
 plan's 30 dB and stands in signoff/pending. Only SIGNOFF PASS is signed off.
 signoff/pending, which CI prints, lists what is still open: the sink booster's
 gain, array_saturation at four crossings outside the sign-off corners, the
-macro's estimated area against the plan's budget, the ripple stretch row, and
-the power-down and trim modes, which are not built. The
-datasheet is doc/datasheet.rst. Runs outside CI at the crossings and with 300
-mismatch samples are recorded in doc/corners.rst.
+source gate path of review finding R9, the macro's estimated area against the
+plan's budget, the ripple stretch row, and the power-down and trim modes, which
+are not built. The datasheet is doc/datasheet.rst. Runs outside CI at the
+crossings and with 300 mismatch samples are recorded in doc/corners.rst.
 
 ## 2 Set-up
 
