@@ -118,12 +118,12 @@ make check    # pytest, then signoff run on every configuration in signoff/
 
 `.ci/run` installs make, numpy and pytest, prints signoff/pending and calls
 `make check`, which draws the array and the boosters with Magic into
-build/layout first. In the last run of `.ci/run` on a clean clone with an
-empty HOME (13 min 25 s in all, on 8 cores), `signoff run
-signoff/cinchbias.toml` took 619 s of wall time (552 s of benches and 67 s for
-its three planted faults), `signoff run signoff/cb_array.toml`, with DRC, LVS,
-extraction with wire resistance, its benches and its planted layout fault,
-151 s, and the two booster configurations 5 s each.
+build/layout first. In the last run of `.ci/run` on a clean clone with an empty
+HOME (15 min 25 s in all, on 8 cores), `signoff run signoff/cinchbias.toml`
+took 712 s of wall time (636 s of benches and 75 s for its three planted
+faults), `signoff run signoff/cb_array.toml`, with DRC, LVS, extraction with
+wire resistance, its benches and its planted layout fault, 171 s, and the two
+booster configurations 6 s and 7 s.
 
 Outside CI, `make crossings` runs the array, ratio, step and startup_zero
 benches at the crossings outside the sign-off corners and the compliance bench
