@@ -5,7 +5,7 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
 
-CELLS    := cb_reference cb_bank cb_biasgen cb_filter cb_array cb_boostn cb_boostp
+CELLS    := cb_reference cb_bank cb_biasgen cb_filter cb_array cb_boostn cb_boostp cb_power
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PICTURES := $(CELLS:%=doc/%.png)
 LAYOUTS  := $(addprefix build/layout/,cb_array.gds cb_boostn.gds cb_boostp.gds)

@@ -4,6 +4,7 @@
 * ----------------------------------------------------------------------------
 .include cells/cinchbias.spice
 .include cells/cinchbias_wires.spice
+.include benches/pins.spice
 
 .param lload = {range > 0.5 ? 11.4u : 58.1u}
 
@@ -12,7 +13,9 @@ Vdd     VDD    0      {vdd}
 Erange  RIN    0      VDD  0  {range}
 Rrange  RIN    RANGE  1k
 
-xdut VDD 0 RANGE SINK0 SINK1 SINK2 SINK3 SOURCE0 SOURCE1 SOURCE2 SOURCE3 cinchbias
+xpins VDD PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cb_pins
+xdut VDD 0 RANGE PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++    SINK0 SINK1 SINK2 SINK3 SOURCE0 SOURCE1 SOURCE2 SOURCE3 cinchbias
 
 * 100 mV steps at 2 us, 10 ns edges, on the far ends of the rppd loads
 Vhigh   HIGH   0      pulse({vdd} {vdd + 0.1} 2u 10n 10n 1 2)

@@ -4,6 +4,7 @@
 * ----------------------------------------------------------------------------
 .include cells/cinchbias.spice
 .include cells/cinchbias_wires.spice
+.include benches/pins.spice
 
 * rppd loads drop 0.3 V at tt, 256.9 ohm/um plus 70 ohm at w = 1u
 .param lload = {range > 0.5 ? 11.4u : 58.1u}
@@ -14,7 +15,9 @@ Vquiet  QUIET  0      pwl(0 0 1u {vdd})
 Erange  RIN    0      SUP  0  {range}
 Rrange  RIN    RANGE  1k
 
-xdut VDD 0 RANGE SINK0 SINK1 SINK2 SINK3 SOURCE0 SOURCE1 SOURCE2 SOURCE3 cinchbias
+xpins SUP PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cb_pins
+xdut VDD 0 RANGE PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++    SINK0 SINK1 SINK2 SINK3 SOURCE0 SOURCE1 SOURCE2 SOURCE3 cinchbias
 Vdd     SUP    VDD    0
 
 * Sink loads return to their own supply, so the quiescent figure excludes them.

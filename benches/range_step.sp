@@ -4,6 +4,7 @@
 * ----------------------------------------------------------------------------
 .include cells/cinchbias.spice
 .include cells/cinchbias_wires.spice
+.include benches/pins.spice
 
 * RANGE 0 to 1 at 2 us and back at 22 us, 1 ns edges through 1 kohm
 Vdd     VDD    0      {vdd}
@@ -11,7 +12,9 @@ Vquiet  QUIET  0      {vdd}
 Vrange  RIN    0      pulse(0 {vdd} 2u 1n 1n 19.999u 100u)
 Rrange  RIN    RANGE  1k
 
-xdut VDD 0 RANGE SINK0 SINK1 SINK2 SINK3 SOURCE0 SOURCE1 SOURCE2 SOURCE3 cinchbias
+xpins VDD PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cb_pins
+xdut VDD 0 RANGE PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++    SINK0 SINK1 SINK2 SINK3 SOURCE0 SOURCE1 SOURCE2 SOURCE3 cinchbias
 
 * The 3 kohm loads of the 100 uA range serve both ranges, so no load is switched.
 Vms0  QUIET  LS0  0

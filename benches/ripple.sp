@@ -4,6 +4,7 @@
 * ----------------------------------------------------------------------------
 .include cells/cinchbias.spice
 .include cells/cinchbias_wires.spice
+.include benches/pins.spice
 
 .param lload = {range > 0.5 ? 11.4u : 58.1u}
 
@@ -17,7 +18,9 @@ Rsup    KICK   VDD    10
 Erange  RIN    0      VDD  0  {range}
 Rrange  RIN    RANGE  1k
 
-xdut VDD 0 RANGE SINK0 SINK1 SINK2 SINK3 SOURCE0 SOURCE1 SOURCE2 SOURCE3 cinchbias
+xpins VDD PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cb_pins
+xdut VDD 0 RANGE PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++    SINK0 SINK1 SINK2 SINK3 SOURCE0 SOURCE1 SOURCE2 SOURCE3 cinchbias
 
 * Each output either drives its rppd load or, with held = 1, is held at
 * 0.6 V by a quiet source. The path not in use is opened by a 1 Tohm series

@@ -4,6 +4,7 @@
 * ----------------------------------------------------------------------------
 .include cells/cinchbias.spice
 .include cells/cinchbias_wires.spice
+.include benches/pins.spice
 
 .param tstop = {ramp + 30u}
 .param tmax  = {ramp / 200 < 20n ? ramp / 200 : 20n}
@@ -15,7 +16,9 @@ Vsup    SUP    0      pwl(0 0 {ramp} {vdd})
 Rsup    SUP    VDD    10
 Rrange  SUP    RANGE  1k
 
-xdut VDD 0 RANGE SINK0 SINK1 SINK2 SINK3 SOURCE0 SOURCE1 SOURCE2 SOURCE3 cinchbias
+xpins SUP PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cb_pins
+xdut VDD 0 RANGE PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++    SINK0 SINK1 SINK2 SINK3 SOURCE0 SOURCE1 SOURCE2 SOURCE3 cinchbias
 
 * 3 kohm loads
 Vms0  SUP  LS0  0

@@ -4,6 +4,7 @@
 * ----------------------------------------------------------------------------
 .include cells/cinchbias.spice
 .include cells/cinchbias_wires.spice
+.include benches/pins.spice
 
 .param istep = {range > 0.5 ? 0.2u : 0.04u}
 
@@ -12,7 +13,9 @@ Vdd     VDD    0      {vdd}
 Erange  RIN    0      VDD  0  {range}
 Rrange  RIN    RANGE  1k
 
-xdut VDD 0 RANGE SINK0 SINK1 SINK2 SINK3 SOURCE0 SOURCE1 SOURCE2 SOURCE3 cinchbias
+xpins VDD PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cb_pins
+xdut VDD 0 RANGE PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++    SINK0 SINK1 SINK2 SINK3 SOURCE0 SOURCE1 SOURCE2 SOURCE3 cinchbias
 
 * 2% step of the master current at 2 us, 1 ns edge, into the NMOS master
 * (side = 0) or out of the PMOS master (side = 1)

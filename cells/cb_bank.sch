@@ -1052,10 +1052,16 @@ C {devices/lab_pin.sym} 780 310 2 0 {name=l59 sig_type=std_logic lab=RANGEP}
 C {devices/iopin.sym} -450 0 0 1 {name=p1 lab=VDD sim_pinnumber=1}
 C {devices/iopin.sym} -450 1130 0 1 {name=p2 lab=VSS sim_pinnumber=2}
 C {devices/iopin.sym} -450 310 0 1 {name=p3 lab=RANGE sim_pinnumber=3}
-C {devices/iopin.sym} -450 60 0 1 {name=p4 lab=PREF sim_pinnumber=4}
-C {devices/iopin.sym} -450 1070 0 1 {name=p5 lab=NREF sim_pinnumber=5}
-C {devices/iopin.sym} 3600 400 0 0 {name=p6 lab=DBN sim_pinnumber=6}
-C {devices/iopin.sym} 3600 360 0 0 {name=p7 lab=VCNR sim_pinnumber=7}
-C {devices/iopin.sym} 3600 455 0 0 {name=p8 lab=VBNR sim_pinnumber=8}
-C {devices/iopin.sym} 3600 495 0 0 {name=p9 lab=VBPR sim_pinnumber=9}
-C {devices/iopin.sym} 3600 535 0 0 {name=p10 lab=VCPR sim_pinnumber=10}
+C {devices/iopin.sym} -450 60 0 1 {name=p4 lab=PREF sim_pinnumber=10}
+C {devices/iopin.sym} -450 1070 0 1 {name=p5 lab=NREF sim_pinnumber=11}
+C {devices/iopin.sym} 3600 400 0 0 {name=p6 lab=DBN sim_pinnumber=12}
+C {devices/iopin.sym} 3600 360 0 0 {name=p7 lab=VCNR sim_pinnumber=13}
+C {devices/iopin.sym} 3600 455 0 0 {name=p8 lab=VBNR sim_pinnumber=14}
+C {devices/iopin.sym} 3600 495 0 0 {name=p9 lab=VBPR sim_pinnumber=15}
+C {devices/iopin.sym} 3600 535 0 0 {name=p10 lab=VCPR sim_pinnumber=16}
+C {devices/iopin.sym} -450 1200 0 1 {name=p11 lab=TRIM5 sim_pinnumber=4}
+C {devices/iopin.sym} -450 1240 0 1 {name=p12 lab=TRIM4 sim_pinnumber=5}
+C {devices/iopin.sym} -450 1280 0 1 {name=p13 lab=TRIM3 sim_pinnumber=6}
+C {devices/iopin.sym} -450 1320 0 1 {name=p14 lab=TRIM2 sim_pinnumber=7}
+C {devices/iopin.sym} -450 1360 0 1 {name=p15 lab=TRIM1 sim_pinnumber=8}
+C {devices/iopin.sym} -450 1400 0 1 {name=p16 lab=TRIM0 sim_pinnumber=9}

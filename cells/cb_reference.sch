@@ -124,8 +124,9 @@ N 1720 490 1720 640 {}
 N 1720 430 1720 400 {}
 C {devices/iopin.sym} -40 -20 0 1 {name=p1 lab=VDD sim_pinnumber=1}
 C {devices/iopin.sym} -40 640 0 1 {name=p2 lab=VSS sim_pinnumber=2}
-C {devices/iopin.sym} 1880 130 0 0 {name=p3 lab=PREF sim_pinnumber=3}
-C {devices/iopin.sym} 1880 250 0 0 {name=p4 lab=NREF sim_pinnumber=4}
+C {devices/iopin.sym} 1880 130 0 0 {name=p3 lab=PREF sim_pinnumber=4}
+C {devices/iopin.sym} 1880 250 0 0 {name=p4 lab=NREF sim_pinnumber=5}
+C {devices/iopin.sym} -40 740 0 1 {name=p5 lab=PD sim_pinnumber=3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 140 60 0 1 {name=MP5
 l=8u
 w=32u

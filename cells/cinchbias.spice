@@ -1,10 +1,12 @@
 * ----------------------------------------------------------------------------
 * cinchbias.spice   top level of the bias macro
 * ----------------------------------------------------------------------------
-.subckt cinchbias VDD VSS RANGE SINK0 SINK1 SINK2 SINK3 SOURCE0 SOURCE1 SOURCE2 SOURCE3
+.subckt cinchbias VDD VSS RANGE PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ SINK0 SINK1 SINK2 SINK3 SOURCE0 SOURCE1 SOURCE2 SOURCE3
 
-xref   VDD VSS PREF NREF                                  cb_reference
-xbank  VDD VSS RANGE PREF NREF DBN VXNR VBNR DBP VXPR     cb_bank
+xref   VDD VSS PD PREF NREF                               cb_reference
+xbank  VDD VSS RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++      PREF NREF DBN VXNR VBNR DBP VXPR                   cb_bank
 xgen   VDD VSS RANGE DBN VXNR VBNR VBPR VXPR
 +      VCNM XNM VCPM XPM DBP PREF NREF                    cb_biasgen
 xfilt  VDD VSS VBNR VXNR VBPR VXPR VBN VXN VBP VXP
@@ -12,6 +14,10 @@ xfilt  VDD VSS VBNR VXNR VBPR VXPR VBN VXN VBP VXP
 xarray VDD VSS VBN VBP VCN0 VCN1 VCN2 VCN3 VCP0 VCP1 VCP2 VCP3
 +      XS0 XS1 XS2 XS3 XP0 XP1 XP2 XP3
 +      SINK0 SINK1 SINK2 SINK3 SOURCE0 SOURCE1 SOURCE2 SOURCE3 cb_array
+
+* power-down clamps on the array's gate lines
+xpower VDD VSS PD VBN VBP VCNM VCN0 VCN1 VCN2 VCN3
++      VCPM VCP0 VCP1 VCP2 VCP3                           cb_power
 
 * boosters, masters first
 xbnm   VDD VSS PREF VXN XNM VCNM                          cb_boostn

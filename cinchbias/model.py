@@ -29,9 +29,11 @@ TIMEOUT  = 1800         # s, one ngspice run
 # ----------------------------------------------------------------------------
 
 SUPPLY = """\
+.include {root}/benches/pins.spice
 Vdd     VDD    0      {vdd}
 Erange  RIN    0      VDD  0  {range}
 Rrange  RIN    RANGE  1k
+xpins   VDD    PD     TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0  cb_pins
 """
 
 # Reference, bank, generator and the two master boosters, with the master
@@ -42,8 +44,9 @@ BLOCKS = """\
 .include {header}
 .include {netlist}
 {supply}
-xref   VDD 0 PREF NREF                                   cb_reference
-xbank  VDD 0 RANGE PREF NREF DBNB VXNR VBNR DBPB VXPR    cb_bank
+xref   VDD 0 PD PREF NREF                                cb_reference
+xbank  VDD 0 RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++      PREF NREF DBNB VXNR VBNR DBPB VXPR                cb_bank
 xgen   VDD 0 RANGE DBN VXNR VBNR VBPR VXPR
 +      VCNM XNM VCPM XPM DBP PREF NREF                   cb_biasgen
 xbnm   VDD 0 PREF VXNR XNM VCNM                          cb_boostn
@@ -71,7 +74,8 @@ CHAIN = """\
 .include {root}/cells/cinchbias.spice
 .include {root}/cells/cinchbias_wires.spice
 {supply}
-xdut VDD 0 RANGE SINK0 SINK1 SINK2 SINK3 SOURCE0 SOURCE1 SOURCE2 SOURCE3 cinchbias
+xdut VDD 0 RANGE PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++    SINK0 SINK1 SINK2 SINK3 SOURCE0 SOURCE1 SOURCE2 SOURCE3 cinchbias
 Vout   HOLD     0      {hold}
 Vms0   SINK0    HOLD   0
 Vms1   SINK1    HOLD   0
@@ -145,7 +149,7 @@ class Bench:
         self.range = range_
 
     def run(self, name, text, range_=None, **fields):
-        supply = SUPPLY.format(vdd="{vdd}",
+        supply = SUPPLY.format(vdd="{vdd}", root="{root}",
                                range=self.range if range_ is None else range_)
         deck = self.folder / f"{name}.sp"
         deck.write_text(text.format(supply=supply, table=f"{name}.dat",
