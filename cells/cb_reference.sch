@@ -27,8 +27,9 @@ moderate inversion} 810 330 0 0 0.25 0.25 {}
 T {cascode bias
 16 times the
 unit density} 1110 40 0 0 0.25 0.25 {}
-T {weak pull-up
-well under 1 uA} 1410 40 0 0 0.25 0.25 {}
+T {weak pull-up well under 1 uA,
+no current while PD is high,
+2 x 10u stack} 1410 40 0 0 0.25 0.25 {}
 T {senses NREF} 1410 330 0 0 0.25 0.25 {}
 T {pulls PREF down
 while SU is high} 1530 570 0 0 0.25 0.25 {}
@@ -36,11 +37,25 @@ T {PCAS has no bias
 while NREF is low,
 so it is pulled
 down too.} 1730 570 0 0 0.25 0.25 {}
+T {PDB for the PREF clamp,
+minimum size, long PMOS
+against leakage} 380 690 0 0 0.25 0.25 {}
+T {holds SU low while
+PD is high, so the
+start-up stays idle,
+shortest L leaks least} 1660 250 0 0 0.25 0.25 {}
+T {holds PREF at VDD
+while PD is high,
+under 1 nA off at ff_hot} 1890 20 0 0 0.25 0.25 {}
+T {holds NREF at VSS
+while PD is high,
+shortest L leaks least} 1890 290 0 0 0.25 0.25 {}
 N -40 -20 120 -20 {}
 N 120 -20 420 -20 {}
 N 420 -20 720 -20 {}
 N 720 -20 1020 -20 {}
 N 1020 -20 1320 -20 {}
+N 1320 -20 1820 -20 {}
 N -40 640 120 640 {}
 N 120 640 420 640 {}
 N 420 640 720 640 {}
@@ -104,7 +119,11 @@ N 980 320 960 320 {}
 N 1320 60 1320 30 {}
 N 1320 30 1320 -20 {}
 N 1280 60 1260 60 {}
-N 1320 90 1320 200 {}
+N 1320 90 1320 120 {}
+N 1320 180 1320 200 {}
+N 1320 150 1360 150 {}
+N 1260 60 1260 150 {}
+N 1260 150 1280 150 {}
 N 1320 200 1320 290 {}
 N 1320 320 1320 350 {}
 N 1320 350 1320 640 {}
@@ -122,10 +141,35 @@ N 1520 430 1520 400 {}
 N 1720 460 1720 490 {}
 N 1720 490 1720 640 {}
 N 1720 430 1720 400 {}
+N 1440 200 1580 200 {}
+N 1580 200 1580 260 {}
+N 1580 290 1580 320 {}
+N 1580 320 1580 340 {}
+N 1540 290 1500 290 {}
+N 1820 -20 1820 30 {}
+N 1820 60 1820 30 {}
+N 1820 90 1820 130 {}
+N 1820 130 2080 130 {}
+N 1780 60 1760 60 {}
+N 1820 290 1820 250 {}
+N 1820 250 2080 250 {}
+N 1820 320 1820 350 {}
+N 1820 350 1820 380 {}
+N 1780 320 1760 320 {}
+N -40 740 200 740 {}
+N 200 720 220 720 {}
+N 200 720 200 740 {}
+N 200 740 200 810 {}
+N 200 810 220 810 {}
+N 260 720 260 690 {}
+N 260 750 260 765 {}
+N 260 765 260 780 {}
+N 260 765 340 765 {}
+N 260 810 260 840 {}
 C {devices/iopin.sym} -40 -20 0 1 {name=p1 lab=VDD sim_pinnumber=1}
 C {devices/iopin.sym} -40 640 0 1 {name=p2 lab=VSS sim_pinnumber=2}
-C {devices/iopin.sym} 1880 130 0 0 {name=p3 lab=PREF sim_pinnumber=4}
-C {devices/iopin.sym} 1880 250 0 0 {name=p4 lab=NREF sim_pinnumber=5}
+C {devices/iopin.sym} 2080 130 0 0 {name=p3 lab=PREF sim_pinnumber=4}
+C {devices/iopin.sym} 2080 250 0 0 {name=p4 lab=NREF sim_pinnumber=5}
 C {devices/iopin.sym} -40 740 0 1 {name=p5 lab=PD sim_pinnumber=3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 140 60 0 1 {name=MP5
 l=8u
@@ -205,8 +249,15 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 60 0 0 {name=MS1
-l=20u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 60 0 0 {name=MS1A
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 150 0 0 {name=MS1B
+l=10u
 w=0.15u
 ng=1
 m=1
@@ -246,8 +297,53 @@ C {devices/lab_pin.sym} 660 160 0 0 {name=l9 sig_type=std_logic lab=PCAS}
 C {devices/lab_pin.sym} 640 250 0 0 {name=l10 sig_type=std_logic lab=NREF}
 C {devices/lab_pin.sym} 1020 200 0 1 {name=l11 sig_type=std_logic lab=PCAS}
 C {devices/lab_pin.sym} 960 320 0 0 {name=l12 sig_type=std_logic lab=NREF}
-C {devices/lab_pin.sym} 1260 60 0 0 {name=l13 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1260 60 0 0 {name=l13 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 1320 200 0 0 {name=l14 sig_type=std_logic lab=SU}
 C {devices/lab_pin.sym} 1260 320 0 0 {name=l15 sig_type=std_logic lab=NREF}
 C {devices/lab_pin.sym} 1520 400 0 0 {name=l16 sig_type=std_logic lab=PREF}
 C {devices/lab_pin.sym} 1720 400 0 0 {name=l17 sig_type=std_logic lab=PCAS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 290 0 0 {name=MCS
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 60 0 0 {name=MCP
+l=0.5u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 320 0 0 {name=MCN
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 720 0 0 {name=MI1
+l=0.5u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 810 0 0 {name=MI2
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_wire.sym} 1320 105 0 0 {name=l27 sig_type=std_logic lab=SUA}
+C {devices/lab_pin.sym} 1360 150 0 1 {name=l18 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1500 290 0 0 {name=l19 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 1580 340 0 0 {name=l20 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1760 60 0 0 {name=l21 sig_type=std_logic lab=PDB}
+C {devices/lab_pin.sym} 1760 320 0 0 {name=l22 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 1820 380 0 0 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 260 690 0 0 {name=l24 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 260 840 0 0 {name=l25 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 340 765 0 1 {name=l26 sig_type=std_logic lab=PDB}

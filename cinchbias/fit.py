@@ -70,6 +70,15 @@ def knee(v, current, v_hold, conductance):
     return float(crossing / math.log(1 / (1 - KNEE_LEVEL)))
 
 
+def trim_step(bottom, top, middle, codes):
+    # straight line through the end codes, per code over the code-32 current
+    for value, what in ((bottom, "bottom code"), (top, "top code"), (middle, "code 32")):
+        _finite_positive(float(value), f"current at the {what}")
+    if not top > bottom:
+        raise MeasureError(f"trim does not raise the current ({bottom:g} to {top:g} A)")
+    return float((top - bottom) / (codes * middle))
+
+
 def error_pct(model, circuit):
     model = np.asarray(model, dtype=float)
     circuit = np.asarray(circuit, dtype=float)

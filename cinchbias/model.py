@@ -22,6 +22,8 @@ VDD_LOW  = 1.08         # V
 VDD_HIGH = 1.32         # V
 V_STEP   = 0.005        # V, output sweep
 TIMEOUT  = 1800         # s, one ngspice run
+DEFAULT_CODE = 32
+TOP_CODE     = 63
 
 
 # ----------------------------------------------------------------------------
@@ -33,7 +35,7 @@ SUPPLY = """\
 Vdd     VDD    0      {vdd}
 Erange  RIN    0      VDD  0  {range}
 Rrange  RIN    RANGE  1k
-xpins   VDD    PD     TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0  cb_pins
+xpins   VDD    PD     TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0  cb_pins  pd={pd} code={code}
 """
 
 # Reference, bank, generator and the two master boosters, with the master
@@ -106,7 +108,7 @@ wrdata {table} vout sink0 sink1 sink2 sink3 source0 source1 source2 source3
 
 # one sink and one source of the model, held at 0.6 V, and the model loaded
 MODEL_INSTANCE = """\
-Nout   SINK    SOURCE  VDD  0  RANGE  cbout
+Nout   SINK    SOURCE  VDD  0  RANGE  PD  TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0  cbout
 Vms    SINK    HOLD    0
 Vmq    SOURCE  HOLD    0
 Vout   HOLD    0       {hold}
@@ -124,6 +126,8 @@ MODEL = """\
 + sink_supply={sink_supply} source_supply={source_supply}
 + sink_conductance={sink_conductance} source_conductance={source_conductance}
 + sink_knee={sink_knee} source_knee={source_knee}
++ sink_trim={sink_trim} source_trim={source_trim}
++ sink_leak={sink_leak} source_leak={source_leak}
 {supply}
 """ + MODEL_INSTANCE + """op
 let sink   = -i(Vms)
@@ -148,12 +152,12 @@ class Bench:
                            low=VDD_LOW, high=VDD_HIGH, hold=V_HOLD, vdd=vdd)
         self.range = range_
 
-    def run(self, name, text, range_=None, **fields):
-        supply = SUPPLY.format(vdd="{vdd}", root="{root}",
+    def run(self, name, text, range_=None, pd=0, code=DEFAULT_CODE, **fields):
+        supply = SUPPLY.format(vdd="{vdd}", root=ROOT, pd=pd, code=code,
                                range=self.range if range_ is None else range_)
         deck = self.folder / f"{name}.sp"
         deck.write_text(text.format(supply=supply, table=f"{name}.dat",
-                                    **self.fields, **fields))
+                                    **dict(self.fields, **fields)))
 
         # one thread a run, so that parallel corners share the cores fairly
         environment = dict(os.environ, OMP_NUM_THREADS="1")
@@ -181,6 +185,28 @@ def fit_blocks(bench, vdd):
             if range_ == bench.range:
                 supply[kind] = fit.supply_coefficient(vdd_sweep, master, vdd)
     return nominal, supply
+
+
+def fit_trim(bench, vdd):
+    # master currents at the ends of the code range, in the bench's range
+    ends = {}
+    for code in (0, TOP_CODE):
+        table = bench.run(f"trim{code}", BLOCKS, code=code)
+        vdd_sweep = measure.column(table, "vdd", "trim")
+        for kind in ("sink", "source"):
+            ends[kind, code] = measure.value_at(vdd_sweep, measure.column(table, kind, "trim"), vdd)
+    return ends
+
+
+def fit_leak(bench, vdd):
+    # whole chain powered down, sinks at VDD and sources at VSS
+    leak = {}
+    for kind, hold in (("sink", vdd), ("source", 0.0)):
+        table = bench.run(f"leak_{kind}", CHAIN, pd=1, analysis="op", hold=hold)
+        currents = [abs(float(measure.column(table, f"{kind}{index}", "leak")[0]))
+                    for index in range(4)]
+        leak[kind] = float(np.mean(currents))
+    return leak
 
 
 def fit_array(bench, vdd):
@@ -230,13 +256,20 @@ def main(argv=None):
         bench = Bench(folder, header, netlist, vdd, range_)
         nominal, supply = fit_blocks(bench, vdd)
         conductance, knee = fit_array(bench, vdd)
+        ends = fit_trim(bench, vdd)
+        leak = fit_leak(bench, vdd)
+        trim = {kind: fit.trim_step(ends[kind, 0], ends[kind, TOP_CODE],
+                                    nominal[kind, range_] / fit.MIRROR_RATIO, TOP_CODE)
+                for kind in ("sink", "source")}
 
         parameters = dict(
             sink_20=nominal["sink", 0], sink_100=nominal["sink", 1],
             source_20=nominal["source", 0], source_100=nominal["source", 1],
             sink_supply=supply["sink"], source_supply=supply["source"],
             sink_conductance=conductance["sink"], source_conductance=conductance["source"],
-            sink_knee=knee["sink"], source_knee=knee["source"])
+            sink_knee=knee["sink"], source_knee=knee["source"],
+            sink_trim=trim["sink"], source_trim=trim["source"],
+            sink_leak=leak["sink"], source_leak=leak["source"])
         model = bench.run("model", MODEL, **{key: f"{value:.6g}" for key, value in parameters.items()})
         chain = bench.run("chain", CHAIN, analysis="op")
 
@@ -249,7 +282,10 @@ def main(argv=None):
         return 1
 
     for key, value in parameters.items():
-        scale = 1e6 if key[-3:] in ("_20", "100") else 1e3 if "knee" in key else 1
+        if key.endswith("_trim"):
+            print(f"{key}_pct = {100 * value:.6g}")
+            continue
+        scale = 1e6 if key[-3:] in ("_20", "100") or "leak" in key else 1e3 if "knee" in key else 1
         unit = "_ua" if scale == 1e6 else "_mv" if scale == 1e3 else "_per_v"
         print(f"{key}{unit} = {scale * value:.6g}")
     print(f"error_pct = {error:.6g}")

@@ -40,6 +40,12 @@ RANGE_FALL      = 22e-6                     # s
 LEVEL_WINDOW    = 1e-6                      # s
 SETTLE_TAIL     = 5e-6                      # s
 
+PD_WINDOW       = 2e-6                      # s, leakage mean at the end
+WAKE_EDGE       = 2e-6                      # s, PD starts to fall
+CYCLE_RAMP      = 1e-6                      # s, supply ramp ends
+CYCLE_DOWN      = 31e-6                     # s, PD rises again
+CYCLE_RELEASE   = 35e-6                     # s, PD falls after RANGE toggled
+
 CAP_FREQUENCY   = 10e6                      # Hz
 FLAT_LIMIT      = 20.0                      # %, decade above CAP_FREQUENCY
 
@@ -230,6 +236,62 @@ def startup(run):
     return figures
 
 
+def pd(run):
+    data = run.columns("time", "isupply", *OUTPUTS)
+    t = data["time"]
+    t0, t1 = last(t, PD_WINDOW)
+    leak = {name: abs(measure.window_mean(t, data[name], t0, t1))
+            for name in ("isupply", *OUTPUTS)}
+    figures = [("supply_ua", 1e6 * leak["isupply"])]
+    figures += [(f"{name}_ua", 1e6 * leak[name]) for name in OUTPUTS]
+    figures.append(("sink_ua", 1e6 * max(leak[name] for name in SINKS)))
+    figures.append(("source_ua", 1e6 * max(leak[name] for name in SOURCES)))
+    figures.append(("output_ua", 1e6 * max(leak[name] for name in OUTPUTS)))
+    return figures
+
+
+def wake_settling(t, data, start, stop, nominal):
+    # reference, slowest output, outputs over nominal
+    finals = {name: measure.window_mean(t, data[name], stop - LEVEL_WINDOW, stop)
+              for name in ("vref", *OUTPUTS)}
+    reference = settled("vref", t, data["vref"], start, stop, finals["vref"],
+                        SETTLE_BAND, LEVEL_WINDOW)
+    outputs = [settled(name, t, data[name], start, stop, finals[name],
+                       SETTLE_BAND, LEVEL_WINDOW) for name in OUTPUTS]
+    level = min(finals[name] for name in OUTPUTS) / nominal
+    return reference, max(outputs), level
+
+
+def wake(run):
+    nominal = run.nominal()
+    data = run.columns("time", "vref", *OUTPUTS)
+    t = data["time"]
+    reference, outputs, level = wake_settling(t, data, WAKE_EDGE, t[-1], nominal)
+    return [("ref_settle_us", 1e6 * reference),
+            ("out_settle_us", 1e6 * outputs),
+            ("iout_norm", level)]
+
+
+def wake_cycle(run):
+    start = run.parameter("range")
+    if start not in NOMINAL:
+        raise SetupError(f"parameter range = {start:g}, expected 0 or 1")
+    data = run.columns("time", "vref", *OUTPUTS)
+    t = data["time"]
+
+    # first release inside the supply ramp, second after RANGE toggled
+    ramp = wake_settling(t, data, CYCLE_RAMP, CYCLE_DOWN, NOMINAL[int(start)])
+    toggled = wake_settling(t, data, CYCLE_RELEASE, t[-1], NOMINAL[1 - int(start)])
+    return [("ramp_ref_us", 1e6 * ramp[0]),
+            ("ramp_out_us", 1e6 * ramp[1]),
+            ("ramp_norm", ramp[2]),
+            ("range_ref_us", 1e6 * toggled[0]),
+            ("range_out_us", 1e6 * toggled[1]),
+            ("range_norm", toggled[2]),
+            ("out_settle_us", 1e6 * max(ramp[1], toggled[1])),
+            ("iout_norm", min(ramp[2], toggled[2]))]
+
+
 def step(run):
     line = "vbpr" if run.option("side", 0) > 0.5 else "vbnr"
     data = run.columns("time", line)
@@ -361,6 +423,9 @@ BENCHES = {
     "mismatch":       mismatch,
     "step":           step,
     "boost_loop":     boost_loop,
+    "pd":             pd,
+    "wake":           wake,
+    "wake_cycle":     wake_cycle,
     "outcap":         outcap,
     "range_step":     range_step,
     "dip":            dip,
