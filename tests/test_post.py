@@ -374,3 +374,45 @@ def test_boost_loop_missing_column(tmp_path):
 def test_step_missing_column(tmp_path):
     (tmp_path / "step.dat").write_text("time vbn\n0 0.3\n1e-6 0.3\n")
     assert "vbnr" in failure(post("step", None, "--dir", str(tmp_path)))
+
+
+# ----------------------------------------------------------------------------
+# pd, wake, wake_cycle
+# ----------------------------------------------------------------------------
+
+def test_pd_largest_magnitude():
+    found = figures(post("pd", "pd"))
+    assert values(found, "supply_ua") == pytest.approx([0.42])
+    assert values(found, "sink2_ua") == pytest.approx([0.08])
+    assert values(found, "sink_ua") == pytest.approx([0.08])
+    assert values(found, "source_ua") == pytest.approx([0.04])
+    assert values(found, "output_ua") == pytest.approx([0.08])
+    assert len(found) == 12
+
+
+def test_wake():
+    found = figures(post("wake", "wake", range="1"))
+    assert values(found, "ref_settle_us") == pytest.approx([2.97])
+    assert values(found, "out_settle_us") == pytest.approx([7.92])
+    assert values(found, "iout_norm") == pytest.approx([0.98])
+
+
+def test_wake_unsettled_fails():
+    assert "sink3" not in failure(post("wake", "broken", range="1"))
+    assert "source3 not within 1%" in failure(post("wake", "broken", range="1"))
+
+
+def test_wake_cycle_toggles_range():
+    found = figures(post("wake_cycle", "wake_cycle", range="0"))
+    assert values(found, "ramp_ref_us") == pytest.approx([1.98])
+    assert values(found, "ramp_out_us") == pytest.approx([5.94])
+    assert values(found, "ramp_norm") == pytest.approx([0.98])
+    assert values(found, "range_ref_us") == pytest.approx([3.96])
+    assert values(found, "range_out_us") == pytest.approx([8.91])
+    assert values(found, "range_norm") == pytest.approx([0.98])
+    assert values(found, "out_settle_us") == pytest.approx([8.91])
+    assert values(found, "iout_norm") == pytest.approx([0.98])
+
+
+def test_wake_cycle_range_must_be_a_level():
+    assert "expected 0 or 1" in failure(post("wake_cycle", "wake_cycle", range="0.5"))

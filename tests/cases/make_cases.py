@@ -336,6 +336,91 @@ TABLES = {
 # Files
 # ----------------------------------------------------------------------------
 
+# ----------------------------------------------------------------------------
+# pd, wake, wake_cycle
+# ----------------------------------------------------------------------------
+
+PD_SUPPLY  = 0.42e-6                                             # A
+PD_OUTPUTS = [0.05, 0.06, -0.08, 0.07, 0.01, 0.04, 0.02, 0.03]    # uA, one negative
+
+
+def pd():
+    rows = [[0.5e-6 * step, PD_SUPPLY, *(1e-6 * value for value in PD_OUTPUTS)]
+            for step in range(61)]
+    return table(["time", "isupply", *OUTPUTS], rows)
+
+
+# Each output rises in a straight line from zero to its final level over its
+# own time after the release, so it enters the 1% band at 0.99 of that time.
+WAKE_RAMPS  = [4, 5, 6, 7, 3, 4, 5, 8]                           # us, slowest last
+WAKE_LEVELS = [1.0, 0.99, 1.01, 1.0, 0.98, 1.0, 1.02, 1.0]       # x nominal
+WAKE_REF    = 3.0                                                # us
+
+
+def rising(t, start, span, level):
+    return level * min(max((t - start) / span, 0.0), 1.0)
+
+
+def wake(ramps=WAKE_RAMPS):
+    rows = []
+    for step in range(129):
+        t = 0.25 * step
+        currents = [rising(t, 2.0, ramp, 100e-6 * level)
+                    for ramp, level in zip(ramps, WAKE_LEVELS)]
+        rows.append([t * 1e-6, 1.2 if t < 2 else 0.0, rising(t, 2.0, WAKE_REF, 0.5), *currents])
+    return table(["time", "pd", "vref", *OUTPUTS], rows)
+
+
+# released at 1 us in the 20 uA range, down from 31 us, released at 35 us in
+# the 100 uA range
+CYCLE_RAMPS = [2, 3, 4, 5, 6, 2, 3, 4]                           # us, first release
+CYCLE_TOGGLED = [6, 5, 4, 3, 9, 2, 3, 4]                         # us, second release
+
+
+def wake_cycle():
+    rows = []
+    for step in range(261):
+        t = 0.25 * step
+        if t <= 31:
+            vref = rising(t, 1.0, 2.0, 0.5)
+            currents = [rising(t, 1.0, ramp, 20e-6 * level)
+                        for ramp, level in zip(CYCLE_RAMPS, WAKE_LEVELS)]
+        elif t < 35:
+            vref = 0.0
+            currents = [0.0] * 8
+        else:
+            vref = rising(t, 35.0, 4.0, 0.5)
+            currents = [rising(t, 35.0, ramp, 100e-6 * level)
+                        for ramp, level in zip(CYCLE_TOGGLED, WAKE_LEVELS)]
+        rows.append([t * 1e-6, vref, *currents])
+    return table(["time", "vref", *OUTPUTS], rows)
+
+
+# ----------------------------------------------------------------------------
+# trim
+# ----------------------------------------------------------------------------
+
+# Sinks 0.7% of their code-32 current a code, sources 0.72%, both 0.9 of
+# nominal at code 32; code 47 adds only 0.3% to source3 (a near-lost code).
+def trim_sweep(codes=range(64)):
+    lines = []
+    for code in codes:
+        currents = [90e-6 * (1 + 0.0070 * (code - 32)) for _ in range(4)]
+        currents += [90e-6 * (1 + 0.0072 * (code - 32)) for _ in range(4)]
+        if code >= 47:
+            currents[7] -= 90e-6 * 0.0042
+        # wrdata puts the scale before every vector
+        lines.append("".join(f" {1.2: .10e} {value: .10e}" for value in [code, *currents]))
+    return "\n".join(lines) + "\n"
+
+
+TRIM_HEADER = """\
+* run at ss, 1.08 V, -40 C, res wcs, cap wcs, hbt wcs
+.lib cornerMOSlv.lib mos_ss
+.temp -40
+"""
+
+
 def files():
     garbled_ripple = ripple().splitlines(keepends=True)
     garbled_ripple[3] = garbled_ripple[3].replace("e-05", "e-O5", 1)
@@ -359,6 +444,9 @@ def files():
         "range_inverted/range_step.dat":       range_step(42.0, inverted=True),
         "dip/dip.dat":                         dip(),
         "supply_current/supply_current.dat":   supply_current(469.2e-6),
+        "pd/pd.dat":                           pd(),
+        "wake/wake.dat":                       wake(),
+        "wake_cycle/wake_cycle.dat":           wake_cycle(),
         "broken/chain.dat":                    no_vdd,
         "broken/ratio.dat":                    ratio([0]),
         "broken/compliance.dat":               compliance(21),
@@ -370,6 +458,11 @@ def files():
         "broken/range_step.dat":               range_step(28.0),
         "broken/dip.dat":                      dip((0, 0, 0, 0, 0, -0.03, 0, 0)),
         "broken/supply_current.dat":           supply_current(-469.2e-6),
+        "trim/sweep.dat":                      trim_sweep(),
+        "trim/header.spice":                   TRIM_HEADER,
+        "broken/trim.dat":                     trim_sweep(range(63)),
+        "broken/header.spice":                 TRIM_HEADER.replace(".temp -40\n", ""),
+        "broken/wake.dat":                     wake([4, 5, 6, 7, 3, 4, 5, 40]),
     }
     found.update({f"table/{name}": text for name, text in TABLES.items()})
     return found
