@@ -22,6 +22,9 @@ MAGIC       := magic -dnull -noconsole \
 CROSSINGS := ss_cold_high,ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs
 ONE_OFF   := array ratio step startup_zero
 
+# trim at 27 C and 1.2 V at every process and passive pair
+TRIM_CORNERS := trim_tt_typ,trim_tt_wcs,trim_tt_bcs,trim_ss_typ,trim_ss_wcs,trim_ss_bcs,trim_ff_typ,trim_ff_wcs,trim_ff_bcs,trim_sf_typ,trim_sf_wcs,trim_sf_bcs,trim_fs_typ,trim_fs_wcs,trim_fs_bcs
+
 # compliance at both supply ends, run at every temperature and process
 # crossing that the specification's ranges allow
 SUPPLY_ENDS := tt,ss_hot,ff_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot
@@ -118,6 +121,9 @@ crossings: netlist layout model
 	signoff sim signoff/crossings/crossings.toml compliance --corner $(SUPPLY_ENDS) \
 	  | tee build/crossings/compliance.txt
 	cp build/signoff/crossings.sim.compliance/spec/values.csv build/crossings/compliance.csv
+	signoff sim signoff/crossings/crossings.toml trim --corner $(TRIM_CORNERS) -j 5 \
+	  | tee build/crossings/trim.txt
+	cp build/signoff/crossings.sim.trim/spec/values.csv build/crossings/trim.csv
 
 # 300 fixed-seed samples on the extracted array
 mismatch: netlist layout model
