@@ -149,6 +149,11 @@ datasheet: netlist layout model area
 	$(SIM_PLOT) ripple     --out $(DATASHEET)/ripple   --corner ss_cold
 	$(SIM_PLOT) startup    --out $(DATASHEET)/startup  --at ramp=1e-6
 	$(SIM_PLOT) mismatch   --out $(DATASHEET)/mismatch --corner tt --samples 300 --at range=1
+	$(SIM_PLOT) pd         --out $(DATASHEET)/pd
+	$(SIM_PLOT) wake       --out $(DATASHEET)/wake
+	$(SIM_PLOT) wake_cycle --out $(DATASHEET)/wake_cycle
+	signoff sim signoff/datasheet/datasheet.toml -j 3 trim_law --corner tt,ss_cold,ff_hot \
+	  --out $(DATASHEET)/trim
 	$(PYTHON) tools/datasheet.py
 
 # floorplan estimate of the whole macro, scaled by the drawn array's overhead

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from cinchbias import measure
 from cinchbias.measure import MeasureError
 
 
@@ -95,6 +96,26 @@ wrdata {table} code sink0 sink1 sink2 sink3 source0 source1 source2 source3
 """
 
 
+# trimmed outputs from -40 to 125 C at the trim supply, for the datasheet
+LAW = """\
+{alters}
+dc temp {low} {high} {step}
+let temp    = {low} + {step} * vector(length(v(VDD)))
+let sink0   = -i(Vms0)
+let sink1   = -i(Vms1)
+let sink2   = -i(Vms2)
+let sink3   = -i(Vms3)
+let source0 = i(Vmq0)
+let source1 = i(Vmq1)
+let source2 = i(Vmq2)
+let source3 = i(Vmq3)
+set wr_singlescale
+set wr_vecnames
+wrdata {table} temp sink0 sink1 sink2 sink3 source0 source1 source2 source3
+"""
+LAW_SPAN = (-40, 125, 5)    # C
+
+
 def alters(code, vdd):
     levels = [vdd * ((code >> bit) & 1) for bit in range(BITS)]
     return "\n".join(f"alter vt{bit} dc = {level:g}" for bit, level in enumerate(levels))
@@ -121,12 +142,27 @@ class Bench:
         self.netlist = netlist
 
     def run(self, name, temp, vdd, range_, codes):
-        header = self.folder / f"{name}.header.spice"
-        header.write_text(header_at(self.header, temp))
         table = self.folder / f"{name}.dat"
-        table.unlink(missing_ok=True)
         points = "\n".join(POINT.format(alters=alters(code, vdd), code=code, table=table.name)
                            for code in codes)
+        self.simulate(name, temp, vdd, range_, points)
+        return read(table, codes)
+
+    def law(self, name, vdd, range_, code):
+        low, high, step = LAW_SPAN
+        text = LAW.format(alters=alters(code, vdd), low=low, high=high, step=step,
+                          table=f"{name}.dat")
+        self.simulate(name, TEMP_TRIM, vdd, range_, text)
+        table = measure.read_table(self.folder / f"{name}.dat")
+        temps = measure.column(table, "temp", name)
+        if len(temps) != round((high - low) / step) + 1:
+            raise MeasureError(f"{name}: {len(temps)} temperatures, the sweep stopped early")
+        return table
+
+    def simulate(self, name, temp, vdd, range_, points):
+        header = self.folder / f"{name}.header.spice"
+        header.write_text(header_at(self.header, temp))
+        (self.folder / f"{name}.dat").unlink(missing_ok=True)
         deck = self.folder / f"{name}.sp"
         deck.write_text(DECK.format(header=header, netlist=self.netlist, root=ROOT, vdd=vdd,
                                     range_level=vdd * range_, hold=V_HOLD, points=points))
@@ -141,7 +177,6 @@ class Bench:
         (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise MeasureError(f"{name}: ngspice failed, see {name}.log")
-        return read(table, codes)
 
 
 def read(path, codes):
@@ -183,7 +218,7 @@ def error_pct(currents, nominal):
     return float(100 * np.max(np.abs(currents / nominal - 1)))
 
 
-def trim(bench, temp, vdd):
+def trim(bench, temp, vdd, law=False):
     sweep = bench.run("sweep", TEMP_TRIM, VDD_TRIM, 1, range(CODES))
     code = closest_code(sweep, NOMINAL[1])
     steps = steps_pct(sweep)
@@ -205,6 +240,9 @@ def trim(bench, temp, vdd):
         own = bench.run(f"own{range_}", temp, vdd, range_, [code])
         ratios = own[0] / (NOMINAL[range_] * law)
         figures += [("temp_ratio", float(ratio)) for ratio in ratios]
+
+    if law:
+        bench.law("law", VDD_TRIM, 1, code)
     return figures
 
 
@@ -222,6 +260,8 @@ def environment(name, options_value=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m cinchbias.trim")
     parser.add_argument("--dir")
+    parser.add_argument("--law", action="store_true",
+                        help="also sweep the trimmed outputs from -40 to 125 C into law.dat")
     options = parser.parse_args(argv)
 
     try:
@@ -229,7 +269,7 @@ def main(argv=None):
         bench = Bench(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
         temp = float(environment("SIGNOFF_TEMP"))
         vdd = float(environment("SIGNOFF_VDD"))
-        figures = trim(bench, temp, vdd)
+        figures = trim(bench, temp, vdd, options.law)
     except (MeasureError, ValueError) as problem:
         print(f"trim: {problem}", file=sys.stderr)
         return 1

@@ -26,11 +26,11 @@ plt.rcParams.update({"font.size": 9, "axes.titlesize": 9})
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cinchbias import measure
+from cinchbias import measure, trim
 from cinchbias.measure import MeasureError
 from cinchbias.model import MODEL_INSTANCE
-from cinchbias.post import (HEADROOM, OUTPUTS, RIPPLE_WINDOW, SINKS, SOURCES,
-                            V_REFERENCE, VDD_HIGH, VDD_LOW, VDD_NOMINAL)
+from cinchbias.post import (HEADROOM, NOMINAL, OUTPUTS, RIPPLE_WINDOW, SINKS, SOURCES,
+                            V_REFERENCE, VDD_HIGH, VDD_LOW, VDD_NOMINAL, WAKE_EDGE)
 
 
 # ----------------------------------------------------------------------------
@@ -60,6 +60,9 @@ RIPPLE_CORNER    = "ss_cold"
 STARTUP_RAMP     = "1e-06"  # s, as the run folders spell it
 STARTUP_SPAN     = 10e-6    # s shown
 SAMPLES          = 300
+WAKE_SPAN        = 12e-6    # s shown after PD falls
+TRIM_CORNERS     = ["tt", "ss_cold", "ff_hot"]
+TRIM_STEP_LIMIT  = 0.8      # %
 MODEL_STEP       = 0.005    # V
 TIMEOUT          = 600      # s, one ngspice run
 
@@ -76,6 +79,10 @@ MODEL_PARAMETERS = [
     ("source_conductance_per_v",  "source_conductance", 1),
     ("sink_knee_mv",              "sink_knee",          1e-3),
     ("source_knee_mv",            "source_knee",        1e-3),
+    ("sink_trim_pct",             "sink_trim",          1e-2),
+    ("source_trim_pct",           "source_trim",        1e-2),
+    ("sink_leak_ua",              "sink_leak",          1e-6),
+    ("source_leak_ua",            "source_leak",        1e-6),
 ]
 
 MODEL_DECK = """\
@@ -84,9 +91,11 @@ MODEL_DECK = """\
 + {parameters}
 + vdd_nominal={vdd} v_hold={hold}
 
+.include {root}/benches/pins.spice
 Vdd     VDD    0      {vdd}
 Erange  RIN    0      VDD  0  {range}
 Rrange  RIN    RANGE  1k
+xpins   VDD    PD     TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0  cb_pins
 
 """ + MODEL_INSTANCE + """\
 set wr_singlescale
@@ -436,6 +445,95 @@ def plot_startup(folder):
     save(fig, title, "plot_startup.png", legend_space=0)
 
 
+def plot_wake(folder):
+    run = Run(folder, "wake")
+    fig, axes = figure(1, 2, sharey=True)
+    for axis, (range_, label) in zip(axes, RANGES.items()):
+        for corner in CORNERS:
+            data = run.table(f"{corner}_range_{range_}", "time", *OUTPUTS)
+            time = data["time"]
+            measure.require_span(time, WAKE_EDGE, WAKE_EDGE + WAKE_SPAN, what=f"{corner}: record")
+            shown_part = time <= WAKE_EDGE + WAKE_SPAN
+            for kind, style in STYLES.items():
+                current = group_mean(data, kind)
+                final = measure.window_mean(time, current, time[-1] - 1e-6, time[-1])
+                axis.plot(1e6 * (time[shown_part] - WAKE_EDGE), 100 * current[shown_part] / final,
+                          style, color=COLOURS[corner])
+        axis.axhspan(99, 101, color="grey", alpha=0.15, linewidth=0)
+        axis.set_title(label)
+        axis.set_xlabel("time after PD falls (us)")
+        axis.set_ylim(0, 110)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("output current over its final value (%)")
+    corner_legend(fig, [Patch(color="grey", alpha=0.15, label="1% band")])
+    save(fig, run.title("Wake-up after PD falls"), "plot_wake.png")
+
+
+def trim_cases(folder):
+    run = Run(folder, "trim_law")
+    cases = {}
+    for corner in TRIM_CORNERS:
+        case = run.case(corner)
+        run.note_source(case)
+        cases[corner] = case
+    return run, cases
+
+
+def plot_trim(folder):
+    run, cases = trim_cases(folder)
+    fig, (level, step) = figure(1, 2)
+    codes = np.arange(trim.CODES)
+    for corner, case in cases.items():
+        currents = trim.read(case / "sweep.dat", codes)
+        for kind, columns in (("sink", slice(0, 4)), ("source", slice(4, 8))):
+            mean = currents[:, columns].mean(axis=1)
+            level.plot(codes, mean / NOMINAL[1], STYLES[kind], color=COLOURS[corner])
+            step.plot(codes[1:], 100 * np.diff(mean) / mean[trim.DEFAULT], STYLES[kind],
+                      color=COLOURS[corner])
+    level.axhline(1, color="grey", linewidth=1)
+    level.set_xlabel("TRIM code")
+    level.set_ylabel("output over nominal, 27 C, 1.2 V")
+    step.axhline(TRIM_STEP_LIMIT, color="grey", linestyle=":", linewidth=1)
+    step.set_xlabel("upper code of the step")
+    step.set_ylabel("step over the code-32 current (%)")
+    step.set_ylim(0, 1)
+    for axis in (level, step):
+        axis.grid(alpha=0.3)
+    handles = [Line2D([], [], color=COLOURS[corner], label=corner) for corner in cases]
+    handles += [Line2D([], [], color="grey", linestyle=style, label=f"{kind}s, mean of four")
+                for kind, style in STYLES.items()]
+    handles.append(Line2D([], [], color="grey", linestyle=":", label="0.8% step limit"))
+    fig.legend(handles=handles, loc="lower center", ncol=len(handles), frameon=False)
+    save(fig, run.title("Current against TRIM code, 100 uA range"), "plot_trim.png")
+
+
+def plot_trim_law(folder):
+    run, cases = trim_cases(folder)
+    fig, axis = figure()
+    for corner, case in cases.items():
+        path = case / "law.dat"
+        table = measure.read_table(path)
+        temp = measure.column(table, "temp", path)
+        data = {name: measure.column(table, name, path) for name in OUTPUTS}
+        for kind, style in STYLES.items():
+            axis.plot(temp, group_mean(data, kind) / NOMINAL[1], style, color=COLOURS[corner])
+    kelvin = temp + trim.KELVIN
+    law = kelvin / trim.T_NOMINAL
+    axis.plot(temp, law, color="grey", linewidth=1)
+    axis.fill_between(temp, 0.97 * law, 1.03 * law, color="grey", alpha=0.15, linewidth=0)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("trimmed output over nominal, 1.2 V")
+    axis.grid(alpha=0.3)
+    handles = [Line2D([], [], color=COLOURS[corner], label=f"{corner} process, trimmed at 27 C")
+               for corner in cases]
+    handles += [Line2D([], [], color="grey", linestyle=style, label=f"{kind}s, mean of four")
+                for kind, style in STYLES.items()]
+    handles.append(Patch(color="grey", alpha=0.15, label="T / 300.15 K within 3%"))
+    fig.legend(handles=handles, loc="lower center", ncol=3, frameon=False)
+    save(fig, run.title("Trimmed current against temperature, 100 uA range"),
+         "plot_trim_law.png", legend_space=0.12)
+
+
 def plot_mismatch(folder):
     run = Run(folder, "mismatch")
     samples = sorted(path.name for path in run.cases.iterdir()
@@ -517,7 +615,7 @@ def model_curves(run, case, folder):
     deck = folder / "curves.sp"
     deck.write_text(MODEL_DECK.format(
         parameters=" ".join(f"{name}={value:.6g}" for name, value in parameters.items()),
-        vdd=vdd, hold=V_REFERENCE, range=range_, osdi=OSDI, step=MODEL_STEP,
+        vdd=vdd, hold=V_REFERENCE, range=range_, osdi=OSDI, step=MODEL_STEP, root=ROOT,
         low=VDD_LOW, high=VDD_HIGH))
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
@@ -625,7 +723,8 @@ def plot_layout(gds, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 tools/datasheet.py")
     parser.add_argument("plots", nargs="*", help="plots to make, all when none is named")
-    for bench in ("compliance", "rout", "supply", "model", "ripple", "startup", "mismatch"):
+    for bench in ("compliance", "rout", "supply", "model", "ripple", "startup", "mismatch",
+                  "wake", "trim"):
         parser.add_argument(f"--{bench}", default=RUNS / bench, metavar="DIR",
                             help=f"run folder of the {bench} bench")
     parser.add_argument("--records", default=RUNS / "model_curves", metavar="DIR",
@@ -641,6 +740,9 @@ def main(argv=None):
         "ripple":     lambda: plot_ripple(options.ripple),
         "startup":    lambda: plot_startup(options.startup),
         "mismatch":   lambda: plot_mismatch(options.mismatch),
+        "wake":       lambda: plot_wake(options.wake),
+        "trim":       lambda: plot_trim(options.trim),
+        "trim_law":   lambda: plot_trim_law(options.trim),
         "layout":     lambda: plot_layout(options.gds, RUNS / "layout"),
     }
     unknown = [name for name in options.plots if name not in plots]
