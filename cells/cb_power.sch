@@ -134,8 +134,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 60 0 0 {name=MPBP
-l=0.5u
-w=0.3u
+l=0.25u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos

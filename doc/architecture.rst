@@ -242,7 +242,68 @@ row (ripple bench, extracted array, with 2.4 pF, 4 pF, 4.7 pF and 5.4 pF). The
 rail mesh of the drawn array couples the source drains to VDD more than the
 first array did, which doubled the ripple of the 2.4 pF pins.
 
-6 Corners and benches
+6 Power-down and trim
+=====================
+
+PD at 1 powers the macro down. Inside cb_reference a PMOS switch pulls PREF to
+VDD and an NMOS switch pulls NREF to VSS, so the beta multiplier and every
+mirror, booster tail and string fed from it carry no current. The start-up
+branch is held idle at the same time: its weak pull-up takes PD on its gate,
+and an NMOS switch holds the start-up node SU at VSS, so that it cannot pull
+on PREF against the clamp. A separate cell, cb_power, sits beside the array
+and clamps its gate lines, VBN and every sink cascode gate (VCNM, VCN0..3) to
+VSS and VBP and every source cascode gate (VCPM, VCP0..3) to VDD. The clamps
+are switches on gate lines alone, so no output path carries a series device.
+Each cell buffers PD with its own inverter for the PMOS switches.
+
+With both gates at VSS a sink stack still leaks when hot, about 3.7 uA at
+ff_hot with its pin at 1.32 V, because the lv NMOS threshold falls with
+temperature. The power-down figures are therefore bounded per corner: supply
+current at most 1 uA at tt and 20 uA at every corner, each output at most
+0.1 uA (0.5% of the 20 uA nominal) at tt and 5 uA at every corner.
+
+When PD falls the clamps release, SU rises through the pull-up, and the
+start-up branch kicks the reference exactly as after a supply ramp. The
+reference is given the 5 us of the start-up rows. The outputs wait for the
+bias lines to recharge, in the 20 uA range at ss_cold about 1.25 uA into the
+4 pF filter and about 18 pF of array gates through 20 kohm, so they are given
+10 us.
+
+TRIM[5:0] scales every current of the bank by a binary code with code 32 at
+nominal, so that every untrimmed row holds at the default code. The bank's
+units no longer take PREF and NREF directly. Two trim DACs inside cb_bank make
+their gate lines instead:
+
+* a PMOS DAC on PREF, with units of the reference diode's length, feeds an
+  NMOS diode NTRM, which every NMOS unit of the bank takes in place of NREF;
+* an NMOS DAC on NREF, cascoded like the bank's NMOS units because the lv
+  NMOS has a large DIBL, feeds a PMOS diode PTRM, which every PMOS unit of
+  the bank takes in place of PREF.
+
+Each DAC has a base of 109 units that is always on and binary groups of 1, 2,
+4, 8, 16 and 32 units switched by TRIM0..5. Code 32 is 141 units, so the
+current is 109/141 = 0.773 of nominal at code 0 and 172/141 = 1.220 at code
+63, 0.709% a code. A current trim is linear in its code, so every step is one
+unit of the code-32 current, while a binary resistor trim would give steps of
+0.87% of the current at its top codes (design review, DR12). Each group is
+parallel copies of one unit device with its switch, so the weights hold
+exactly without mismatch. The switches are series devices in the units'
+drains, in the cascode position, and never in an output path. Each path from
+the reference to a master gains one mirror stage, and the masters, the VX
+strings and the follower bias all scale with the code, so VX follows the
+trimmed current as it follows the untrimmed one.
+
+The reference current is near n UT ln K / R, so it is proportional to
+absolute temperature over an rppd resistor. A trim at 27 C sets its absolute
+value there, while its temperature law stays. The process and passive spread
+at 27 C is 0.866 (ss, wcs) to 1.152 (ff, bcs) of nominal, inside the trim's
+0.773 to 1.220. The trim bench finds the code at 27 C and 1.2 V for each
+corner's process and passives, as a production test would, and judges the
+error after trim, the largest and the smallest step over all 64 codes, and
+the trimmed current at the corner's own temperature against nominal times
+T / 300.15 K.
+
+7 Corners and benches
 =====================
 
 CI runs the four corners below. Crossings outside them are run once outside CI
