@@ -48,6 +48,13 @@ T {NMOS then PMOS follower
 hold VBPR over DBP by a
 shift that grows when hot,
 so MPC stays saturated} -750 445 0 0 0.3 0.3 {}
+T {power-down inverter} -760 570 0 0 0.25 0.25 {}
+T {PD holds DBN at VSS,
+so MNF cannot lift VBNR
+into the VBN clamp} -400 590 0 0 0.25 0.25 {}
+T {PDB holds SL at VDD,
+so MPL cannot pull VBPR
+down against the VBP clamp} -400 730 0 0 0.25 0.25 {}
 N 1000 0 1000 40 {}
 N 1000 100 1000 140 {}
 N 1000 200 1000 240 {}
@@ -130,6 +137,24 @@ N -390 360 -390 400 {}
 N -390 430 -390 460 {}
 N -390 460 -390 490 {}
 N -430 430 -470 430 {}
+N -620 670 -620 710 {lab=PDB}
+N -620 690 -560 690 {lab=PDB}
+N -660 640 -680 640 {lab=PD}
+N -660 740 -680 740 {lab=PD}
+N -680 640 -680 740 {lab=PD}
+N -720 690 -680 690 {lab=PD}
+N -620 610 -620 590 {lab=VDD}
+N -620 770 -620 790 {lab=VSS}
+N -620 640 -590 640 {lab=VDD}
+N -620 740 -590 740 {lab=VSS}
+N -440 610 -440 590 {lab=DBN}
+N -440 670 -440 690 {lab=VSS}
+N -480 640 -510 640 {lab=PD}
+N -440 640 -410 640 {lab=VSS}
+N -440 730 -440 710 {lab=VDD}
+N -440 790 -440 810 {lab=SL}
+N -480 760 -510 760 {lab=PDB}
+N -440 760 -410 760 {lab=VDD}
 C {sg13g2_pr/rppd.sym} 1000 70 0 0 {name=RP1
 w=0.5u
 l=2.2u
@@ -373,3 +398,49 @@ body=VSS
 spiceprefix=X}
 C {devices/lab_wire.sym} 900 705 0 0 {name=l39 sig_type=std_logic lab=DBNZ}
 C {devices/lab_pin.sym} 970 625 0 0 {name=l19 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -640 640 0 0 {name=MIP1
+l=0.5u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} -640 740 0 0 {name=MIP2
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} -460 640 0 0 {name=MCD
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} -460 760 0 0 {name=MCL
+l=0.5u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/iopin.sym} -720 690 0 1 {name=p16 lab=PD sim_pinnumber=16}
+C {devices/lab_wire.sym} -560 690 0 0 {name=l50 sig_type=std_logic lab=PDB}
+C {devices/lab_pin.sym} -620 590 0 0 {name=l51 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -620 790 0 0 {name=l52 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -590 640 0 1 {name=l53 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -590 740 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -440 590 0 0 {name=l55 sig_type=std_logic lab=DBN}
+C {devices/lab_pin.sym} -440 690 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -510 640 0 0 {name=l57 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} -410 640 0 1 {name=l58 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -440 710 0 0 {name=l59 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -440 810 0 0 {name=l60 sig_type=std_logic lab=SL}
+C {devices/lab_pin.sym} -510 760 0 0 {name=l61 sig_type=std_logic lab=PDB}
+C {devices/lab_pin.sym} -410 760 0 1 {name=l62 sig_type=std_logic lab=VDD}

@@ -8,8 +8,10 @@ T {cb_boostp  folded booster for a source cascode gate} -40 -130 0 0 0.5 0.5 {}
 T {Devices longer than 10u are drawn as series stacks of equal parts because the lv models stop at L = 10u.} -40 -85 0 0 0.25 0.25 {}
 T {0.5 uA, twice half tail} -40 45 0 0 0.25 0.25 {}
 T {matched to MS1} 500 45 0 0 0.25 0.25 {}
-T {small W/L raises Vgs} -30 180 0 0 0.25 0.25 {}
-T {room for the fold} 490 165 0 0 0.25 0.25 {}
+T {W/L of 1/16 lifts TAIL,
+so the fold keeps headroom
+with VX at VDD on wake} -30 170 0 0 0.25 0.25 {}
+T {matched to M1} 490 165 0 0 0.25 0.25 {}
 T {0.5 uA, quarter bank unit} 370 345 0 0 0.25 0.25 {}
 T {common gate on TAIL} 770 160 0 0 0.25 0.25 {}
 T {self-biased fold} 980 130 0 0 0.25 0.25 {}
@@ -107,15 +109,15 @@ C {devices/iopin.sym} 300 20 0 0 {name=p3 lab=PREF sim_pinnumber=3}
 C {devices/lab_wire.sym} 630 140 0 0 {name=l1 sig_type=std_logic lab=F1}
 C {devices/lab_wire.sym} 870 110 0 0 {name=l2 sig_type=std_logic lab=F2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 220 0 0 {name=M1
-l=4u
-w=1u
+l=8u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 220 0 1 {name=M2
-l=4u
-w=1u
+l=8u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos

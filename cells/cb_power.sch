@@ -9,13 +9,17 @@ T {Every clamp sits on a gate line, never in an output's current path.} 0 -95 0 
 T {PDB for the PMOS clamps,
 minimum widths, long PMOS
 against leakage} 280 330 0 0 0.25 0.25 {}
-T {0.3u / 0.5u each, long L leaks least:
-0.6 nA off at ff_hot lifts VBP
-12 uV through its 20 kohm filter} 440 200 0 0 0.25 0.25 {}
-T {0.3u / 0.13u each, the halo makes the
-shortest L leak least: 1.3 nA off at
-ff_hot lowers VBN 26 uV through
-its 20 kohm filter} 760 200 0 0 0.25 0.25 {}
+T {W/L 4 against the VBPR shift path,
+about 5 uA at ff_hot, keeps VBP within
+25 mV of VDD. Off, its 2.7 nA lifts VBP
+54 uV through the 20 kohm filter.} 440 190 0 0 0.25 0.25 {}
+T {0.3u / 0.5u, long L leaks least,
+0.6 nA off at ff_hot into
+a booster output} 800 190 0 0 0.25 0.25 {}
+T {0.3u / 0.13u, the halo makes the
+shortest L leak least: 1.3 nA off
+at ff_hot lowers VBN 26 uV through
+its 20 kohm filter} 800 320 0 0 0.25 0.25 {}
 N -40 -20 180 -20 {}
 N 180 -20 420 -20 {}
 N 420 -20 580 -20 {}

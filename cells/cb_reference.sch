@@ -44,9 +44,10 @@ T {holds SU low while
 PD is high, so the
 start-up stays idle,
 shortest L leaks least} 1660 250 0 0 0.25 0.25 {}
-T {holds PREF at VDD
-while PD is high,
-under 1 nA off at ff_hot} 1890 20 0 0 0.25 0.25 {}
+T {holds PREF at VDD while
+PD is high, W/L 4 against
+the leakage of MN4 and MN2,
+3 nA off at ff_hot} 1890 20 0 0 0.25 0.25 {}
 T {holds NREF at VSS
 while PD is high,
 shortest L leaks least} 1890 290 0 0 0.25 0.25 {}

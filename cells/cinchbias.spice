@@ -8,7 +8,7 @@ xref   VDD VSS PD PREF NREF                               cb_reference
 xbank  VDD VSS RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 +      PREF NREF DBN VXNR VBNR DBP VXPR                   cb_bank
 xgen   VDD VSS RANGE DBN VXNR VBNR VBPR VXPR
-+      VCNM XNM VCPM XPM DBP PREF NREF                    cb_biasgen
++      VCNM XNM VCPM XPM DBP PREF NREF PD                 cb_biasgen
 xfilt  VDD VSS VBNR VXNR VBPR VXPR VBN VXN VBP VXP
 +      SOURCE0 SOURCE1 SOURCE2 SOURCE3                    cb_filter
 xarray VDD VSS VBN VBP VCN0 VCN1 VCN2 VCN3 VCP0 VCP1 VCP2 VCP3

@@ -50,7 +50,7 @@ xref   VDD 0 PD PREF NREF                                cb_reference
 xbank  VDD 0 RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 +      PREF NREF DBNB VXNR VBNR DBPB VXPR                cb_bank
 xgen   VDD 0 RANGE DBN VXNR VBNR VBPR VXPR
-+      VCNM XNM VCPM XPM DBP PREF NREF                   cb_biasgen
++      VCNM XNM VCPM XPM DBP PREF NREF PD                cb_biasgen
 xbnm   VDD 0 PREF VXNR XNM VCNM                          cb_boostn
 xbpm   VDD 0 PREF NREF VXPR XPM VCPM                     cb_boostp
 Vmn    DBNB  DBN    0

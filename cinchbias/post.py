@@ -237,11 +237,20 @@ def startup(run):
 
 
 def pd(run):
+    # the larger of the long-term state and the state after PD rises
     data = run.columns("time", "isupply", *OUTPUTS)
     t = data["time"]
     t0, t1 = last(t, PD_WINDOW)
-    leak = {name: abs(measure.window_mean(t, data[name], t0, t1))
-            for name in ("isupply", *OUTPUTS)}
+    path = run.folder / "pd_op.dat"
+    table = measure.read_table(path)
+    leak = {}
+    for name in ("isupply", *OUTPUTS):
+        steady = measure.column(table, name, path)
+        if len(steady) != 1:
+            raise MeasureError(f"{path}: {len(steady)} rows, expected 1")
+        after = measure.window_mean(t, data[name], t0, t1)
+        leak[name] = max(abs(float(steady[0])), abs(after))
+
     figures = [("supply_ua", 1e6 * leak["isupply"])]
     figures += [(f"{name}_ua", 1e6 * leak[name]) for name in OUTPUTS]
     figures.append(("sink_ua", 1e6 * max(leak[name] for name in SINKS)))

@@ -16,7 +16,7 @@ drc off
 suspendall
 unit_cell source_finger  pmos 8.0 8.0
 unit_cell cascode_finger pmos 8.0 1.0
-unit_cell pair_finger    nmos 1.0 4.0
+unit_cell pair_finger    nmos 0.5 8.0
 unit_cell tail_finger    nmos 2.0 2.0
 unit_cell load_finger    nmos 2.0 8.0
 load cap_unit

@@ -380,14 +380,19 @@ def test_step_missing_column(tmp_path):
 # pd, wake, wake_cycle
 # ----------------------------------------------------------------------------
 
-def test_pd_largest_magnitude():
+def test_pd_larger_of_steady_and_after():
     found = figures(post("pd", "pd"))
-    assert values(found, "supply_ua") == pytest.approx([0.42])
+    assert values(found, "supply_ua") == pytest.approx([0.5])
     assert values(found, "sink2_ua") == pytest.approx([0.08])
+    assert values(found, "source3_ua") == pytest.approx([0.09])
     assert values(found, "sink_ua") == pytest.approx([0.08])
-    assert values(found, "source_ua") == pytest.approx([0.04])
-    assert values(found, "output_ua") == pytest.approx([0.08])
+    assert values(found, "source_ua") == pytest.approx([0.09])
+    assert values(found, "output_ua") == pytest.approx([0.09])
     assert len(found) == 12
+
+
+def test_pd_without_steady_state_fails():
+    assert "pd_op.dat" in failure(post("pd", "broken"))
 
 
 def test_wake():

@@ -344,10 +344,20 @@ PD_SUPPLY  = 0.42e-6                                             # A
 PD_OUTPUTS = [0.05, 0.06, -0.08, 0.07, 0.01, 0.04, 0.02, 0.03]    # uA, one negative
 
 
+# long-term state: more supply current, less on every output but source3
+PD_STEADY_SUPPLY  = 0.5e-6                                       # A
+PD_STEADY_OUTPUTS = [0.04, 0.05, 0.07, 0.06, 0.0, 0.03, 0.01, 0.09]   # uA
+
+
 def pd():
     rows = [[0.5e-6 * step, PD_SUPPLY, *(1e-6 * value for value in PD_OUTPUTS)]
-            for step in range(61)]
+            for step in range(81)]
     return table(["time", "isupply", *OUTPUTS], rows)
+
+
+def pd_op():
+    row = [PD_STEADY_SUPPLY, PD_STEADY_SUPPLY, *(1e-6 * value for value in PD_STEADY_OUTPUTS)]
+    return table(["vdd#branch", "isupply", *OUTPUTS], [row])
 
 
 # Each output rises in a straight line from zero to its final level over its
@@ -445,6 +455,7 @@ def files():
         "dip/dip.dat":                         dip(),
         "supply_current/supply_current.dat":   supply_current(469.2e-6),
         "pd/pd.dat":                           pd(),
+        "pd/pd_op.dat":                        pd_op(),
         "wake/wake.dat":                       wake(),
         "wake_cycle/wake_cycle.dat":           wake_cycle(),
         "broken/chain.dat":                    no_vdd,
@@ -463,6 +474,7 @@ def files():
         "broken/trim.dat":                     trim_sweep(range(63)),
         "broken/header.spice":                 TRIM_HEADER.replace(".temp -40\n", ""),
         "broken/wake.dat":                     wake([4, 5, 6, 7, 3, 4, 5, 40]),
+        "broken/pd.dat":                       pd(),
     }
     found.update({f"table/{name}": text for name, text in TABLES.items()})
     return found
