@@ -9,10 +9,9 @@ T {Every clamp sits on a gate line, never in an output's current path.} 0 -95 0 
 T {PDB for the PMOS clamps,
 minimum widths, long PMOS
 against leakage} 280 330 0 0 0.25 0.25 {}
-T {W/L 4 against the VBPR shift path,
-about 5 uA at ff_hot, keeps VBP within
-25 mV of VDD. Off, its 2.7 nA lifts VBP
-54 uV through the 20 kohm filter.} 440 190 0 0 0.25 0.25 {}
+T {as the cascode clamps, 0.6 nA
+off at ff_hot lifts VBP 12 uV
+through its 20 kohm filter} 440 190 0 0 0.25 0.25 {}
 T {0.3u / 0.5u, long L leaks least,
 0.6 nA off at ff_hot into
 a booster output} 800 190 0 0 0.25 0.25 {}
@@ -138,8 +137,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 60 0 0 {name=MPBP
-l=0.25u
-w=1u
+l=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
