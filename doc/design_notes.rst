@@ -492,3 +492,36 @@ same corner gives 0.004% to 0.037% (compliance bench at tt and ss_cold,
 extracted array and boosters). The
 sweep's first point was also the one that needed gmin stepping (the
 configuration's gminsteps option) to converge at ss_hot.
+
+38 Source boosters slow to wake
+===============================
+
+The first power-down cut met every wake-up figure but one: at ss_cold the
+slowest source output took 10.14 us (20 uA range) and 10.12 us (100 uA range)
+after PD fell, against 10 us (wake bench, extracted array and boosters). The
+source booster outputs fell from VDD at about 55 mV/us. While a source cascode
+is still off, its bottom device pulls XP to VDD, so the booster's NMOS pair
+sees one input at VDD, its common source TAIL rises, and the PMOS
+common-gate devices, whose gates sit on TAIL, are left with almost no Vsg.
+The fold then passes only a small part of its current to the output. The
+pair went from 1u/4u to 0.5u/8u, the same gate area, so its Vgs is higher
+and TAIL sits lower. The same corner then settles in 7.06 us and 7.73 us
+(wake bench, extracted array and boosters). The source booster gain falls
+from 39.8 dB to 35.6 dB at tt and from 36.1 dB to 32.0 dB at ss_cold (gain
+bench of cb_boostp's configuration, extracted booster).
+
+39 Power-down current depended on history
+=========================================
+
+The first pd bench ramped the supply with PD high and read the currents
+28 us later, 0.11 uA of supply current at tt. The operating point with PD
+high gave 5.0 uA in the 20 uA range and 8.3 uA in the 100 uA range, and 20 us
+after PD rose from normal operation the supply drew 6.8 uA and 13.2 uA. The
+NMOS master drain DBN and the PMOS shift node SL float in power-down. When
+DBN drifts up, the follower MNF drives VBNR and, through the 20 kohm filter,
+the VBN clamp. When SL drifts down, the PMOS follower MPL pulls VBPR down
+against the VBP clamp. cb_biasgen now clamps DBN to VSS and SL to VDD on PD
+with its own inverter. The pd bench judges both the operating point with PD
+high and the state 38 us after PD rises from normal operation, and the
+supply draws 0.11 uA at tt and 6.0 uA at ff_hot (pd bench, extracted array
+and boosters).
