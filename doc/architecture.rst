@@ -53,7 +53,7 @@ master needs a level shift of its own when hot (section 5).
 2 Ports
 =======
 
-The macro has one supply, one digital input and eight outputs.
+The macro has one supply, eight digital inputs and eight outputs.
 
 =========== ========= ====================================================
 Port        Direction Description
@@ -61,6 +61,9 @@ Port        Direction Description
 VDD         supply    1.2 V, 1.08 to 1.32 V, shared with switching logic
 VSS         ground    substrate and NMOS sources
 RANGE       input     static CMOS level, 1 selects 100 uA, 0 selects 20 uA
+PD          input     static CMOS level, 1 powers the macro down
+TRIM5..0    input     static CMOS levels, binary trim code, 32 (100000) is
+                      nominal
 SINK0..3    output    current into the pin, compliance 0.4 V to VDD
 SOURCE0..3  output    current out of the pin, compliance 0 V to VDD - 0.4 V
 =========== ========= ====================================================
@@ -76,19 +79,21 @@ that are not drawn. The budgets below are at tt in the 100 uA range.
 ============ ================================================================ ==========================================
 Cell         Function                                                         Ports
 ============ ================================================================ ==========================================
-cb_reference beta multiplier, K = 8, rppd in the wide device's source, NMOS   VDD VSS PREF NREF
+cb_reference beta multiplier, K = 8, rppd in the wide device's source, NMOS   VDD VSS PD PREF NREF
              cascode on the wide side, PMOS cascode on the NREF side with its
-             own 2 uA bias, start-up branch; 2 x 10 uA, 2 uA cascode bias,
-             start-up below 1 uA once on
-cb_bank      2 uA PMOS units into DBN and VXNR, cascoded 2 uA NMOS units out  VDD VSS RANGE PREF NREF DBN VXNR VBNR DBP
-             of DBP and VXPR, five per branch with four switched by RANGE;    VXPR
+             own 2 uA bias, start-up branch, PD clamps on PREF, NREF and the
+             start-up node; 2 x 10 uA, 2 uA cascode bias, start-up below
+             1 uA once on
+cb_bank      2 uA PMOS units into DBN and VXNR, cascoded 2 uA NMOS units out  VDD VSS RANGE TRIM5..0 PREF NREF DBN VXNR
+             of DBP and VXPR, five per branch with four switched by RANGE;    VBNR DBP VXPR
+             trim DACs making the master units' gate lines (section 6);
              two fixed NMOS units biasing the follower; own 2 uA cascode
              bias; range buffer of two inverters
 cb_biasgen   NMOS master (cascode, bottom device, follower MNF, 1.8 pF over   VDD VSS RANGE DBN VXNR VBNR VBPR VXPR VCNM
-             21 kohm on DBN), PMOS master (cascode, bottom device, two        XNM VCPM XPM DBP PREF NREF
+             21 kohm on DBN), PMOS master (cascode, bottom device, two        XNM VCPM XPM DBP PREF NREF PD
              followers and a PTAT drop from DBP to VBPR), VXN and VXP
              resistor strings, part of each shorted by RANGE; 4 x 10 uA or 4
-             x 2 uA
+             x 2 uA; PD clamps on DBN and on the PMOS shift node SL
 cb_filter    20 kohm rppd in each line, 4 pF on VBN and VBP, 2 pF on VXN and  VDD VSS VBNR VXNR VBPR VXPR VBN VXN VBP
              VXP, N lines to VSS, P lines to VDD, 5.4 pF from each SOURCE pin VXP SOURCE0..3
              to VSS
@@ -99,6 +104,8 @@ cb_boostn    sink booster, one per sink and one for the NMOS master (section  VD
              5)
 cb_boostp    source booster, one per source and one for the PMOS master       VDD VSS PREF NREF VREF VX GATE
              (section 5)
+cb_power     PD clamps at the array: VBN and the sink cascode gates to VSS,   VDD VSS PD VBN VBP VCNM VCN0..3 VCPM
+             VBP and the source cascode gates to VDD                          VCP0..3
 ============ ================================================================ ==========================================
 
 Each reference string carries the bank's 2 uA or 10 uA replica current. The
@@ -252,7 +259,10 @@ branch is held idle at the same time: its weak pull-up takes PD on its gate,
 and an NMOS switch holds the start-up node SU at VSS, so that it cannot pull
 on PREF against the clamp. A separate cell, cb_power, sits beside the array
 and clamps its gate lines, VBN and every sink cascode gate (VCNM, VCN0..3) to
-VSS and VBP and every source cascode gate (VCPM, VCP0..3) to VDD. The clamps
+VSS and VBP and every source cascode gate (VCPM, VCP0..3) to VDD. Inside cb_biasgen the NMOS master drain DBN, which is the follower's gate,
+is clamped to VSS and the gate of the PMOS shift follower to VDD, because
+both nodes otherwise float in power-down and let a follower drive current
+into the line clamps through the filters (design notes, note 39). The clamps
 are switches on gate lines alone, so no output path carries a series device.
 Each cell buffers PD with its own inverter for the PMOS switches.
 
