@@ -8,9 +8,11 @@ reviewer showed with a failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. DR1 to DR8 come from the first
 review and R1 from a second reading of the plan. C1 to C4 come from the review
 of the first changed architecture, R2 to R6 from the review of the first
-circuit, C5 to C14 from the review of the plan with the drawn array, R7 to R11 and DR9 to DR13 from the review of the drawn macro and of the second-version plan, and C15 to C22 from the review of the regulated outputs as built, whose
+circuit, C5 to C14 from the review of the plan with the drawn array, R7 to R11 and DR9 to DR13 from the review of the drawn macro and of the second-version plan, C15 to C22 from the review of the regulated outputs as built, whose
 reviewer worked from single-device runs of the kit's models and its own
-assumptions where the plan gave no value. Figures in the last column come from
+assumptions where the plan gave no value. C23 to C29 come from the review of the power-down and trim plan
+(architecture, section 6), whose reviewer also worked from single-device runs
+and assumed the sizes that the plan left open. Figures in the last column come from
 `signoff run signoff/cinchbias.toml` with the extracted array unless the row
 says otherwise. The phase margins of C1 come from an AC loop-gain deck of the
 schematic chain, with the loop broken at the follower gate in a copy of
@@ -123,12 +125,17 @@ R10          The PMOS master cascode was 132 mV out of saturation at      seriou
              currents                                                               two followers and a PTAT drop (design notes, note 30)
 R11          The datasheet gave the reference's settling as the outputs'  moderate  The start-up benches print out_settle_us, the slowest        startup and startup_zero at every corner; the datasheet
                                                                                     output's entry into its 1% band                              gives both figures
-DR9          Outputs cannot reach 1% within 5 us after power-down         serious   Power-down is not built yet                                  listed in signoff/pending
-DR10         Power-down does not turn a hot sink off                      moderate  Power-down is not built yet                                  listed in signoff/pending
+DR9          Outputs cannot reach 1% within 5 us after power-down         serious   The reference keeps 5 us and the outputs have 10 us. The     wake at every corner in both ranges (wake_reference,
+                                                                                    source booster pair became 0.5u/8u so its outputs slew on    wake_outputs, wake_alive); wake_cycle for PD released inside
+                                                                                    wake (design notes, note 38)                                 a 1 us ramp and after RANGE toggled while down
+DR10         Power-down does not turn a hot sink off                      moderate  The power-down currents are bounded per corner: 1 uA supply  pd at every corner in both ranges, at the operating point
+                                                                                    and 0.1 uA an output at tt, 20 uA and 5 uA at every corner   with PD high and 38 us after PD rises (pd_supply, pd_output
+                                                                                                                                                 and their tt rows)
 DR11         A folded sink booster cannot reach 0.30 V at ff_hot          moderate  The sink booster is a PMOS pair with an NMOS mirror load;    compliance and rout at every corner; booster output voltage
                                                                                     the source booster is folded (design notes, notes 27 and 28) in the array bench (gate_sink0, gate_source0)
-DR12         A binary resistor trim breaks the step limit at its top      moderate  Trim is not built yet                                        listed in signoff/pending
-             codes
+DR12         A binary resistor trim breaks the step limit at its top      moderate  The trim is a current DAC of 109 base units and binary       trim at every corner: largest and smallest step over the 64
+             codes                                                                  groups of 1 to 32 units on the bank's gate lines, 0.709% a   codes (trim_step, trim_monotonic), error after trim
+                                                                                    code                                                         (trim_error); fault trim_bits_swapped
 DR13         The power budget has no room for ten boosters                minor     Each booster draws 1 uA, and the PMOS master's shift 2 uA    power 98 uW at tt in the 100 uA range against 125 uW
                                                                                     more
 C15          The PMOS master loop with a 125 kohm shift resistor has 35   serious   A 4 pF cap_cmim across the shift resistor and 0.6 pF on DBP  pmaster_loop, step bench with side = 1, 5.6% at most
@@ -149,4 +156,21 @@ C21          Booster lengths of 12 to 24 um lie outside the models' valid minor 
 C22          The plan contradicted itself on the pin capacitance and left minor     The plan gives them                                          architecture, sections 3 and 5
              the follower bias, the follower n-well and the booster sizes
              out
-============ ============================================================ ========= ============================================================ ============================================================
+============ ============================================================ ========= ================================================C23          Off DAC switches leak into the trimmed lines when hot, up to serious   The switches are 0.5u/0.5u PMOS in each unit's drain, whose  trim at ff_hot and ss_hot (steps 0.70% to 0.71%);
+             12.7% at ff_hot with 1u/0.5u NMOS switches and 71 nA units             off leakage is part of each step, and the units carry 42.6   temperature ratio printed
+                                                                                    nA at code 32
+C24          An uncascoded PMOS DAC passes supply changes into every      serious   The DAC units are NMOS with two cascodes, and the copy into  supply at every corner in both ranges at code 32
+             source, up to 1.9% over the supply range                               NTRM is cascoded like the reference's own mirror
+C25          The trimmed current does not follow T / 300.15 K: -5% to +8% serious   No fix. The row is a stretch row that gates nothing, and the trim_temperature at every corner, listed as missed in
+             from single-device runs                                                trimmed law is printed and plotted in the datasheet          signoff/pending
+C26          The VX strings take the trimmed current, so VX scales with   serious   Not fixed. The strings were kept on the trimmed lines, so    none yet; listed in signoff/pending (trim_code_compliance)
+             the code and the source cascode keeps about 13 mV at ss,               that VX follows the master current as it does untrimmed
+             1.08 V and code 54
+C27          The wake budget comes to about 10.8 us at ss_cold in the 20  moderate  Measured instead: the sinks wake in 3.6 us there, and the    wake_outputs at every corner in both ranges
+             uA range                                                               sources, which set the figure, in 7.7 us after the booster
+                                                                                    change of DR9
+C28          The trim leaves 5.3% on the slow side at ss, wcs before      moderate  No change. Code 32 stays nominal, so every untrimmed row     trim at ss_cold and ss_hot (code 54 found); make crossings
+             mismatch                                                               holds at the default code, and 3 sigma of the reference is   records the code at every process and passive pair
+                                                                                    about 4.3%
+C29          The plan's ports and blocks left out PD, TRIM and cb_power   minor     Added to the ports and block tables                          architecture, sections 2 and 3
+============ ============================================================
