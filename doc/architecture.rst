@@ -281,27 +281,32 @@ bias lines to recharge, in the 20 uA range at ss_cold about 1.25 uA into the
 
 TRIM[5:0] scales every current of the bank by a binary code with code 32 at
 nominal, so that every untrimmed row holds at the default code. The bank's
-units no longer take PREF and NREF directly. Two trim DACs inside cb_bank make
-their gate lines instead:
+units no longer take PREF and NREF directly but two trimmed lines made inside
+cb_bank:
 
-* a PMOS DAC on PREF, with units of the reference diode's length, feeds an
-  NMOS diode NTRM, which every NMOS unit of the bank takes in place of NREF;
-* an NMOS DAC on NREF, cascoded like the bank's NMOS units because the lv
-  NMOS has a large DIBL, feeds a PMOS diode PTRM, which every PMOS unit of
-  the bank takes in place of PREF.
+* a current DAC of NMOS units, each 1u/5u under two NMOS cascodes with a PMOS
+  switch in its drain, sinks its current from a PMOS diode PTRM, which every
+  PMOS unit of the bank takes in place of PREF;
+* a PMOS copy of PTRM, cascoded like the reference's own output mirror,
+  feeds an NMOS diode NTRM, which every NMOS unit of the bank takes in place
+  of NREF.
 
-Each DAC has a base of 109 units that is always on and binary groups of 1, 2,
-4, 8, 16 and 32 units switched by TRIM0..5. Code 32 is 141 units, so the
-current is 109/141 = 0.773 of nominal at code 0 and 172/141 = 1.220 at code
-63, 0.709% a code. A current trim is linear in its code, so every step is one
-unit of the code-32 current, while a binary resistor trim would give steps of
-0.87% of the current at its top codes (design review, DR12). Each group is
-parallel copies of one unit device with its switch, so the weights hold
-exactly without mismatch. The switches are series devices in the units'
-drains, in the cascode position, and never in an output path. Each path from
-the reference to a master gains one mirror stage, and the masters, the VX
-strings and the follower bias all scale with the code, so VX follows the
-trimmed current as it follows the untrimmed one.
+The DAC's units mirror 2 uA from PREF through 47 diode-connected units, 42.6
+nA each. A base of 109 units is always on, and binary groups of 1, 2, 4, 8,
+16 and 32 units are switched by TRIM0..5. Code 32 is 141 units (6 uA into
+PTRM, the reference's own density), so the current is 109/141 = 0.773 of
+nominal at code 0 and 172/141 = 1.220 at code 63, 0.709% a code. A current
+trim is linear in its code, so every step is one unit of the code-32 current,
+while a binary resistor trim would give steps of 0.87% of the current at its
+top codes (design review, DR12). Each group is parallel copies of one unit
+with its switch, so the weights hold exactly without mismatch. The switches
+sit in the units' drains, in the cascode position, and never in an output
+path, and their off leakage is part of each step. A detector compares a copy
+of PTRM's current with a copy of the DAC's and pulls PTRM down while the two
+disagree, so that the trimmed lines leave VDD after a supply ramp or a
+release from power-down. The masters, the VX strings and the follower bias
+all take the trimmed lines, so VX follows the trimmed current as it follows
+the untrimmed one.
 
 The reference current is near n UT ln K / R, so it is proportional to
 absolute temperature over an rppd resistor. A trim at 27 C sets its absolute
