@@ -9,27 +9,43 @@ mirrors, the bias generator's masters set the bottom-gate lines and its
 resistor strings the references for the cascode sources, and every output's
 cascode gate is driven by its own booster amplifier, which holds that
 cascode's source at the reference. Every bias line is filtered to the rail of
-its own devices, so supply noise on VDD does not reach the outputs.
+its own devices, so supply noise on VDD does not reach the outputs. PD powers
+the macro down, and the six-bit TRIM bus scales every current by 0.709% a code
+from 0.773 to 1.220 of nominal, with code 32 at nominal.
 
 ```
-                         RANGE
-                           |
- +------------+ PREF +---------+ DBN DBP   +------------+
- |cb_reference|----->| cb_bank |---------->| cb_biasgen |
- | beta-mult. | NREF | 1x / 5x | VXNR VXPR |  masters,  |
- +------------+      +---------+ VBNR      | VX strings |
-       | PREF NREF                         +-----+------+
-       |                                         | VBNR VBPR VXNR VXPR
-       |                                   +-----v------+
-       |                                   | cb_filter  |  N lines to VSS, P lines to VDD
-       |                                   +-----+------+
-       |                                         | VBN VBP VXN VXP
-       |   +-----------+  VCN0..3 VCP0..3  +-----v------+
-       +-->| cb_boostn |------------------>|  cb_array  |--> SINK0..3
-           | cb_boostp |<------------------| 4 N + 4 P  |--> SOURCE0..3
-           |  5 + 5    |  XS0..3 XP0..3    +------------+
-           +-----------+
+                         RANGE   TRIM5..0
+                           |        |
+ +------------+ PREF +-----v--------v--+ DBN DBP   +------------+
+ |cb_reference|----->|     cb_bank     |---------->| cb_biasgen |
+ | beta-mult. | NREF | trim DAC, 1x/5x | VXNR VXPR |  masters,  |
+ +------------+      +-----------------+ VBNR      | VX strings |
+   ^   | PREF NREF                                 +-----+------+
+   |   |                                                 | VBNR VBPR VXNR VXPR
+  PD   |                                           +-----v------+
+   |   |                                           | cb_filter  |  N lines to VSS, P lines to VDD
+   |   |                                           +-----+------+
+   |   |                                                 | VBN VBP VXN VXP
+   |   |   +-----------+  VCN0..3 VCP0..3          +-----v------+
+   |   +-->| cb_boostn |-------------------------->|  cb_array  |--> SINK0..3
+   |       | cb_boostp |<--------------------------| 4 N + 4 P  |--> SOURCE0..3
+   |       |  5 + 5    |  XS0..3 XP0..3            +-----^------+
+   |       +-----------+                                 | clamps on every gate line
+   +---------------------------------------------->  cb_power  (and in cb_biasgen)
 ```
+
+The macro's pins are listed below. Every digital input is a static CMOS level
+and is driven through 1 kohm with real edges in every testbench.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.2 V nominal, 1.08 V to 1.32 V |
+| VSS | ground | substrate and NMOS sources |
+| RANGE | input | 1 selects 100 uA, 0 selects 20 uA |
+| PD | input | 1 powers the macro down, every output then leaks at most 0.1 uA at tt |
+| TRIM5..0 | input | binary trim code, 32 (100000) is nominal, 0.709% of nominal a code |
+| SINK0..3 | output | current into the pin, from 0.4 V to VDD |
+| SOURCE0..3 | output | current out of the pin, from 0 V to VDD - 0.4 V |
 
 ## 1 Results
 
