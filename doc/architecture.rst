@@ -301,10 +301,13 @@ while a binary resistor trim would give steps of 0.87% of the current at its
 top codes (design review, DR12). Each group is parallel copies of one unit
 with its switch, so the weights hold exactly without mismatch. The switches
 sit in the units' drains, in the cascode position, and never in an output
-path, and their off leakage is part of each step. A detector compares a copy
-of PTRM's current with a copy of the DAC's and pulls PTRM down while the two
-disagree, so that the trimmed lines leave VDD after a supply ramp or a
-release from power-down. The masters, the VX strings and the follower bias
+path, and their off leakage is part of each step. A detector compares a
+copy of PTRM's current (1 uA at code 32) with 12 DAC units (0.5 uA) and pulls
+PTRM down only while the copy is the smaller, so that the trimmed lines leave
+VDD after a supply ramp or a release from power-down and the detector is off
+at every code from 0 (0.77 uA) to 63. The DAC's unit and cascode bias and the
+detector's units come from PREF and NREF alone, so they do not depend on the
+code or on PTRM. The masters, the VX strings and the follower bias
 all take the trimmed lines, so VX follows the trimmed current as it follows
 the untrimmed one.
 

@@ -12,7 +12,8 @@ circuit, C5 to C14 from the review of the plan with the drawn array, R7 to R11 a
 reviewer worked from single-device runs of the kit's models and its own
 assumptions where the plan gave no value. C23 to C29 come from the review of the power-down and trim plan
 (architecture, section 6), whose reviewer also worked from single-device runs
-and assumed the sizes that the plan left open. Figures in the last column come from
+and assumed the sizes that the plan left open. C30 to C35 come from a second
+review of the trim as built, described in the same section. Figures in the last column come from
 `signoff run signoff/cinchbias.toml` with the extracted array unless the row
 says otherwise. The phase margins of C1 come from an AC loop-gain deck of the
 schematic chain, with the loop broken at the follower gate in a copy of
@@ -173,4 +174,18 @@ C28          The trim leaves 5.3% on the slow side at ss, wcs before      modera
              mismatch                                                               holds at the default code, and 3 sigma of the reference is   records the code at every process and passive pair
                                                                                     about 4.3%
 C29          The plan's ports and blocks left out PD, TRIM and cb_power   minor     Added to the ports and block tables                          architecture, sections 2 and 3
+C30          A detector that pulls PTRM down whenever its copy and the    blocker   The detector pulls down only while PTRM's copy (0.77 uA at   trim at every corner: steps of 0.70% to 0.71% down to code 0
+             DAC disagree wipes out the low codes and latches PTRM at VSS           code 0) is below 0.5 uA of DAC units; the plan now says so   and up to code 63
+             at code 63
+C31          If the DAC cascodes took a trimmed line, PTRM could rest at  blocker   The DAC's unit and cascode bias and the detector's units     startup_zero, startup and wake at every corner
+             VDD with both detector inputs at zero                                  come from PREF and NREF alone; the plan now says so
+C32          A minimum switch passes only 55 nA against a 42.6 nA unit at serious   Not changed: the switches are 0.5u/0.5u, and the steps were  trim at ss_cold (27 C, 1.2 V); code sweeps at ss_cold, -40 C
+             ss_cold, 1.08 V with the reviewer's assumed node voltages              measured at each corner's own temperature and supply outside and 1.08 V gave 0.699% to 0.714% (scratch runs, not in CI)
+                                                                                    the rows
+C33          An NMOS pull-down of one square leaks 40 nA at ff_hot, about serious   The pull-down is two 2u/0.13u NMOS in series, whose stacked  trim at ff_hot: temperature ratio printed; steps at 125 C in
+             one step                                                               leakage is small hot                                         scratch code sweeps 0.69% to 0.71%
+C34          The uncascoded 2 uA feed of the DAC moves with the supply by moderate  The feed is cascoded from VPC, a copy of the reference's     supply at every corner in both ranges at code 32
+             up to 0.92% over 1.08 V to 1.32 V                                      cascode bias
+C35          Unit mismatch gives the code-32 step a sigma of about 0.86   moderate  Not fixed. The trim rows are run at corners without mismatch none; listed in signoff/pending (trim_mismatch)
+             step, so about 12% of parts would step backwards
 ============ ============================================================
