@@ -37,15 +37,16 @@ extracted from their layouts.
              |  5 + 5    |  XS0..3 XP0..3    +------------+
              +-----------+
 
-The current is untrimmed. It follows the constant-gm reference over process
-and temperature, so the absolute current spreads over the corners while the
-match between outputs, the ratio between ranges and the regulation against
-output voltage and supply are held tightly.
+The untrimmed current follows the constant-gm reference over process and
+temperature, so the absolute current spreads over the corners while the match
+between outputs, the ratio between ranges and the regulation against output
+voltage and supply are held tightly. The TRIM bus sets the absolute current
+at 27 C in steps of 0.709% of nominal, and PD powers the macro down.
 
 2 Pins
 ======
 
-The macro has one supply, one digital input and eight outputs.
+The macro has one supply, eight digital inputs and eight outputs.
 
 =========== ========= ====================================================
 Pin         Direction Description
@@ -53,6 +54,8 @@ Pin         Direction Description
 VDD         supply    1.2 V nominal, 1.08 V to 1.32 V
 VSS         ground    substrate and NMOS sources
 RANGE       input     static CMOS level, 1 selects 100 uA, 0 selects 20 uA
+PD          input     static CMOS level, 1 powers the macro down
+TRIM5..0    input     static CMOS levels, binary code, 32 (100000) nominal
 SINK0..3    output    current into the pin, from 0.4 V to VDD
 SOURCE0..3  output    current out of the pin, from 0 V to VDD - 0.4 V
 =========== ========= ====================================================
@@ -69,7 +72,7 @@ Supply VDD                      1.08 V to 1.32 V      shared with logic
 Junction temperature            -40 C to 125 C
 Sink voltage                    0.4 V to VDD
 Source voltage                  0 V to VDD - 0.4 V
-RANGE                           0 V or VDD            driven through 1 kohm
+RANGE, PD, TRIM5..0             0 V or VDD            driven through 1 kohm
                                                       in every testbench
 =============================== ===================== ======================
 
