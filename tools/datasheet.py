@@ -499,12 +499,14 @@ def plot_trim(folder):
     step.set_ylim(0, 1)
     for axis in (level, step):
         axis.grid(alpha=0.3)
-    handles = [Line2D([], [], color=COLOURS[corner], label=corner) for corner in cases]
+    handles = [Line2D([], [], color=COLOURS[corner], label=f"{corner} process and passives")
+               for corner in cases]
     handles += [Line2D([], [], color="grey", linestyle=style, label=f"{kind}s, mean of four")
                 for kind, style in STYLES.items()]
     handles.append(Line2D([], [], color="grey", linestyle=":", label="0.8% step limit"))
-    fig.legend(handles=handles, loc="lower center", ncol=len(handles), frameon=False)
-    save(fig, run.title("Current against TRIM code, 100 uA range"), "plot_trim.png")
+    fig.legend(handles=handles, loc="lower center", ncol=3, frameon=False)
+    save(fig, run.title("Current against TRIM code, 100 uA range"), "plot_trim.png",
+         legend_space=0.12)
 
 
 def plot_trim_law(folder):
