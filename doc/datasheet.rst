@@ -178,7 +178,59 @@ of `signoff run signoff/cinchbias.toml` gives 0.620 times nominal at ss_cold
 (about 12.4 uA and 62 uA) and 1.725 times at ff_hot (about 34.5 uA and
 172 uA), with 0.994 to 0.997 at tt.
 
-6 Model
+6 Power-down and trim
+=====================
+
+PD at VDD powers the macro down. The reference stops, its start-up branch is
+held idle, and every bias line and booster output is clamped to the rail that
+turns its devices off. The clamps sit on gate lines, so they cost no headroom.
+A hot lv NMOS still leaks through a sink stack with both gates at VSS, so the
+power-down currents are bounded per corner. The table gives them from the pd
+bench of `signoff run signoff/cinchbias.toml` (extracted array and boosters),
+each the larger of the operating point with PD high and the state 38 us after
+PD rises from normal operation, with the sinks held at VDD and the sources at
+VSS.
+
+PD_TABLE
+
+When PD falls, the start-up branch restarts the reference exactly as after a
+supply ramp and the outputs follow as the bias lines recharge. The next table
+gives the time from the PD edge until the reference and then every output stay
+within 1% of their final values, VDD steady (`signoff sim
+signoff/cinchbias.toml wake`, build/datasheet/wake, extracted array and
+boosters). The limits are 5 us for the reference and 10 us for the outputs.
+
+========= =============== =============== =============== ===============
+Corner    Reference 20 uA Reference 100   Outputs 20 uA   Outputs 100 uA
+========= =============== =============== =============== ===============
+tt        1.59 us       1.60 us       3.27 us       4.76 us
+ss_cold   1.69 us       1.66 us       7.15 us       7.09 us
+ss_hot    1.24 us       1.24 us       5.63 us       5.51 us
+ff_hot    1.70 us       1.69 us       5.22 us       5.74 us
+========= =============== =============== =============== ===============
+
+WAKE_CYCLE
+
+TRIM5..0 set the current in 64 binary steps of 0.709% of the code-32 current,
+from 0.774 (code 0) to 1.218 (code 63) of it, and act on every current of the
+bank together, so the range ratio and the match between outputs do not move
+with the code. The trim is set at 27 C, where it takes out the process and
+passive spread, and the current then keeps the reference's own temperature
+law. The table gives, for each sign-off corner's process and passives, the
+code that brings the outputs at 0.6 V nearest nominal at 27 C and 1.2 V, the
+largest output error at that code in both ranges, the largest and the
+smallest step over the 64 codes, and the trimmed current at the corner's own
+temperature and supply over nominal times T / 300.15 K (trim bench of
+`signoff run signoff/cinchbias.toml`).
+
+TRIM_TABLE
+
+The temperature ratio misses its stretch goal of 0.97 to 1.03, because the
+beta multiplier's current rises faster than absolute temperature over its
+rppd resistor (plot in section 10). The steps hold with the off switches' leakage
+included, and they are judged without mismatch.
+
+7 Model
 =======
 
 models/cinchbias.va is a continuous-time Verilog-A model of the outputs,
@@ -212,7 +264,7 @@ every corner in both ranges, in the same run.
 A master bottom device drawn one finger wider (planted fault
 master_finger_wide) moves the figure to 25%, which the row catches.
 
-7 Layout and area
+8 Layout and area
 =================
 
 The output array (layout/cb_array.tcl) and the two boosters
@@ -276,7 +328,7 @@ the area stands as open in signoff/pending.
 
 .. image:: plot_layout.png
 
-8 Application
+9 Application
 =============
 
 Each sink is returned through its load to a supply at least 0.4 V above VSS
@@ -287,7 +339,8 @@ a quiet copy of the supply. The effect of an open output was not simulated.
 
 RANGE is a static level and is driven like any CMOS input. All eight outputs
 change together when it toggles, and they settle in the times given in
-section 5. The macro has no enable pin. It starts by itself from a supply ramp
+section 5. PD powers the macro down and its release restarts it (section 6).
+It starts by itself from a supply ramp
 of 1 us to 100 us, or from rest with VDD already up. The reference settles
 within 2.97 us after the supply is valid at every corner, and the outputs,
 which wait for the bias lines and the boosters, within 9.76 us (startup bench,
@@ -307,12 +360,12 @@ budgeted at the load from the capacitance given.
 
 For system simulation, models/cinchbias.va is compiled with OpenVAF
 (`make model`) and loaded with `pre_osdi`. One instance of cinchbias_output
-stands for one sink and one source, with the parameters of section 6 for the
+stands for one sink and one source, with the parameters of section 7 for the
 corner simulated. `make datasheet` uses it for the sweeps that are too long
 for CI.
 
-9 Plots
-=======
+10 Plots
+========
 
 The plots below are made by `make datasheet` (tools/datasheet.py) from the
 runs that their titles name.
@@ -324,6 +377,9 @@ runs that their titles name.
 .. image:: plot_ripple.png
 .. image:: plot_startup.png
 .. image:: plot_mismatch.png
+.. image:: plot_wake.png
+.. image:: plot_trim.png
+.. image:: plot_trim_law.png
 
 The leaf schematics are exported by `make pictures`.
 
@@ -334,3 +390,4 @@ The leaf schematics are exported by `make pictures`.
 .. image:: cb_array.png
 .. image:: cb_boostn.png
 .. image:: cb_boostp.png
+.. image:: cb_power.png

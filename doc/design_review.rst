@@ -107,7 +107,7 @@ C12          The master cascode headroom depends on the follower size,    low   
 C13          CI time was estimated above 30 minutes from the ripple and   low       None needed: measured on 8 cores in .ci/run, the chain's     wall times in the README
              start-up runs on an extracted array                                    sign-off takes 358 s and the array's 83 s, 7 min 54 s in all
 C14          The plan gave no area section                                low       The area is reported: the array is 14,646 um2 from its LVS,  cb_array.area_um2 in signoff run signoff/cb_array.toml; make
-                                                                                    and the whole macro is estimated at 26,362 um2 from the      area, datasheet section 7
+                                                                                    and the whole macro is estimated at 26,362 um2 from the      area, datasheet section 8
                                                                                     device areas of the other blocks
 R7           Sink compliance 1.063% at ss, 125 C, 1.32 V in the 20 uA     blocker   Every output has a regulated cascode (architecture, section  compliance_sink 0.07% and compliance_source 0.09% at the
              range (and 0.93% at tt, 1.32 V), set by the lv NMOS output             5), and the compliance rows are judged at 1.08 V and 1.32 V  worst corner and supply end; compliance at the crossings in
