@@ -238,15 +238,20 @@ compiled by OpenVAF (`make model`). Each sink's current is
 
 .. code-block:: text
 
-   I = I_range * (1 + k_supply (VDD - VDD_nom)) * (1 + g (V - 0.6)) * (1 - exp(-V / V_knee))
+   I = I_range * (1 + k_trim (code - 32)) * (1 + k_supply (VDD - VDD_nom))
+       * (1 + g (V - 0.6)) * (1 - exp(-V / V_knee))
+
+   I = I_leak * V / VDD                                  with PD high
 
 where V is the voltage across the output (the pin voltage for a sink, VDD less
 the pin voltage for a source), and the sources follow the same form with their
 own parameters. The bench `model` fits the parameters at each corner from
 block runs: I_range is ten times the master-branch current of a run of
 cb_reference, cb_bank and cb_biasgen with the two master boosters, k_supply
-comes from the same run swept from 1.08 V to 1.32 V, and g and V_knee come from
-an output sweep of the chain with the extracted array and boosters. The table gives the parameters fitted in the 100 uA
+comes from the same run swept from 1.08 V to 1.32 V, k_trim comes from the
+same run at codes 0 and 63, g and V_knee come from an output sweep of the
+chain with the extracted array and boosters, and I_leak is the mean output
+current of the chain with PD high and the outputs at their worst voltage. The table gives the parameters fitted in the 100 uA
 range by the model bench of `signoff run signoff/cinchbias.toml`.
 
 ========== ========== ========== ============== ============== ========== ==========
