@@ -525,3 +525,28 @@ with its own inverter. The pd bench judges both the operating point with PD
 high and the state 38 us after PD rises from normal operation, and the
 supply draws 0.11 uA at tt and 6.0 uA at ff_hot (pd bench, extracted array
 and boosters).
+
+40 Trim DAC on the supply and when hot
+======================================
+
+The first trim plan put a PMOS DAC on PREF and an NMOS DAC on NREF, each with
+plain series switches in its units' drains. Its review (design review, C23 and
+C24) showed that an uncascoded PMOS DAC passes up to 1.9% of supply change into
+every source, and that an off NMOS switch of 1u/0.5u leaks 58% of a 71 nA unit
+at ff, 125 C. The trim as built is one NMOS DAC whose 42.6 nA units sit under
+two NMOS cascodes biased from PREF, with a PMOS switch in each unit's drain,
+which is off with its gate at VDD and leaks about 41 pA hot. The DAC sinks from
+the PMOS diode PTRM, and a cascoded copy of PTRM makes NTRM. A diode fed by
+a DAC can rest at VDD after a supply ramp or a power-down, so a detector pulls
+PTRM down while PTRM's current is below half of its code-0 value. The steps
+are 0.703% to 0.707% at the four corners and the supply row reads 1.60% at
+worst (trim and supply benches, extracted array and boosters).
+
+41 Trim bench run time
+======================
+
+The trim bench solves 64 operating points at each corner, about 3 minutes of
+one core each. A DC sweep of the code as a voltage, decoded into the six pins
+by behavioural sources, ran for more than 10 minutes at tt without finishing,
+because every bit change is a step that the sweep must solve from its
+neighbour. The bench keeps one operating point a code.
