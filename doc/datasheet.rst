@@ -186,30 +186,44 @@ held idle, and every bias line and booster output is clamped to the rail that
 turns its devices off. The clamps sit on gate lines, so they cost no headroom.
 A hot lv NMOS still leaks through a sink stack with both gates at VSS, so the
 power-down currents are bounded per corner. The table gives them from the pd
-bench of `signoff run signoff/cinchbias.toml` (extracted array and boosters),
+bench of `signoff run signoff/cinchbias.toml` run by `make check` on a clean
+clone of commit 9767d65 (extracted array and boosters),
 each the larger of the operating point with PD high and the state 38 us after
 PD rises from normal operation, with the sinks held at VDD and the sources at
 VSS.
 
-PD_TABLE
+========= =============== =============== =============== ===============
+Corner    Supply, 20 uA   Supply, 100 uA  Largest sink    Largest source
+========= =============== =============== =============== ===============
+tt        0.146 uA        0.243 uA        0.056 uA        0.001 uA
+ss_cold   0.029 uA        0.077 uA        0.0005 uA       0.0001 uA
+ss_hot    1.48 uA         1.75 uA         0.688 uA        0.064 uA
+ff_hot    7.37 uA         9.69 uA         3.74 uA         0.285 uA
+========= =============== =============== =============== ===============
+
+The limits are 1 uA of supply current and 0.1 uA an output at tt, and 20 uA
+and 5 uA at every corner.
 
 When PD falls, the start-up branch restarts the reference exactly as after a
 supply ramp and the outputs follow as the bias lines recharge. The next table
 gives the time from the PD edge until the reference and then every output stay
-within 1% of their final values, VDD steady (`signoff sim
-signoff/cinchbias.toml wake`, build/datasheet/wake, extracted array and
-boosters). The limits are 5 us for the reference and 10 us for the outputs.
+within 1% of their final values, VDD steady (wake bench of the same run).
+The limits are 5 us for the reference and 10 us for the outputs. The wake-up
+plot of section 10 comes from `signoff sim signoff/cinchbias.toml wake` into
+build/datasheet/wake.
 
 ========= =============== =============== =============== ===============
 Corner    Reference 20 uA Reference 100   Outputs 20 uA   Outputs 100 uA
 ========= =============== =============== =============== ===============
-tt        1.59 us       1.60 us       3.27 us       4.76 us
-ss_cold   1.69 us       1.66 us       7.15 us       7.09 us
-ss_hot    1.24 us       1.24 us       5.63 us       5.51 us
-ff_hot    1.70 us       1.69 us       5.22 us       5.74 us
+tt        1.58 us         1.60 us         3.25 us         4.72 us
+ss_cold   1.68 us         1.66 us         6.73 us         6.85 us
+ss_hot    1.23 us         1.23 us         5.67 us         5.39 us
+ff_hot    1.69 us         1.66 us         5.47 us         5.87 us
 ========= =============== =============== =============== ===============
 
-WAKE_CYCLE
+When PD falls inside a 1 us supply ramp, and again after RANGE was toggled
+while PD was high, every output settles within 7.02 us at worst (ff_hot,
+starting in the 100 uA range), from the wake_cycle bench of the same run.
 
 TRIM5..0 set the current in 64 binary steps of 0.709% of the code-32 current,
 from 0.774 (code 0) to 1.218 (code 63) of it, and act on every current of the
