@@ -508,7 +508,12 @@ pair went from 1u/4u to 0.5u/8u, the same gate area, so its Vgs is higher
 and TAIL sits lower. The same corner then settles in 7.06 us and 7.73 us
 (wake bench, extracted array and boosters). The source booster gain falls
 from 39.8 dB to 35.6 dB at tt and from 36.1 dB to 32.0 dB at ss_cold (gain
-bench of cb_boostp's configuration, extracted booster).
+bench of cb_boostp's configuration, extracted booster). The change has a cost
+that was found only in the clean-clone run of CI: the narrow pair runs in
+moderate inversion with a larger Vdsat, while its Vds is still the
+common-gate devices' Vsg, so at ff_hot it keeps 14.8 mV (100 uA range) and
+19.2 mV (20 uA range) against the 50 mV of array_saturation (array bench,
+extracted array and boosters). The row stands open in signoff/pending.
 
 39 Power-down current depended on history
 =========================================
