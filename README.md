@@ -62,28 +62,37 @@ project's own.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| function_typical, error against 20 or 100 uA | at most 5 % | 0.46 to 0.61 % | tt only | met |
-| function_corners, current over nominal | 0.5 to 2.0 | 0.994 to 0.997 | 0.620 (ss_cold), 1.725 (ff_hot) | met |
-| range_ratio | 4.90 to 5.10 | 4.991 to 4.992 | 4.959 (ff_hot) | met |
+| function_typical, error against 20 or 100 uA | at most 5 % | 0.50 to 0.66 % | tt only | met |
+| function_corners, current over nominal | 0.5 to 2.0 | 0.993 to 0.996 | 0.619 (ss_cold), 1.737 (ff_hot) | met |
+| range_ratio | 4.90 to 5.10 | 4.991 to 4.992 | 4.960 (ff_hot) | met |
 | compliance_sink, both supply ends | at most 1 % | 0.022 to 0.037 % | 0.064 % (ff_hot, 20 uA, 1.32 V) | met |
-| compliance_source, both supply ends | at most 1 % | 0.001 to 0.004 % | 0.088 % (ss_hot, 20 uA, 1.08 V) | met |
-| supply, 1.08 to 1.32 V | at most 2 % | 0.93 to 1.28 % | 1.52 % (ss_hot, 100 uA) | met |
-| ripple | at most 3 % | 0.07 to 1.44 % | 2.20 % (ss_cold, 20 uA) | met |
-| ripple_stretch | at most 1 % | 1.44 % | 2.20 % (ss_cold, 20 uA) | missed, stretch |
-| startup, settling after the ramp | at most 5 us | 2.38 us | 2.97 us (ss_cold, 1 us ramp) | met |
-| startup_alive | at least 0.5 | 0.994 | 0.620 (ss_cold) | met |
-| power, 100 uA range | at most 150 uW | 98.0 uW | tt only | met |
+| compliance_source, both supply ends | at most 1 % | 0.002 to 0.006 % | 0.089 % (ss_hot, 20 uA, 1.08 V) | met |
+| supply, 1.08 to 1.32 V | at most 2 % | 0.96 to 1.31 % | 1.62 % (ff_hot, 100 uA) | met |
+| ripple | at most 3 % | 0.06 to 1.42 % | 2.13 % (ss_cold, 20 uA) | met |
+| ripple_stretch | at most 1 % | 1.42 % | 2.13 % (ss_cold, 20 uA) | missed, stretch |
+| startup, settling after the ramp | at most 5 us | 1.09 us | 2.05 us (ss_hot, 1 us ramp) | met |
+| startup_alive | at least 0.5 | 0.993 | 0.619 (ss_cold) | met |
+| power, 100 uA range | at most 150 uW | 114.4 uW | tt only | met |
 | mismatch, sinks, sigma of 40 | at most 1 % | 0.21 to 0.29 % | tt only | met |
 | mismatch, sources, sigma of 40 | at most 1 % | 0.28 to 0.34 % | tt only | met |
-| rout_stretch | at least 3 MOhm | 12.3 MOhm | 6.37 MOhm (ff_hot) | met, stretch |
-| model_agreement, model against the chain at 0.6 V | at most 2 % | 0.02 to 0.03 % | 0.08 % (ff_hot, 100 uA) | met |
-| startup_zero, settling from rest | at most 5 us | 0 us | 2.03 us (ff_hot) | met |
-| startup_zero_alive | at least 0.5 | 0.994 | 0.620 (ss_cold) | met |
+| rout_stretch | at least 3 MOhm | 12.3 MOhm | 6.29 MOhm (ff_hot) | met, stretch |
+| model_agreement, model against the chain at 0.6 V | at most 2 % | 0.02 to 0.03 % | 0.11 % (ff_hot, 100 uA) | met |
+| startup_zero, settling from rest | at most 5 us | 0 us | 1.32 us (ff_hot) | met |
+| startup_zero_alive | at least 0.5 | 0.993 | 0.619 (ss_cold) | met |
 | master_loop, VBNR overshoot after a 2% step | at most 10 % | 4.1 to 7.0 % | 7.3 % (ss_hot, 20 uA) | met |
-| array_saturation, least Vds less Vdsat at 0.6 V | at least 50 mV | 71.2 mV | 53.3 mV (ss_hot, 100 uA) | met |
+| array_saturation, least Vds less Vdsat at 0.6 V | at least 50 mV | 71.2 mV | 14.8 mV (ff_hot, 100 uA, source booster pair) | missed, in signoff/pending |
 | pmaster_loop, VBPR overshoot after a 2% step | at most 10 % | 1.8 to 4.6 % | 5.6 % (ss_cold, 20 uA) | met |
-| ripple_drift, across the ripple window | at most 0.3 % | 0.07 % | 0.23 % (ss_cold, 20 uA) | met |
+| ripple_drift, across the ripple window | at most 0.3 % | 0.08 % | 0.19 % (ss_cold, 20 uA) | met |
 | boost_loop, booster rebound after an output step | at most 10 % | 0.6 % | 2.0 % (ss_hot, 20 uA, 5 pF) | met |
+| pd_supply, supply current with PD high | at most 1 uA at tt, 20 uA | 0.15 to 0.24 uA | 9.69 uA (ff_hot, 100 uA) | met |
+| pd_output, largest output current with PD high | at most 0.1 uA at tt, 5 uA | 0.056 uA | 3.74 uA (ff_hot) | met |
+| wake_reference, reference after PD falls | at most 5 us | 1.58 to 1.60 us | 1.69 us (ff_hot, 20 uA) | met |
+| wake_outputs, outputs after PD falls | at most 10 us | 3.25 to 4.72 us | 6.85 us (ss_cold, 100 uA) | met |
+| wake_cycle, PD released in a ramp, RANGE toggled while down | at most 10 us | 4.83 to 5.39 us | 7.02 us (ff_hot, 100 uA) | met |
+| trim_error, error at the code found at 27 C | at most 1 % | 0.33 % (code 33) | 0.36 % (ss, wcs, code 54) | met |
+| trim_step, largest step of 64 codes | at most 0.8 % | 0.707 % | 0.707 % (tt) | met |
+| trim_monotonic, smallest step | at least 0.05 % | 0.703 % | 0.703 % (ff_hot) | met |
+| trim_temperature, trimmed current over nominal times T / 300.15 K | 0.97 to 1.03 | 1.000 to 1.003 | 0.921 (ss_cold), 1.148 (ff_hot) | missed, stretch |
 
 The drawn leaves are signed off on their own, each by `signoff run
 signoff/NAME.toml` (reports in build/signoff/NAME/report.json), with the
