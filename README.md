@@ -51,8 +51,8 @@ and is driven through 1 kohm with real edges in every testbench.
 
 The table below gives every row of the specification at the typical corner and
 at its worst corner. The figures come from the run `signoff run
-signoff/cinchbias.toml` made by `make check` (report in
-build/signoff/cinchbias/report.json), in which cb_array, cb_boostn and
+signoff/cinchbias.toml` made by `make check` in `.ci/run` on a clean clone of
+commit 9767d65 (report in build/signoff/cinchbias/report.json), in which cb_array, cb_boostn and
 cb_boostp are the netlists extracted from their drawn layouts, with wiring
 capacitance, and the other four blocks are their schematics with estimated wire
 loads. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot
@@ -112,19 +112,23 @@ figures below. The array's configuration extracts wire resistance too.
 | boostn_gain, sink booster DC gain | at least 30 dB | 29.2 dB at tt, 27.1 dB at ff_hot | extracted layout, missed, in signoff/pending |
 | boostp_gain, source booster DC gain | at least 30 dB | 39.8 dB at tt, 36.1 dB at ss_cold | extracted layout |
 
-The Verilog-A model (models/cinchbias.va) takes its parameters from block runs
-at each corner, and its agreement with the chain is the row model_agreement.
-`signoff run signoff/cinchbias.toml`, `signoff/cb_array.toml` and
-`signoff/cb_boostp.toml` end in SIGNOFF PASS, with ripple_stretch printed as
-missed, and `signoff run --release` passes on the first two. `signoff run
-signoff/cb_boostn.toml` ends in SIGNOFF OPEN, because its gain row misses the
-plan's 30 dB and stands in signoff/pending. Only SIGNOFF PASS is signed off.
-signoff/pending, which CI prints, lists what is still open: the sink booster's
-gain, array_saturation at four crossings outside the sign-off corners, the
-source gate path of review finding R9, the macro's estimated area against the
-plan's budget, the ripple stretch row, and the power-down and trim modes, which
-are not built. The datasheet is doc/datasheet.rst. Runs outside CI at the
-crossings and with 300 mismatch samples are recorded in doc/corners.rst.
+The Verilog-A model (models/cinchbias.va) takes its parameters, the trim step
+and the power-down leakage among them, from block runs at each corner, and its
+agreement with the chain is the row model_agreement. In that run
+`signoff run signoff/cinchbias.toml` ended in SIGNOFF FAIL, because
+array_saturation misses its 50 mV at ff_hot in the source booster's input
+pair, which was narrowed for the wake-up time (design notes, note 38). The row
+now stands in signoff/pending, so the same run gives SIGNOFF OPEN, which is not
+signed off. `signoff run signoff/cb_array.toml` and `signoff/cb_boostp.toml`
+end in SIGNOFF PASS and `signoff/cb_boostn.toml` in SIGNOFF OPEN (its gain
+row). Only SIGNOFF PASS is signed off. signoff/pending, which CI prints, lists
+what is still open: array_saturation at ff_hot, the sink booster's gain,
+array_saturation at four crossings outside the sign-off corners, the source
+gate path of review finding R9, the macro's estimated area, the ripple and
+trim temperature stretch rows, compliance at trimmed codes, the trim under
+mismatch and the trim crossings. The datasheet is doc/datasheet.rst. Runs
+outside CI at the crossings and with 300 mismatch samples are recorded in
+doc/corners.rst.
 
 ## 2 Set-up
 
