@@ -234,10 +234,17 @@ law. The table gives, for each sign-off corner's process and passives, the
 code that brings the outputs at 0.6 V nearest nominal at 27 C and 1.2 V, the
 largest output error at that code in both ranges, the largest and the
 smallest step over the 64 codes, and the trimmed current at the corner's own
-temperature and supply over nominal times T / 300.15 K (trim bench of
-`signoff run signoff/cinchbias.toml`).
+temperature and supply over nominal times T / 300.15 K (trim bench of the
+same run). Untrimmed is the mean output at code 32 over nominal at 27 C.
 
-TRIM_TABLE
+========= ========= ===== ========== ========= ========= ========= ==============
+Corner    Process   Code  Untrimmed  Error     Step max  Step min  Temp. ratio
+========= ========= ===== ========== ========= ========= ========= ==============
+tt        tt, typ   33    0.994      0.33 %     0.707 %    0.703 %    1.000 to 1.003
+ss_cold   ss, wcs   54    0.865      0.36 %     0.707 %    0.703 %    0.921 to 0.932
+ss_hot    ss, wcs   54    0.865      0.36 %     0.707 %    0.703 %    1.100 to 1.107
+ff_hot    ff, bcs   14    1.147      0.34 %     0.707 %    0.703 %    1.122 to 1.148
+========= ========= ===== ========== ========= ========= ========= ==============
 
 The temperature ratio misses its stretch goal of 0.97 to 1.03, because the
 beta multiplier's current rises faster than absolute temperature over its
