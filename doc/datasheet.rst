@@ -240,10 +240,10 @@ same run). Untrimmed is the mean output at code 32 over nominal at 27 C.
 ========= ========= ===== ========== ========= ========= ========= ==============
 Corner    Process   Code  Untrimmed  Error     Step max  Step min  Temp. ratio
 ========= ========= ===== ========== ========= ========= ========= ==============
-tt        tt, typ   33    0.994      0.33 %     0.707 %    0.703 %    1.000 to 1.003
-ss_cold   ss, wcs   54    0.865      0.36 %     0.707 %    0.703 %    0.921 to 0.932
-ss_hot    ss, wcs   54    0.865      0.36 %     0.707 %    0.703 %    1.100 to 1.107
-ff_hot    ff, bcs   14    1.147      0.34 %     0.707 %    0.703 %    1.122 to 1.148
+tt        tt, typ   33    0.994      0.33 %    0.707 %   0.703 %   1.000 to 1.003
+ss_cold   ss, wcs   54    0.865      0.36 %    0.707 %   0.703 %   0.921 to 0.932
+ss_hot    ss, wcs   54    0.865      0.36 %    0.707 %   0.703 %   1.100 to 1.107
+ff_hot    ff, bcs   14    1.147      0.34 %    0.707 %   0.703 %   1.122 to 1.148
 ========= ========= ===== ========== ========= ========= ========= ==============
 
 The temperature ratio misses its stretch goal of 0.97 to 1.03, because the
