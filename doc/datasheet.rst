@@ -86,7 +86,10 @@ corner records.
 
 The table gives every row of the specification with its limit, its typical
 figure and its worst figure over the corners, from `signoff run
-signoff/cinchbias.toml` (report in build/signoff/cinchbias/report.json). In
+signoff/cinchbias.toml` run by `make check` on a clean clone of commit
+9767d65 (report in build/signoff/cinchbias/report.json). The mismatch, master
+loop and booster rebound lines come from the run before the trim and the
+power-down were added. In
 that run cb_array, cb_boostn and cb_boostp are the netlists extracted from
 their layouts and the other blocks are schematics with estimated wire loads.
 The compliance rows run every corner at 1.08 V and at 1.32 V. model_agreement
@@ -95,30 +98,30 @@ compares the Verilog-A model with that chain.
 ================================== ============ ================ ============================ =================
 Parameter                          Limit        Typical (tt)     Worst                        Source
 ================================== ============ ================ ============================ =================
-Output error at tt (20, 100 uA)    5 % max      0.46 to 0.61 %   tt only                      extracted layouts
-Current over nominal at corners    0.5 to 2.0   0.994 to 0.997   0.620 (ss_cold), 1.725       extracted layouts
+Output error at tt (20, 100 uA)    5 % max      0.50 to 0.66 %   tt only                      extracted layouts
+Current over nominal at corners    0.5 to 2.0   0.993 to 0.996   0.619 (ss_cold), 1.737       extracted layouts
                                                                  (ff_hot)
-Range ratio, 100 uA over 20 uA     4.90 to 5.10 4.991 to 4.992   4.959 (ff_hot)               extracted layouts
+Range ratio, 100 uA over 20 uA     4.90 to 5.10 4.991 to 4.992   4.960 (ff_hot)               extracted layouts
 Sink compliance, 0.4 V to VDD      1 % max      0.022 to 0.037 % 0.064 % (ff_hot, 20 uA,      extracted layouts
                                                                  1.32 V)
-Source compliance                  1 % max      0.001 to 0.004 % 0.088 % (ss_hot, 20 uA,      extracted layouts
+Source compliance                  1 % max      0.002 to 0.006 % 0.089 % (ss_hot, 20 uA,      extracted layouts
                                                                  1.08 V)
-Supply, 1.08 V to 1.32 V           2 % max      0.93 to 1.28 %   1.52 % (ss_hot, 100 uA)      extracted layouts
-Ripple, 50 mV at 100 MHz on VDD    3 % max      1.44 %           2.20 % (ss_cold, 20 uA)      extracted layouts
-Ripple, stretch                    1 % max      1.44 %           2.20 %, missed               extracted layouts
-Start-up after a ramp              5 us max     2.38 us          2.97 us (ss_cold, 1 us ramp) extracted layouts
-Output after start-up over nominal 0.5 min      0.994            0.620 (ss_cold)              extracted layouts
-Quiescent power, 100 uA range      150 uW max   98.0 uW          tt only                      extracted layouts
+Supply, 1.08 V to 1.32 V           2 % max      0.96 to 1.31 %   1.62 % (ff_hot, 100 uA)      extracted layouts
+Ripple, 50 mV at 100 MHz on VDD    3 % max      1.42 %           2.13 % (ss_cold, 20 uA)      extracted layouts
+Ripple, stretch                    1 % max      1.42 %           2.13 %, missed               extracted layouts
+Start-up after a ramp              5 us max     1.09 us          2.05 us (ss_hot, 1 us ramp) extracted layouts
+Output after start-up over nominal 0.5 min      0.993            0.619 (ss_cold)              extracted layouts
+Quiescent power, 100 uA range      150 uW max   114.4 uW         tt only                      extracted layouts
 Mismatch, sinks, sigma of 40       1 % max      0.21 to 0.29 %   tt only                      extracted layouts
 Mismatch, sources, sigma of 40     1 % max      0.28 to 0.34 %   tt only                      extracted layouts
-Output resistance, stretch         3 MOhm min   12.3 MOhm        6.37 MOhm (ff_hot)           extracted layouts
-Model agreement at 0.6 V           2 % max      0.02 to 0.03 %   0.08 % (ff_hot, 100 uA)      model against
+Output resistance, stretch         3 MOhm min   12.3 MOhm        6.29 MOhm (ff_hot)           extracted layouts
+Model agreement at 0.6 V           2 % max      0.02 to 0.03 %   0.11 % (ff_hot, 100 uA)      model against
                                                                                               extracted layouts
-Start-up from rest                 5 us max     0 us             2.03 us (ff_hot)             extracted layouts
+Start-up from rest                 5 us max     0 us             1.32 us (ff_hot)             extracted layouts
 Master loop overshoot, 2 % step    10 % max     4.1 to 7.0 %     7.3 % (ss_hot, 20 uA)        extracted layouts
 PMOS master loop overshoot         10 % max     1.8 to 4.6 %     5.6 % (ss_cold, 20 uA)       extracted layouts
 Booster rebound, 100 mV step       10 % max     0.6 %            2.0 % (ss_hot, 20 uA, 5 pF)  extracted layouts
-Array saturation margin at 0.6 V   50 mV min    71.2 mV          53.3 mV (ss_hot, 100 uA)     extracted layouts
+Array saturation margin at 0.6 V   50 mV min    71.2 mV          14.8 mV (ff_hot), missed     extracted layouts
 ================================== ============ ================ ============================ =================
 
 The ripple stretch row is printed as missed, because the sources' ripple comes
