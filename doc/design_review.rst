@@ -137,7 +137,7 @@ DR11         A folded sink booster cannot reach 0.30 V at ff_hot          modera
 DR12         A binary resistor trim breaks the step limit at its top      moderate  The trim is a current DAC of 109 base units and binary       trim at every corner: largest and smallest step over the 64
              codes                                                                  groups of 1 to 32 units on the bank's gate lines, 0.709% a   codes (trim_step, trim_monotonic), error after trim
                                                                                     code                                                         (trim_error); fault trim_bits_swapped
-DR13         The power budget has no room for ten boosters                minor     Each booster draws 1 uA, and the PMOS master's shift 2 uA    power 98 uW at tt in the 100 uA range against 125 uW
+DR13         The power budget has no room for ten boosters                minor     Each booster draws 1 uA, and the PMOS master's shift 2 uA    power 114 uW at tt in the 100 uA range with the trim DAC, against 125 uW
                                                                                     more
 C15          The PMOS master loop with a 125 kohm shift resistor has 35   serious   A 4 pF cap_cmim across the shift resistor and 0.6 pF on DBP  pmaster_loop, step bench with side = 1, 5.6% at most
              to 47 deg of margin in the 20 uA range, and a larger DBP               (design notes, note 31)
