@@ -544,8 +544,9 @@ which is off with its gate at VDD and leaks about 41 pA hot. The DAC sinks from
 the PMOS diode PTRM, and a cascoded copy of PTRM makes NTRM. A diode fed by
 a DAC can rest at VDD after a supply ramp or a power-down, so a detector pulls
 PTRM down while PTRM's current is below half of its code-32 value. The steps
-are 0.703% to 0.707% at the four corners and the supply row reads 1.60% at
-worst (trim and supply benches, extracted array and boosters).
+are 0.703% to 0.707% at the four corners and the supply row reads 1.62% at
+worst (trim and supply benches of the clean-clone CI run of commit 9767d65,
+extracted array and boosters).
 
 41 Trim bench run time
 ======================
