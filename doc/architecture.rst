@@ -337,9 +337,15 @@ ff_hot    ff      1.32 V  125 C  bcs
 ========= ======= ======= ====== ===============
 
 Every bench is a plain ngspice deck that includes the top level. Loads are rppd
-resistors of 3 kohm and 15 kohm, which drop 0.3 V at tt. Sink loads return to a
-quiet copy of the supply and source loads to VSS. RANGE is driven through
-1 kohm, and the supply enters through 10 ohm in the ripple and start-up benches.
+resistors 1 um wide, 11.4 um long for 3 kohm and 58.1 um long for 15 kohm,
+with the substrate terminal at VSS, and they drop 0.3 V at tt. Sink loads
+return to a quiet copy of the supply and source loads to VSS. RANGE is driven
+through 1 kohm, and the supply enters through 10 ohm in the ripple and
+start-up benches. The ripple bench reads each output's current at the quiet
+end of its load, so ripple_pct is the current through the load. At the SOURCE
+pin the current also carries the charge of the load's own capacitance at each
+edge, and there its peak-to-peak exceeds 3% at the cold corners in the 20 uA
+range, a reading that no bench reports.
 
 ============= =================================================== ==========================================
 Bench         Conditions                                          Figures
@@ -349,9 +355,10 @@ chain         1 us supply ramp, 21 us run, rppd loads             iout_norm, iou
 ratio         outputs at 0.6 V, both ranges in one DC sweep       ratio of each output
 compliance    sinks 0.4 V to VDD, sources 0 V to VDD - 0.4 V      sink_pct, source_pct, vx_sink0, vx_source0
 supply        outputs at 0.6 V, VDD 1.08 V to 1.32 V              line_pct
-ripple        50 mV square, 100 MHz, 100 ps edges, 500 ns, from   ripple_pct, gate-line and output ripple,
-              the square's mean; outputs held at 0.6 V with       drift_pct (row ripple_drift);
-              held = 1                                            held_square_pct with held = 1
+ripple        50 mV peak-to-peak square (VDD +- 25 mV), 100 MHz,  ripple_pct through each load, last 100 ns,
+              100 ps edges, 500 ns, from the square's mean;       gate-line and output ripple, drift_pct
+              outputs held at 0.6 V with held = 1                 (row ripple_drift); held_square_pct with
+                                                                  held = 1
 startup       0 to VDD ramp of 1 us and 100 us, 30 us after       settle_us, iout_norm, out_settle_us
 startup_zero  VDD steady, PREF at VDD and NREF at VSS at release  settle_us, iout_norm, out_settle_us
 step          2% current step into DBN (side 0) or out of DBP     overshoot_pct of VBNR (row master_loop) or

@@ -107,9 +107,9 @@ Sink compliance, 0.4 V to VDD      1 % max      0.022 to 0.037 % 0.064 % (ff_hot
 Source compliance                  1 % max      0.002 to 0.006 % 0.089 % (ss_hot, 20 uA,      extracted layouts
                                                                  1.08 V)
 Supply, 1.08 V to 1.32 V           2 % max      0.96 to 1.31 %   1.62 % (ff_hot, 100 uA)      extracted layouts
-Ripple, 50 mV at 100 MHz on VDD    3 % max      1.42 %           2.13 % (ss_cold, 20 uA)      extracted layouts
+Ripple, 50 mV p-p, 100 MHz on VDD  3 % max      1.42 %           2.13 % (ss_cold, 20 uA)      extracted layouts
 Ripple, stretch                    1 % max      1.42 %           2.13 %, missed               extracted layouts
-Start-up after a ramp              5 us max     1.09 us          2.05 us (ss_hot, 1 us ramp) extracted layouts
+Start-up after a ramp              5 us max     1.09 us          2.05 us (ss_hot, 1 us ramp)  extracted layouts
 Output after start-up over nominal 0.5 min      0.993            0.619 (ss_cold)              extracted layouts
 Quiescent power, 100 uA range      150 uW max   114.4 uW         tt only                      extracted layouts
 Mismatch, sinks, sigma of 40       1 % max      0.21 to 0.29 %   tt only                      extracted layouts
@@ -124,8 +124,12 @@ Booster rebound, 100 mV step       10 % max     0.6 %            2.0 % (ss_hot, 
 Array saturation margin at 0.6 V   50 mV min    71.2 mV          14.8 mV (ff_hot), missed     extracted layouts
 ================================== ============ ================ ============================ =================
 
-The ripple stretch row is printed as missed, because the sources' ripple comes
-from the coupling of VDD into the cascode drains. The output resistance is the
+The ripple aggressor is a 50 mV peak-to-peak square on VDD (VDD +- 25 mV) at
+100 MHz with 100 ps edges, applied through 10 ohm. The ripple figure is the
+peak-to-peak current through each output's rppd load over the last 100 ns of
+a 500 ns run, read at the load's quiet end (section 9). The ripple stretch row
+is printed as missed, because the sources' ripple comes from the coupling of
+VDD into the cascode drains. The output resistance is the
 plain cascode's times the booster's gain, and it meets its stretch goal at
 every corner. With 300 mismatch samples (`make mismatch`, extracted array,
 schematic boosters) the sigma is 0.22% to 0.36% at tt and 0.29% to 0.49% at
@@ -136,31 +140,33 @@ ss_cold.
 
 The figures below come from the datasheet benches, run outside CI by `make
 datasheet` (`signoff sim signoff/datasheet/datasheet.toml outcap range_step
-dip supply_current --out build/datasheet/figures`) at the four corners, with
-the array and the boosters extracted from their layouts. The first table gives
-the figures that depend on the range.
+dip supply_current --out build/datasheet/figures`) on commit b3a09c2 at the
+four corners, with the array and the boosters extracted from their layouts and
+the trim at code 32. The first table gives the figures that depend on the
+range.
 
 ========= ===== ============ ============ ============ ============ ============
 Corner    Range Sink C       Source C     Dip recovery IDD          Quiescent
 ========= ===== ============ ============ ============ ============ ============
-tt        20    0.38 pF      5.76 pF      1.37 us      129.3 uA     49.7 uA
-tt        100   0.43 pF      5.77 pF      1.27 us      479.2 uA     81.6 uA
-ss_cold   20    0.37 pF      6.30 pF      1.73 us      80.8 uA      31.1 uA
-ss_cold   100   0.41 pF      6.31 pF      1.63 us      299.3 uA     51.2 uA
-ss_hot    20    0.41 pF      6.31 pF      1.30 us      161.1 uA     59.3 uA
-ss_hot    100   0.46 pF      6.33 pF      0.77 us      607.6 uA     100.4 uA
-ff_hot    20    0.41 pF      5.21 pF      1.13 us      220.4 uA     82.4 uA
-ff_hot    100   0.45 pF      5.23 pF      0.97 us      825.1 uA     139.1 uA
+tt        20    0.38 pF      5.76 pF      1.67 us      142.9 uA     63.3 uA
+tt        100   0.43 pF      5.77 pF      1.64 us      492.6 uA     95.3 uA
+ss_cold   20    0.37 pF      6.30 pF      2.71 us      89.2 uA      39.6 uA
+ss_cold   100   0.41 pF      6.31 pF      2.83 us      307.3 uA     59.6 uA
+ss_hot    20    0.41 pF      6.31 pF      1.49 us      178.2 uA     76.4 uA
+ss_hot    100   0.46 pF      6.33 pF      1.03 us      624.3 uA     117.5 uA
+ff_hot    20    0.41 pF      5.21 pF      1.33 us      244.1 uA     105.9 uA
+ff_hot    100   0.45 pF      5.22 pF      1.26 us      849.8 uA     162.7 uA
 ========= ===== ============ ============ ============ ============ ============
 
 The output capacitance is the largest of the four outputs of each kind, held at
 0.6 V and read as Im(Y) / 2 pi f at 10 MHz (it changes by at most 16.6% up to
 100 MHz). Each SOURCE pin includes its 5.4 pF filter capacitor. IDD is the
 whole supply current with every output at 0.6 V, and the quiescent current is
-IDD less the four source currents, which the loads carry. Dip recovery is the
+IDD less the four source currents, which the loads carry. At tt in the 100 uA
+range it is the 114.4 uW of section 4 at 1.2 V. Dip recovery is the
 time after a 200 mV, 1 us dip of VDD (10 ns edges, through 10 ohm) until every
 output is back within 1% of its current before the dip. During the dip the
-outputs move by up to 75% at ss_cold, where the 0.88 V left during the dip
+outputs move by up to 77% at ss_cold, where the 0.88 V left during the dip
 does not hold the chain in regulation.
 
 The second table gives the settling after a RANGE edge (1 kohm, 1 ns edges,
@@ -170,10 +176,10 @@ within 1% of its final current.
 ========= =============== ===============
 Corner    RANGE rising    RANGE falling
 ========= =============== ===============
-tt        2.29 us         2.56 us
-ss_cold   2.13 us         2.81 us
-ss_hot    3.79 us         4.45 us
-ff_hot    2.48 us         2.88 us
+tt        2.63 us         2.07 us
+ss_cold   2.58 us         2.41 us
+ss_hot    4.05 us         4.57 us
+ff_hot    2.69 us         2.79 us
 ========= =============== ===============
 
 The absolute current follows the reference over the corners. The chain bench
@@ -251,8 +257,10 @@ ff_hot    ff, bcs   14    1.147      0.34 %    0.707 %   0.703 %   1.122 to 1.14
 
 The temperature ratio misses its stretch goal of 0.97 to 1.03, because the
 beta multiplier's current rises faster than absolute temperature over its
-rppd resistor (plot in section 10). The steps hold with the off switches' leakage
-included, and they are judged without mismatch.
+rppd resistor (plot in section 10). The step figures include the off
+switches' leakage and hold without mismatch. With the bank and its reference
+mismatched, the steps at the binary carries exceed the 0.8% limit of
+trim_step, and that row stands open in signoff/pending.
 
 7 Model
 =======
@@ -275,23 +283,59 @@ cb_reference, cb_bank and cb_biasgen with the two master boosters, k_supply
 comes from the same run swept from 1.08 V to 1.32 V, k_trim comes from the
 same run at codes 0 and 63, g and V_knee come from an output sweep of the
 chain with the extracted array and boosters, and I_leak is the mean output
-current of the chain with PD high and the outputs at their worst voltage. The table gives the parameters fitted in the 100 uA
-range by the model bench of `signoff run signoff/cinchbias.toml`.
+current of the chain with PD high and the outputs at their worst voltage.
+k_supply, g, V_knee and k_trim are fitted in the range of the run, and the
+currents of both ranges come from the same block runs in either range, so
+each line of the tables below is the parameter set of one run. Their column
+names are the model's parameters: sink_20 and sink_100 are I_range in each
+range, sink_supply is k_supply, sink_conductance is g, sink_knee is V_knee,
+sink_trim is k_trim and sink_leak is I_leak, and likewise for the sources.
+The model takes the currents in amperes, k_supply, g and k_trim as fractions
+and V_knee in volts, and the tables give them in the units under each name.
+They come
+from the model bench run by `make datasheet` (`signoff sim
+signoff/cinchbias.toml model --out build/datasheet/model`) on commit b3a09c2,
+the bench behind the model_agreement row. The first table gives the sinks'
+parameters.
 
-========== ========== ========== ============== ============== ========== ==========
-Corner     I sink     I source   k_supply sink  k_supply src   g sink     V_knee sink
-========== ========== ========== ============== ============== ========== ==========
-tt         99.5 uA    99.4 uA    4.2 %/V        5.3 %/V        0.04 %/V   46 mV
-ss_cold    62.6 uA    62.0 uA    5.6 %/V        5.9 %/V        0.04 %/V   38 mV
-ss_hot     126.6 uA   126.8 uA   4.9 %/V        6.2 %/V        0.05 %/V   64 mV
-ff_hot     169.2 uA   171.6 uA   3.9 %/V        6.0 %/V        0.06 %/V   62 mV
-========== ========== ========== ============== ============== ========== ==========
+======= ===== ======= ======== =========== ================ ========= ========= =========
+Corner  Range sink_20 sink_100 sink_supply sink_conductance sink_knee sink_trim sink_leak
+              uA      uA       %/V         %/V              mV        % a code  nA
+======= ===== ======= ======== =========== ================ ========= ========= =========
+tt      20    19.93   99.47    3.99        0.053            45.6      0.706     56.0
+tt      100   19.93   99.47    4.39        0.044            45.7      0.705     56.0
+ss_cold 20    12.54   62.53    5.33        0.040            39.0      0.705     0.109
+ss_cold 100   12.54   62.53    5.85        0.037            37.5      0.704     0.109
+ss_hot  20    25.42   126.50   4.41        0.057            63.6      0.703     688
+ss_hot  100   25.42   126.50   5.11        0.047            64.4      0.698     688
+ff_hot  20    34.15   169.50   3.95        0.087            53.1      0.701     3738
+ff_hot  100   34.15   169.50   4.45        0.065            62.3      0.704     3738
+======= ===== ======= ======== =========== ================ ========= ========= =========
 
-The boosters cut the sinks' output conductance g from about 1 %/V to 0.06 %/V
-or less. The model agrees with the chain (extracted layouts) within 0.08% at
-every corner in both ranges, in the same run.
-A master bottom device drawn one finger wider (planted fault
-master_finger_wide) moves the figure to 25%, which the row catches.
+The second table gives the sources' parameters.
+
+======= ===== ========= ========== ============= ================== =========== =========== ===========
+Corner  Range source_20 source_100 source_supply source_conductance source_knee source_trim source_leak
+              uA        uA         %/V           %/V                mV          % a code    nA
+======= ===== ========= ========== ============= ================== =========== =========== ===========
+tt      20    19.90     99.36      5.09          0.0029             30.6        0.704       0.508
+tt      100   19.90     99.36      5.43          0.0067             37.6        0.704       0.507
+ss_cold 20    12.41     61.94      5.90          0.0040             24.3        0.705       0.0317
+ss_cold 100   12.41     61.94      6.22          0.0076             30.4        0.705       0.0317
+ss_hot  20    25.44     126.74     5.90          0.15               39.1        0.702       64.3
+ss_hot  100   25.44     126.74     6.42          0.035              48.4        0.701       64.3
+ff_hot  20    34.56     171.88     5.96          0.13               40.0        0.689       285
+ff_hot  100   34.56     171.88     6.50          0.039              48.3        0.692       285
+======= ===== ========= ========== ============= ================== =========== =========== ===========
+
+The boosters hold the output conductance g at 0.09 %/V or less for the sinks
+and 0.15 %/V or less for the sources, against about 1 %/V for a plain cascode.
+With these parameters the model agrees with the chain (extracted layouts) at
+0.6 V within 0.03% at tt and within 0.11% at every corner in both ranges, the
+worst at ff_hot in the 100 uA range, in the same run. In `signoff run
+signoff/cinchbias.toml`, a master bottom device drawn one finger wider
+(planted fault master_finger_wide) moves the figure to 25%, which the row
+catches.
 
 8 Layout and area
 =================
@@ -362,9 +406,11 @@ the area stands as open in signoff/pending.
 
 Each sink is returned through its load to a supply at least 0.4 V above VSS
 at the pin, and each source drives a load that keeps its pin at least 0.4 V
-below VDD. In the testbenches each output drives an rppd load of 3 kohm
-(100 uA) or 15 kohm (20 uA), as a CML stage would, and the sink loads return to
-a quiet copy of the supply. The effect of an open output was not simulated.
+below VDD. In the testbenches each output drives an rppd load, as a CML stage
+would, 1 um wide and 11.4 um long for 3 kohm (100 uA range) or 58.1 um long
+for 15 kohm (20 uA range), with its substrate terminal at VSS. The sink loads
+return to a quiet copy of the supply and the source loads to VSS. The effect
+of an open output was not simulated.
 
 RANGE is a static level and is driven like any CMOS input. All eight outputs
 change together when it toggles, and they settle in the times given in
@@ -376,8 +422,27 @@ which wait for the bias lines and the boosters, within 9.76 us (startup bench,
 ss_cold, 1 us ramp) and 6.30 us from rest (startup_zero bench, ff_hot), from
 the out_settle_us figures of `signoff run signoff/cinchbias.toml`.
 
-The ripple figure of section 4 holds for outputs driving their rppd loads. An
-output held at 0.6 V by a quiet source carries the edges of its own output
+The ripple figure of section 4 is the current through each output's rppd load,
+read at the load's quiet end, VSS for a source and the quiet supply for a
+sink. At the SOURCE pin the current also carries the charge of the load's own
+capacitance to the substrate at each 100 ps edge. In the 20 uA range, where
+the 15 kohm load is long, the peak-to-peak read there exceeds 3% at the cold
+corners, a reading that no bench of the project reports. In the 100 uA range
+the 3 kohm load is short and the two readings agree.
+
+While the aggressor runs, the sources settle below their current without it,
+because the PMOS master's gate line VBPR does not follow VDD at 100 MHz and
+the mean of the filtered VBP moves toward VDD. In the ripple run of `make
+datasheet` at ss_cold (`signoff sim signoff/cinchbias.toml ripple --corner
+ss_cold`, extracted layouts), the mean source current over the 400 ns to
+500 ns window is 2.5% below its value at the start of the run in the 20 uA
+range and 0.9% below in the 100 uA range, and the mean of VBP has moved
+0.8 mV nearer VDD (read from the run's waveforms). The sources are still
+falling across that window, whose two halves differ by 0.19% (row
+ripple_drift of the same run), so the settled shift is somewhat larger. The sinks do not move. No row of the specification limits
+this shift, and it stands open in signoff/pending with the source gate path.
+
+The ripple figure holds for outputs driving their rppd loads. An output held at 0.6 V by a quiet source carries the edges of its own output
 capacitance in full, and a square component, edges left out, of up to 5.0% at
 ss_cold in the 20 uA range and 1.7% at tt (`signoff sim
 signoff/datasheet/datasheet.toml ripple_held`, extracted layouts). The ripple

@@ -8,7 +8,7 @@ reviewer showed with a failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. DR1 to DR8 come from the first
 review and R1 from a second reading of the plan. C1 to C4 come from the review
 of the first changed architecture, R2 to R6 from the review of the first
-circuit, C5 to C14 from the review of the plan with the drawn array, R7 to R11 and DR9 to DR13 from the review of the drawn macro and of the second-version plan, C15 to C22 from the review of the regulated outputs as built, whose
+circuit, C5 to C14 from the review of the plan with the drawn array, R7 to R11 and DR9 to DR13 from the review of the drawn macro and of the second-version plan, R12 from a reading of the ripple bench's loads, C15 to C22 from the review of the regulated outputs as built, whose
 reviewer worked from single-device runs of the kit's models and its own
 assumptions where the plan gave no value. C23 to C29 come from the review of the power-down and trim plan
 (architecture, section 6), whose reviewer also worked from single-device runs
@@ -126,6 +126,8 @@ R10          The PMOS master cascode was 132 mV out of saturation at      seriou
              currents                                                               two followers and a PTAT drop (design notes, note 30)
 R11          The datasheet gave the reference's settling as the outputs'  moderate  The start-up benches print out_settle_us, the slowest        startup and startup_zero at every corner; the datasheet
                                                                                     output's entry into its 1% band                              gives both figures
+R12          Read at the SOURCE pin, 20 uA ripple exceeds 3% at the       minor     No change. The row reads the load current, as the datasheet  ripple at every corner, at the loads' quiet ends
+             cold corners, from the load's own capacitance                          states
 DR9          Outputs cannot reach 1% within 5 us after power-down         serious   The reference keeps 5 us and the outputs have 10 us. The     wake at every corner in both ranges (wake_reference,
                                                                                     source booster pair became 0.5u/8u so its outputs slew on    wake_outputs, wake_alive); wake_cycle for PD released inside
                                                                                     wake (design notes, note 38)                                 a 1 us ramp and after RANGE toggled while down
@@ -157,7 +159,7 @@ C21          Booster lengths of 12 to 24 um lie outside the models' valid minor 
 C22          The plan contradicted itself on the pin capacitance and left minor     The plan gives them                                          architecture, sections 3 and 5
              the follower bias, the follower n-well and the booster sizes
              out
-============ ============================================================ ========= ================================================C23          Off DAC switches leak into the trimmed lines when hot, up to serious   The switches are 0.5u/0.5u PMOS in each unit's drain, whose  trim at ff_hot and ss_hot (steps 0.70% to 0.71%);
+C23          Off DAC switches leak into the trimmed lines when hot, up to serious   The switches are 0.5u/0.5u PMOS in each unit's drain, whose  trim at ff_hot and ss_hot (steps 0.70% to 0.71%);
              12.7% at ff_hot with 1u/0.5u NMOS switches and 71 nA units             off leakage is part of each step, and the units carry 42.6   temperature ratio printed
                                                                                     nA at code 32
 C24          An uncascoded PMOS DAC passes supply changes into every      serious   The DAC units are NMOS with two cascodes, and the copy into  supply at every corner in both ranges at code 32
@@ -188,4 +190,4 @@ C34          The uncascoded 2 uA feed of the DAC moves with the supply by modera
              up to 0.92% over 1.08 V to 1.32 V                                      cascode bias
 C35          Unit mismatch gives the code-32 step a sigma of about 0.86   moderate  Not fixed. The trim rows are run at corners without mismatch none; listed in signoff/pending (trim_mismatch)
              step, so about 12% of parts would step backwards
-============ ============================================================
+============ ============================================================ ========= ============================================================ ============================================================

@@ -401,7 +401,7 @@ def plot_ripple(folder):
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("current change from its mean (%)")
 
-    title = run.title(f"Ripple, 50 mV 100 MHz square on VDD at {RIPPLE_CORNER}")
+    title = run.title(f"Ripple, 50 mV p-p 100 MHz square on VDD at {RIPPLE_CORNER}")
     save(fig, title, "plot_ripple.png", legend_space=0)
 
 

@@ -9,9 +9,9 @@ mirrors, the bias generator's masters set the bottom-gate lines and its
 resistor strings the references for the cascode sources, and every output's
 cascode gate is driven by its own booster amplifier, which holds that
 cascode's source at the reference. Every bias line is filtered to the rail of
-its own devices, so supply noise on VDD does not reach the outputs. PD powers
-the macro down, and the six-bit TRIM bus scales every current by 0.709% a code
-from 0.773 to 1.220 of nominal, with code 32 at nominal.
+its own devices. PD powers the macro down, and the six-bit TRIM bus scales
+every current by 0.709% a code from 0.773 to 1.220 of nominal, with code 32 at
+nominal.
 
 ```
                          RANGE   TRIM5..0
@@ -68,7 +68,7 @@ project's own.
 | compliance_sink, both supply ends | at most 1 % | 0.022 to 0.037 % | 0.064 % (ff_hot, 20 uA, 1.32 V) | met |
 | compliance_source, both supply ends | at most 1 % | 0.002 to 0.006 % | 0.089 % (ss_hot, 20 uA, 1.08 V) | met |
 | supply, 1.08 to 1.32 V | at most 2 % | 0.96 to 1.31 % | 1.62 % (ff_hot, 100 uA) | met |
-| ripple | at most 3 % | 0.06 to 1.42 % | 2.13 % (ss_cold, 20 uA) | met |
+| ripple, 50 mV peak to peak on VDD, current through each load | at most 3 % | 0.06 to 1.42 % | 2.13 % (ss_cold, 20 uA) | met |
 | ripple_stretch | at most 1 % | 1.42 % | 2.13 % (ss_cold, 20 uA) | missed, stretch |
 | startup, settling after the ramp | at most 5 us | 1.09 us | 2.05 us (ss_hot, 1 us ramp) | met |
 | startup_alive | at least 0.5 | 0.993 | 0.619 (ss_cold) | met |
@@ -90,7 +90,7 @@ project's own.
 | wake_outputs, outputs after PD falls | at most 10 us | 3.25 to 4.72 us | 6.85 us (ss_cold, 100 uA) | met |
 | wake_cycle, PD released in a ramp, RANGE toggled while down | at most 10 us | 4.83 to 5.39 us | 7.02 us (ff_hot, 100 uA) | met |
 | trim_error, error at the code found at 27 C | at most 1 % | 0.33 % (code 33) | 0.36 % (ss, wcs, code 54) | met |
-| trim_step, largest step of 64 codes | at most 0.8 % | 0.707 % | 0.707 % (tt) | met |
+| trim_step, largest step of 64 codes, without mismatch | at most 0.8 % | 0.707 % | 0.707 % (tt) | met without mismatch, missed under mismatch (signoff/pending) |
 | trim_monotonic, smallest step | at least 0.05 % | 0.703 % | 0.703 % (ff_hot) | met |
 | trim_temperature, trimmed current over nominal times T / 300.15 K | 0.97 to 1.03 | 1.000 to 1.003 | 0.921 (ss_cold), 1.148 (ff_hot) | missed, stretch |
 
