@@ -431,26 +431,28 @@ corners, a reading that no bench of the project reports. In the 100 uA range
 the 3 kohm load is short and the two readings agree.
 
 While the aggressor runs, the sources settle below their current without it,
-because the PMOS master's gate line VBPR does not follow VDD at 100 MHz and
-the mean of the filtered VBP moves toward VDD. In the ripple run of `make
+because the PMOS master's gate line VBPR does not follow VDD at 100 MHz and the
+mean of the filtered VBP moves toward VDD. In the ripple run of `make
 datasheet` at ss_cold (`signoff sim signoff/cinchbias.toml ripple --corner
-ss_cold`, extracted layouts), the mean source current over the 400 ns to
-500 ns window is 2.5% below its value at the start of the run in the 20 uA
-range and 0.9% below in the 100 uA range, and the mean of VBP has moved
-0.8 mV nearer VDD (read from the run's waveforms). The sources are still
-falling across that window, whose two halves differ by 0.19% (row
-ripple_drift of the same run), so the settled shift is somewhat larger. The sinks do not move. No row of the specification limits
-this shift, and it stands open in signoff/pending with the source gate path.
+ss_cold`, extracted layouts), the mean source current over the 400 ns to 500 ns
+window is 2.5% below its value at the start of the run in the 20 uA range and
+0.9% below in the 100 uA range, and the mean of VBP has moved 0.8 mV nearer VDD
+(read from the run's waveforms). The sources are still falling across that
+window, whose two halves differ by 0.19% (row ripple_drift of the same run), so
+the settled shift is somewhat larger. The sinks do not move. No row of the
+specification limits this shift, and it stands open in signoff/pending with the
+source gate path.
 
-The ripple figure holds for outputs driving their rppd loads. An output held at 0.6 V by a quiet source carries the edges of its own output
-capacitance in full, and a square component, edges left out, of up to 5.0% at
-ss_cold in the 20 uA range and 1.7% at tt (`signoff sim
-signoff/datasheet/datasheet.toml ripple_held`, extracted layouts). The ripple
-figure also holds only for loads on a quiet supply. A sink whose
-load returns to the switching VDD, as a CML stage's would, sees that supply's
-ripple through the load and the sink's own output capacitance (section 5), and
-no current source with this capacitance holds 3% there, so that ripple must be
-budgeted at the load from the capacitance given.
+The ripple figure holds for outputs driving their rppd loads. An output held at
+0.6 V by a quiet source carries the edges of its own output capacitance in
+full, and a square component, edges left out, of up to 5.0% at ss_cold in the
+20 uA range and 1.7% at tt (`signoff sim signoff/datasheet/datasheet.toml
+ripple_held`, extracted layouts). The ripple figure also holds only for loads
+on a quiet supply. A sink whose load returns to the switching VDD, as a CML
+stage's would, sees that supply's ripple through the load and the sink's own
+output capacitance (section 5), and no current source with this capacitance
+holds 3% there, so that ripple must be budgeted at the load from the
+capacitance given.
 
 For system simulation, models/cinchbias.va is compiled with OpenVAF
 (`make model`) and loaded with `pre_osdi`. One instance of cinchbias_output
